@@ -1,0 +1,252 @@
+"""Tests of meas/figures.py and meas/wave.py on synthetic waveforms with known answers."""
+import math
+
+import pytest
+
+import figures
+from synth import EDGE, T, logic, times, write
+from wave import WaveError, crossings, read_wrdata, sample
+
+# ---------------------------------------------------------------- wave primitives
+
+def test_crossings_rising_and_falling_interpolate():
+    t = [0, 1, 2, 3, 4]
+    v = [0, 1, 0, 1, 0]
+    assert crossings(t, v, 0.5, True) == [0.5, 2.5]
+    assert crossings(t, v, 0.5, False) == [1.5, 3.5]
+
+
+def test_sample_interpolates_and_refuses_outside():
+    assert sample([0, 2], [0, 4], 0.5) == 1.0
+    with pytest.raises(WaveError):
+        sample([0, 2], [0, 4], 3)
+
+
+@pytest.mark.parametrize("text,msg", [
+    ("", "fewer than two"),
+    ("time v(a)\n0 1\n1 2\n", "first column"),
+    ("time a\n0 1\n1 x\n2 3\n", "not numeric"),
+    ("time a\n0 1\n1 2 3\n2 3\n", "columns"),
+    ("time a\n0 1\n2 2\n1 3\n", "monotonic"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, msg):
+    if msg == "first column":
+        text = "v(a) time\n0 1\n1 2\n2 3\n"
+    p = tmp_path / "w.dat"
+    p.write_text(text)
+    with pytest.raises(WaveError, match=msg):
+        read_wrdata(p)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError):
+        read_wrdata(tmp_path / "none.dat")
+
+# ---------------------------------------------------------------- function (whole integrator)
+
+def integrator_wave(path, y_offset=0.0, gain=0.5, swap=False, bursts=1, pattern=None):
+    """An ideal integrator clocked at 4 MHz: PD falls at 100 ns, READY rises on the 6th CLK rising
+    edge; each step is gain * (Vin - Vdac), the output moves in the first 10 ns of p2."""
+    pattern = pattern or [(0.2, 1), (-0.1, 0), (0.3, 1), (-0.3, 0), (0.0, 1), (0.1, 0)]
+    t0, n = 100e-9, len(pattern)
+    rises = [t0 + 50e-9 + k * T for k in range(n + 8)]
+    falls = [r + T / 2 for r in rises]
+    first = 5                                  # READY edge index
+    rdy = [rises[first]]
+    pdr = [rises[first + n - 1] + 60e-9]       # PD rises in the p1 after the last step
+    ts = times(pdr[0] + 200e-9)
+
+    def vin_at(k):                              # sample of cycle k (its p1 ends at falls[k-1])
+        return pattern[k - first][0] if first <= k < first + n else 0.0
+
+    rows = []
+    for t in ts:
+        clk = logic(t, rises, falls)
+        # the cycle whose p2 we are in, or last completed
+        yv, k_int = 0.0, None
+        acc = 0.0
+        for k in range(first, first + n):
+            f, e = falls[k - 1], rises[k]
+            vin, d = pattern[k - first]
+            vdac = 0.6 if d else -0.6
+            step = gain * (vin - vdac)
+            if t >= f:
+                acc += step * min(1.0, (t - f) / 10e-9)
+        yv = acc + y_offset
+        if t > pdr[0]:
+            yv = y_offset
+        # input changes in mid-p2 before the sample; DFB set in mid-p1
+        k_now = max([k for k in range(len(rises)) if rises[k] - T / 2 <= t] or [0])
+        vin = 0.0
+        for k in range(first, first + n):
+            if falls[k - 1] - 150e-9 <= t < falls[k] - 150e-9 + 1e-12:
+                vin = pattern[k - first][0]
+        dfb = 0.0
+        for k in range(first, first + n):
+            if rises[k - 1] + 60e-9 <= t < rises[k] + 60e-9:
+                dfb = 1.2 * pattern[k - first][1]
+        outp, outn = 0.6 + yv / 2, 0.6 - yv / 2
+        if swap:
+            outp, outn = outn, outp
+        ready = logic(t, [rdy[0] + 0.3e-9], pdr)
+        pd = logic(t, pdr, [t0])
+        rows.append([t, clk, pd, ready, 0.6 + vin / 2, 0.6 - vin / 2, 0.9, 0.3, dfb, outp, outn])
+    write(path, ["time", "clk", "pd", "ready", "inp", "inn", "vrefp", "vrefn", "dfb", "outp", "outn"], rows)
+    return pattern
+
+
+def test_function_ideal_is_near_zero(tmp_path):
+    p = tmp_path / "f.dat"
+    integrator_wave(p)
+    f = figures.function_error(read_wrdata(p), 1)
+    assert f["error_pct"] < 0.01
+    assert f["steps"] == 6
+
+
+def test_function_offset_gives_known_error(tmp_path):
+    p = tmp_path / "f.dat"
+    integrator_wave(p, y_offset=0.006)          # 6 mV of 0.6 V = 1 %
+    f = figures.function_error(read_wrdata(p), 1)
+    assert f["error_pct"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_function_gain_error_gives_known_error(tmp_path):
+    p = tmp_path / "f.dat"
+    pat = integrator_wave(p, gain=0.51)
+    y, worst = 0.0, 0.0
+    for vin, d in pat:
+        y += 0.01 * (vin - (0.6 if d else -0.6))
+        worst = max(worst, abs(y))
+    f = figures.function_error(read_wrdata(p), 1)
+    assert f["error_pct"] == pytest.approx(100 * worst / 0.6, rel=0.02)
+
+
+def test_function_swapped_outputs_fail_the_row(tmp_path):
+    p = tmp_path / "f.dat"
+    integrator_wave(p, swap=True)
+    assert figures.function_error(read_wrdata(p), 1)["error_pct"] > 50
+
+
+def test_function_wrong_burst_count_fails(tmp_path):
+    p = tmp_path / "f.dat"
+    integrator_wave(p)
+    with pytest.raises(WaveError, match="READY rose 1 times"):
+        figures.function_error(read_wrdata(p), 2)
+
+
+def test_function_missing_vector_fails(tmp_path):
+    p = tmp_path / "f.dat"
+    write(p, ["time", "clk"], [[0, 0], [1e-9, 1.2], [2e-9, 0]])
+    with pytest.raises(WaveError, match="not in waveform"):
+        figures.function_error(read_wrdata(p), 1)
+
+# ---------------------------------------------------------------- settle
+
+def settle_wave(path, tau_up, tau_down, up_first=True):
+    """Two stretched (1 us) integrate phases, each an exponential step of 0.6 V."""
+    t_a, t_b = 200e-9, 1400e-9
+    ts = times(2700e-9, 0.25e-9)
+    steps = [(t_a, 0.6, tau_up), (t_b, -0.6, tau_down)] if up_first else \
+            [(t_a, -0.6, tau_down), (t_b, 0.6, tau_up)]
+    rows = []
+    for t in ts:
+        y = -0.3 if up_first else 0.3
+        for t0, s, tau in steps:
+            if t >= t0:
+                y += s * (1 - math.exp(-(t - t0) / tau))
+        p2d = logic(t, [t_a - 0.5e-9, t_b - 0.5e-9], [t_a + 1e-6, t_b + 1e-6])
+        rows.append([t, p2d, 0.6 + y / 2, 0.6 - y / 2])
+    write(path, ["time", "p2d", "outp", "outn"], rows)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_settle_known_tau_and_worst_of_both(tmp_path, up_first):
+    p = tmp_path / "s.dat"
+    settle_wave(p, tau_up=10e-9, tau_down=20e-9, up_first=up_first)
+    f = figures.settle(read_wrdata(p))
+    # slower direction: tau = 20 ns; error at 100 ns = exp(-5) (t0 is 0.5 ns before the edge)
+    assert f["error_pct"] == pytest.approx(100 * math.exp(-100 / 20), rel=0.05)
+    assert f["t_settle_ns"] == pytest.approx(20 * math.log(1000), rel=0.03)
+    assert f["error_up_pct"] < f["error_down_pct"]
+
+
+def test_settle_needs_both_directions(tmp_path):
+    p = tmp_path / "s.dat"
+    ts = times(1500e-9, 0.5e-9)
+    rows = [[t, logic(t, [200e-9], [1200e-9]), 0.6 + (0.3 if t > 210e-9 else -0.3) / 2,
+             0.6 - (0.3 if t > 210e-9 else -0.3) / 2] for t in ts]
+    write(p, ["time", "p2d", "outp", "outn"], rows)
+    with pytest.raises(WaveError, match="need one up and one down"):
+        figures.settle(read_wrdata(p))
+
+# ---------------------------------------------------------------- wakeup
+
+def wakeup_wave(path, first_good):
+    """PD falls at 100 ns; alternating steps of +-0.15 V from the 6th rising edge on; steps
+    before `first_good` carry a 1 mV error (0.67 %), later ones are exact."""
+    t_pd = 100e-9
+    rises = [t_pd + 50e-9 + k * T for k in range(24)]
+    falls = [r + T / 2 for r in rises]
+    ys, y = {}, 0.0
+    for k in range(6, 24):
+        s = 0.15 if k % 2 == 0 else -0.15
+        y += s + (0.001 if k < first_good else 0.0)
+        ys[k] = y
+    rows = []
+    for t in times(rises[-1] + 20e-9):
+        done = [k for k in ys if falls[k - 1] + 10e-9 <= t]
+        yv = ys[max(done)] if done else 0.0
+        rows.append([t, logic(t, rises, falls), logic(t, [], [t_pd]), 0.6 + yv / 2, 0.6 - yv / 2])
+    write(path, ["time", "clk", "pd", "outp", "outn"], rows)
+    return rises
+
+
+@pytest.mark.parametrize("first_good", [8, 11])
+def test_wakeup_first_settled_step(tmp_path, first_good):
+    p = tmp_path / "w.dat"
+    rises = wakeup_wave(p, first_good)
+    f = figures.wakeup(read_wrdata(p))
+    assert f["t_ns"] == pytest.approx((rises[first_good] - 100e-9) * 1e9, abs=2)
+    assert f["step_ss_v"] == pytest.approx(0.15, rel=1e-3)
+
+# ---------------------------------------------------------------- startup
+
+def startup_wave(path, t_i, t_cm):
+    """OTA current ramps to 60 uA by t_i; output CM reaches 0.6 V at t_cm (both after PD falls at 1 us)."""
+    t_pd = 1e-6
+    rises = [t_pd + 50e-9 + k * T for k in range(40)]
+    falls = [r + T / 2 for r in rises]
+    rows = []
+    for t in times(rises[-1] + 10e-9, 1e-9):
+        i = 60e-6 * min(1.0, max(0.0, (t - t_pd) / (t_i - t_pd)))
+        cm = 0.6 * min(1.0, max(0.0, (t - t_pd) / (t_cm - t_pd)))
+        rows.append([t, logic(t, rises, falls), logic(t, [], [t_pd]), i, cm, cm])
+    write(path, ["time", "clk", "pd", "iota", "outp", "outn"], rows)
+
+
+@pytest.mark.parametrize("t_i,t_cm,expect_us", [(3e-6, 2e-6, 1.8), (2e-6, 4e-6, 2.85)])
+def test_startup_takes_the_later_of_current_and_cm(tmp_path, t_i, t_cm, expect_us):
+    p = tmp_path / "s.dat"
+    startup_wave(p, t_i, t_cm)
+    f = figures.startup(read_wrdata(p))
+    # current within 10 % from 0.9 of its ramp; CM within 25 mV from 1 - 0.025/0.6 of its ramp;
+    # the figure is quantised to clock cycles (250 ns)
+    assert f["t_us"] == pytest.approx(expect_us, abs=0.26)
+    assert f["i_ota_ua"] == pytest.approx(60, rel=1e-3)
+
+
+def test_startup_dead_ota_fails(tmp_path):
+    p = tmp_path / "s.dat"
+    rises = [1.05e-6 + k * T for k in range(20)]
+    rows = [[t, logic(t, rises, [r + T / 2 for r in rises]), logic(t, [], [1e-6]), 0.0, 0.6, 0.6]
+            for t in times(6e-6, 1e-9)]
+    write(p, ["time", "clk", "pd", "iota", "outp", "outn"], rows)
+    with pytest.raises(WaveError, match="never started"):
+        figures.startup(read_wrdata(p))
+
+
+def test_cli_prints_figures_and_fails_on_garbage(tmp_path, capsys):
+    p = tmp_path / "g.dat"
+    p.write_text("time a\n0 1\n1 nope\n2 2\n")
+    assert figures.main(["settle", str(p)]) == 1
+    assert "measurement failed" in capsys.readouterr().out
