@@ -6,5 +6,5 @@ Xclk  clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b vddd vss clkgen
 Xbias ibias pd vbn vbcn vbcp ibcm vdda vss bias
 Xcore vinp vinn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcore vss core
 Xsc   inp inn vinp vinn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db rst
-+     vdda vss scnet
++     vdda vddd vss scnet
 .ends tb_blocks

@@ -1,10 +1,12 @@
 * Bench fixture shared by the whole-circuit decks (bench, not IP; architecture, section Benches).
 * tb_refs: VCMI, VCMO, VREFP, VREFN from ideal bench sources through 100 ohm, 10 pF decoupling.
-.subckt tb_refs vcmi vcmo vrefp vrefn vss
+* vrp/vrn: the DAC references, 0.9/0.3 V (the 0.6 V settling step) unless a deck sets the working
+* levels 0.71/0.49 V of the second-order loop (model/loop2.py).
+.subckt tb_refs vcmi vcmo vrefp vrefn vss vrp=0.9 vrn=0.3
 Vcmi  cmi_s vss 0.75
 Vcmo  cmo_s vss 0.6
-Vrp   rp_s  vss 0.9
-Vrn   rn_s  vss 0.3
+Vrp   rp_s  vss {vrp}
+Vrn   rn_s  vss {vrn}
 Rcmi  cmi_s vcmi  100
 Rcmo  cmo_s vcmo  100
 Rrp   rp_s  vrefp 100

@@ -14,6 +14,7 @@ each DFB so that |y| stays least (the benches' measurement computes the ideal fr
 """
 import math
 import os
+import sys
 
 T = 250e-9              # 4 MHz
 EDGE = 1e-9             # logic and input edges
@@ -21,6 +22,10 @@ FIRST = 100e-9          # first CLK rising edge after PD falls
 RST_EDGE = 4            # rst falls on this rising edge after PD falls, READY on the next
 VCM_IN = 0.6            # input common mode (0.6 V +- 0.15 V a side)
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import loop2  # noqa: E402  the ideal second-order loop: DFB as a real modulator sets it
+
+VD_WORK = 0.22          # V: working DAC level VREFP - VREFN (0.71 / 0.49 V), model/loop2.py
 
 
 class Wave:
@@ -62,8 +67,9 @@ def plan_dfb(vins, y0=0.0):
 class Stim:
     """The sources of one bench, built burst by burst."""
 
-    def __init__(self):
+    def __init__(self, rst=False):
         self.clk, self.pd, self.dfb = Wave(LO), Wave(HI), Wave(LO)
+        self.rst = Wave(HI) if rst else None   # benches without the sequencer drive rst
         self.vin = Wave(0.0)
         self.ns2, self.ns1 = Wave(LO), Wave(LO)      # next stage: samples in p2, dumps in p1
         self.t = 0.0
@@ -76,9 +82,13 @@ class Stim:
         for k, (vin, dfb) in enumerate(cycles):
             p2 = 1e-6 if k in stretch else T / 2
             self.clk.set(t, HI)
+            if self.rst and k == RST_EDGE:
+                self.rst.set(t + 0.3e-9, LO)         # as the sequencer's flop does
             self.ns2.set(t - 0.5e-9 if k else t, LO)
             self.ns1.set(t + 3e-9, HI)
-            self.dfb.set(t + 40e-9, HI if dfb else LO)
+            # DFB as a quantiser sets it: just after the CLK edge that ends the previous p2,
+            # while p2 and p2d are still high (scnet latches it in p1)
+            self.dfb.set(t + 0.3e-9, HI if dfb else LO)
             self.clk.set(t + T / 2, LO)
             self.ns1.set(t + T / 2 - 0.5e-9, LO)
             self.ns2.set(t + T / 2 + 3e-9, HI)
@@ -87,6 +97,8 @@ class Stim:
         self.clk.set(t, HI)
         self.ns2.set(t - 0.5e-9, LO)
         self.pd.set(t + 60e-9, HI)                   # PD rises in p1; the clock then stops low
+        if self.rst:
+            self.rst.set(t + 61e-9, HI)
         self.clk.set(t + T / 2, LO)
         return t + T / 2
 
@@ -101,6 +113,8 @@ class Stim:
                  "Rinp  inp_s  inp 200", "Rinn  inn_s  inn 200",
                  f"Vns2  ns2    0 {self.ns2.pwl()}", f"Vns1  ns1    0 {self.ns1.pwl()}",
                  "Bns2b ns2b   0 V={vddd}-v(ns2)", "Bns1b ns1b   0 V={vddd}-v(ns1)"]
+        if self.rst:
+            lines += [f"Vrst  rst_s  0 {self.rst.pwl()}", "Rrst  rst_s  rst 50"]
         return "\n".join(lines) + "\n"
 
 
@@ -118,8 +132,17 @@ def function_cycles(n, phase):
     return [(0.0, 0)] * RST_EDGE + list(zip(vins, dfbs))
 
 
-def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=()):
-    s = Stim()
+def loop_cycles(n, amp, cycles_per_sample):
+    """RST_EDGE reset cycles, then n cycles of a sine of amplitude amp (differential) with the
+    DFB bits of the ideal second-order loop at the working DAC level VD_WORK."""
+    vins = [round(v, 4) for v in loop2.sine(amp, cycles_per_sample, n)]
+    x1, y = loop2.loop(vins, VD_WORK)
+    assert max(abs(x) for x in x1) <= 0.3 + 1e-9
+    return [(0.0, 0)] * RST_EDGE + [(v, 1 if b > 0 else 0) for v, b in zip(vins, y)]
+
+
+def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=(), rst=False):
+    s = Stim(rst)
     t = t0
     for cycles in bursts:
         # the input of each cycle is set in the p2 before it; the first one at PD falling
@@ -127,15 +150,18 @@ def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=()):
         t = s.burst(t, shifted(cycles), stretch) + gap
     with open(os.path.join(HERE, "stim", f"{name}.inc"), "w") as f:
         f.write(s.text(title))
-        f.write(f"* record ends: {t*1e9:.0f} ns\n")
+        f.write(f"* PD rises last at {s.pd.pts[-1][0]*1e9:.0f} ns; record ends: {t*1e9:.0f} ns\n")
     return t
 
 
 def main():
     build("top_tt", [function_cycles(12, 0), function_cycles(12, 5)],
           "two bursts: wake-up, 12 integrate phases of a pattern, power-down")
-    build("top", [function_cycles(12, 0)],
-          "one burst: wake-up, 12 integrate phases of a pattern, power-down")
+    # top runs at the working references (VREFP/VREFN 0.71/0.49 V, set in the deck) with the
+    # bits of the ideal second-order loop and an input of half the DAC level
+    build("top", [loop_cycles(12, 0.5 * VD_WORK, 1 / 11)],
+          "one burst at the working references: wake-up, 12 integrate phases with the bits of "
+          "the ideal second-order loop, power-down")
     # settle: y to -0.3 V, then a stretched (1 us) p2 stepping +0.6 V and one stepping -0.6 V
     st = [(0.0, 0)] * RST_EDGE + [(0.0, 1), (0.6, 0), (-0.6, 1), (0.6, 1), (0.0, 1)]
     build("settle", [st], "0.6 V differential steps up and down in stretched integrate phases",
@@ -144,6 +170,13 @@ def main():
     alt = [(-0.3, 0) if k % 2 == 0 else (0.3, 1) for k in range(RST_EDGE + 20)]
     build("wakeup", [alt], "wake-up from a long power-down, alternating input", t0=300e-9)
     build("active", [function_cycles(12, 2)], "one burst for the active current")
+    # benches of the blocks without the sequencer (benches/blocks.inc): rst from the bench
+    build("cm", [alt[:RST_EDGE + 10]], "common mode: reset, then 10 cycles of alternating steps",
+          t0=60e-9, rst=True)
+    build("startup", [alt[:RST_EDGE + 22]], "start-up: PD falls 1.5 us after the supplies ramp",
+          t0=1.5e-6, rst=True)
+    build("slew", [st], "0.6 V differential steps up and down in stretched integrate phases",
+          stretch=(RST_EDGE + 1, RST_EDGE + 2), rst=True)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ Xclk  clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b vddd vss clkgen
 Xbias ibias pd vbn vbcn vbcp ibcm vdda vss bias
 Xcore vinp vinn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vdda vss core
 Xsc   inp inn vinp vinn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db rst
-+     vdda vss scnet
++     vdda vddd vss scnet
 * Wire-load estimates between blocks (delete each once the blocks it joins are drawn and
 * extracted together): phase lines run ~100 um from clkgen across scnet (~0.1 fF/um on metal2),
 * bias lines ~60 um, rst ~100 um to scnet, cmfb and clkgen.

@@ -112,31 +112,45 @@ def settle(w):
             "step_up_v": out["up"][2], "step_down_v": out["down"][2]}
 
 
-def wakeup(w, late=4):
+def wakeup(w, late=4, suffix=""):
     """From PD falling to the end of the first integrate phase whose step is within 0.1 % of
-    the steady-state step. The input alternates, so steps alternate in sign: each step is judged
-    against the mean of the last `late` steps of its own parity."""
+    the steady-state step (t_ns), and the worst error of the step that ends as READY rises and
+    of every later one (ready_err_pct, % of the steady-state step): READY must not rise before
+    the steps are accurate. The input alternates, so steps alternate in sign: each step is judged
+    against the mean of the last `late` steps of its own parity. suffix picks one of several
+    circuits in the file (vectors outp<suffix>, outn<suffix>, ready<suffix>)."""
     t = column(w, "time")
     clk, pd = column(w, "clk"), column(w, "pd")
-    y = _diff(w, "outp", "outn")
+    y = _diff(w, "outp" + suffix, "outn" + suffix)
+    ready = column(w, "ready" + suffix)
     pdf = crossings(t, pd, _thr(pd), False)
     if len(pdf) != 1:
         raise WaveError(f"PD fell {len(pdf)} times; the bench wakes once")
     ends = [e for e in crossings(t, clk, _thr(clk), True) if e > pdf[0] and e + 1e-9 < t[-1]]
     if len(ends) < 2 * late + 4:
         raise WaveError(f"only {len(ends)} clock cycles after PD fell")
+    rdy = crossings(t, ready, _thr(ready), True)
+    if len(rdy) != 1:
+        raise WaveError(f"READY rose {len(rdy)} times; the bench wakes once")
+    near = [i for i, e in enumerate(ends) if abs(e - rdy[0]) <= 5e-9]
+    if len(near) != 1 or near[0] < 1:
+        raise WaveError(f"READY rose at {rdy[0]*1e9:.1f} ns, not on an integrate phase's end")
     ys = [sample(t, y, e - 0.5e-9) for e in ends]
-    steps = [b - a for a, b in zip(ys, ys[1:])]
+    steps = [b - a for a, b in zip(ys, ys[1:])]     # steps[i] ends at ends[i + 1]
     ref = {}
     for par in (0, 1):
         tail = [s for i, s in enumerate(steps) if i % 2 == par][-late:]
         ref[par] = sum(tail) / len(tail)
     if abs(ref[0]) < 0.05 or abs(ref[1]) < 0.05 or ref[0] * ref[1] > 0:
         raise WaveError(f"late steps {ref[0]:.4f} / {ref[1]:.4f} V do not alternate")
-    for i, s in enumerate(steps):
-        if abs(s - ref[i % 2]) <= SETTLE_TOL * abs(ref[i % 2]):
-            return {"t_ns": (ends[i + 1] - pdf[0]) * 1e9, "step_ss_v": abs(ref[i % 2])}
-    raise WaveError("no step came within 0.1 % of the steady-state step")
+    err = [abs(s - ref[i % 2]) / abs(ref[i % 2]) for i, s in enumerate(steps)]
+    first = next((i for i, e in enumerate(err) if e <= SETTLE_TOL), None)
+    if first is None:
+        raise WaveError("no step came within 0.1 % of the steady-state step")
+    return {"t_ns": (ends[first + 1] - pdf[0]) * 1e9,
+            "ready_err_pct": 100 * max(err[near[0] - 1:]),
+            "t_ready_ns": (rdy[0] - pdf[0]) * 1e9,
+            "step_ss_v": abs(ref[first % 2])}
 
 
 def _cycle_means(t, v, edges):
@@ -176,11 +190,23 @@ def startup(w, vcm=0.6, cm_tol=0.025, i_tol=0.10, late=4):
             "i_ota_ua": iset * 1e6, "vcm_v": sum(cmm[-late:]) / late}
 
 
+def _worst_of(w, fn, duts):
+    """fn on each circuit named by a suffix; the highest value of each figure, and each circuit's."""
+    names = duts.split(",") if duts else [""]
+    per = {n: fn(w, suffix=n) for n in names}
+    out = {k: max(f[k] for f in per.values()) for k in per[names[0]]}
+    if len(names) > 1:
+        for n, f in per.items():
+            out.update({f"{k}{n}": v for k, v in f.items()})
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=["function", "settle", "wakeup", "startup"])
     ap.add_argument("file")
     ap.add_argument("--bursts", type=int, default=1)
+    ap.add_argument("--duts", default="", help="wakeup: comma-separated suffixes of several circuits; the worst is printed, and each")
     a = ap.parse_args(argv)
     path = a.file
     if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
@@ -188,7 +214,7 @@ def main(argv=None):
     try:
         w = read_wrdata(path)
         figs = {"function": lambda: function_error(w, a.bursts), "settle": lambda: settle(w),
-                "wakeup": lambda: wakeup(w), "startup": lambda: startup(w)}[a.what]()
+                "wakeup": lambda: _worst_of(w, wakeup, a.duts), "startup": lambda: startup(w)}[a.what]()
     except WaveError as e:
         print(f"measurement failed: {e}")
         return 1

@@ -181,9 +181,10 @@ def test_settle_needs_both_directions(tmp_path):
 
 # ---------------------------------------------------------------- wakeup
 
-def wakeup_wave(path, first_good):
+def wakeup_wave(path, first_good, ready_at=6, suffix="", ready_delay=0.3e-9):
     """PD falls at 100 ns; alternating steps of +-0.15 V from the 6th rising edge on; steps
-    before `first_good` carry a 1 mV error (0.67 %), later ones are exact."""
+    before `first_good` carry a 1 mV error (0.67 %), later ones are exact; READY rises on the
+    rising edge `ready_at`."""
     t_pd = 100e-9
     rises = [t_pd + 50e-9 + k * T for k in range(24)]
     falls = [r + T / 2 for r in rises]
@@ -196,8 +197,9 @@ def wakeup_wave(path, first_good):
     for t in times(rises[-1] + 20e-9):
         done = [k for k in ys if falls[k - 1] + 10e-9 <= t]
         yv = ys[max(done)] if done else 0.0
-        rows.append([t, logic(t, rises, falls), logic(t, [], [t_pd]), 0.6 + yv / 2, 0.6 - yv / 2])
-    write(path, ["time", "clk", "pd", "outp", "outn"], rows)
+        rows.append([t, logic(t, rises, falls), logic(t, [], [t_pd]), 0.6 + yv / 2, 0.6 - yv / 2,
+                     logic(t, [rises[ready_at] + ready_delay], [])])
+    write(path, ["time", "clk", "pd", "outp" + suffix, "outn" + suffix, "ready" + suffix], rows)
     return rises
 
 
@@ -208,6 +210,39 @@ def test_wakeup_first_settled_step(tmp_path, first_good):
     f = figures.wakeup(read_wrdata(p))
     assert f["t_ns"] == pytest.approx((rises[first_good] - 100e-9) * 1e9, abs=2)
     assert f["step_ss_v"] == pytest.approx(0.15, rel=1e-3)
+    # READY on edge 6, before the steps are good: the 1 mV error shows, 0.67 % of 0.15 V
+    assert f["ready_err_pct"] == pytest.approx(100 * 0.001 / 0.15, rel=0.02)
+
+
+@pytest.mark.parametrize("ready_at,err", [(8, 0.0), (7, 100 * 0.001 / 0.15), (10, 0.0)])
+def test_wakeup_judges_steps_from_ready_on(tmp_path, ready_at, err):
+    # steps good from edge 8: READY on 7 takes the bad step ending there as valid
+    p = tmp_path / "w.dat"
+    wakeup_wave(p, 8, ready_at)
+    f = figures.wakeup(read_wrdata(p))
+    assert f["ready_err_pct"] == pytest.approx(err, abs=0.01)
+
+
+def test_wakeup_ready_off_edge_fails(tmp_path):
+    p = tmp_path / "w.dat"
+    wakeup_wave(p, 8, ready_at=6, ready_delay=60e-9)
+    with pytest.raises(WaveError):
+        figures.wakeup(read_wrdata(p))
+
+
+def test_wakeup_worst_of_two_circuits(tmp_path):
+    # two circuits: "_a" good from edge 8, "_b" from edge 11; the worst (later) is printed
+    pa, pb = tmp_path / "a.dat", tmp_path / "b.dat"
+    rises = wakeup_wave(pa, 8, suffix="_a")
+    wakeup_wave(pb, 11, suffix="_b")
+    la, lb = open(pa).read().splitlines(), open(pb).read().splitlines()
+    merged = [a + " " + " ".join(b.split()[3:]) for a, b in zip(la, lb)]
+    pm = tmp_path / "m.dat"
+    pm.write_text("\n".join(merged) + "\n")
+    for order in ("_a,_b", "_b,_a"):
+        f = figures._worst_of(read_wrdata(pm), figures.wakeup, order)
+        assert f["t_ns"] == pytest.approx((rises[11] - 100e-9) * 1e9, abs=2)
+        assert f["t_ns_a"] == pytest.approx((rises[8] - 100e-9) * 1e9, abs=2)
 
 # ---------------------------------------------------------------- startup
 
