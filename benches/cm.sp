@@ -1,0 +1,41 @@
+cm: output common mode after the switched-capacitor CMFB has settled, untrimmed
+* The analog blocks without the sequencer (blocks.inc: clock generator, bias, core, switches),
+* rst from the bench: PD falls at 60 ns, rst falls on the 4th CLK rising edge after (the CMFB
+* precharged by the rst tie), then 10 cycles of alternating steps (+-0.15 V), the next stage
+* loading each output. Mismatch acts in the samples that signoff runs.
+* vcm_err_mv: output common mode minus 0.6 V at the end of the last integrate phase.
+* vcm_drift_mv: how far it moved over the last cycle (end of the last integrate phase against the
+* one before): the CMFB has settled only where this is small (the refresh leaves Cc/(Cc+Cr) of an
+* error per cycle). vcmfb_vbcm_mv: vcmfb - vbcm there (the CMFB's correction).
+.include ../ip/core.spice
+.include blocks.inc
+.include front.inc
+.include stim/cm.inc
+Vdda  vdda 0 {vdd}
+Vddd  vddd 0 {vddd}
+Vsib  vsib 0 {vdd}
+Xref  vcmi vcmo vrefp vrefn 0 tb_refs
+Xib   ibias_s vsib tb_ibias
+Vib   ibias_s ibias 0
+Xdut  inp inn outp outn vcmi vcmo vrefp vrefn dfb clk pd rst ibias vdda vdda vddd 0 tb_blocks
+Xnp   outp ns2 ns2b ns1 ns1b vddd 0 tb_next
+Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn) v(xdut.xcore.vcmfb) v(xdut.xcore.vbcm)
+tran 0.5n 3.67u
+* CLK rising edge 14 after PD falls (rise=15 counts from the first) ends the last integrate phase
+meas tran t_end when v(clk)=0.5 rise=15
+let t_a = t_end - 0.5n
+let t_b = t_end - 250.5n
+let ocm = v(outp) + v(outn)
+let fbd = v(xdut.xcore.vcmfb) - v(xdut.xcore.vbcm)
+meas tran cm_a find ocm at=$&t_a
+meas tran cm_b find ocm at=$&t_b
+meas tran fb_a find fbd at=$&t_a
+let vcm_err_mv = (cm_a / 2 - 0.6) * 1000
+let vcm_drift_mv = abs(cm_a - cm_b) / 2 * 1000
+let vcmfb_vbcm_mv = fb_a * 1000
+print vcm_err_mv vcm_drift_mv vcmfb_vbcm_mv
+.endc
+.end

@@ -1,0 +1,39 @@
+slew: slew figure of merit with 20 pF on each output
+* The analog blocks (blocks.inc), rst from the bench, 20 pF on each output (bench load, in place
+* of the next stage). One integrate phase, stretched to 1 us, steps the differential output
+* -0.3 -> +0.3 V. sr_vus: 20-80 % of that step over its time; iq_ua: the OTA's supply current (the
+* core on its own pin) at rest, late in the sampling phase before the step;
+* fom = sr_vus x 20 pF / (iq_ua x vdd), in V/us*pF/uW.
+.include ../ip/core.spice
+.include blocks.inc
+.include front.inc
+.include stim/slew.inc
+.param cslew=20p
+Vdda  vdda 0 {vdd}
+Vcore vcore 0 {vdd}
+Vddd  vddd 0 {vddd}
+Vsib  vsib 0 {vdd}
+Xref  vcmi vcmo vrefp vrefn 0 tb_refs
+Xib   ibias_s vsib tb_ibias
+Vib   ibias_s ibias 0
+Xdut  inp inn outp outn vcmi vcmo vrefp vrefn dfb clk pd rst ibias vdda vcore vddd 0 tb_blocks
+Clp   outp 0 {cslew}
+Cln   outn 0 {cslew}
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn) i(vcore)
+tran 0.5n 2.6u
+* the stretched integrate phase is cycle 5: its p2 starts at CLK's 6th falling edge
+meas tran t_p2 when v(clk)=0.5 fall=6
+let t_q1 = t_p2 - 40n
+let t_q2 = t_p2 - 5n
+meas tran iq avg i(vcore) from=$&t_q1 to=$&t_q2
+let yd = v(outp) - v(outn)
+meas tran t20 when yd=-0.18 rise=1 from=$&t_p2
+meas tran t80 when yd=0.18 rise=1 from=$&t_p2
+let sr_vus = 0.36 / (t80 - t20) / 1e6
+let iq_ua = -iq * 1e6
+let fom = sr_vus * 20 / (iq_ua * @vdda[dc])
+print sr_vus iq_ua fom
+.endc
+.end

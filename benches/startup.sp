@@ -1,0 +1,36 @@
+startup: first wake-up after power-on with every node at 0 V
+* The analog blocks (blocks.inc) with the sequencer's gate netlist: the supplies ramp from 0 to
+* their corner's value in 1 us with every node at 0 V (uic) and PD high; PD falls at 1.5 us.
+* meas/figures.py (startup) prints t_us: from PD falling until the OTA's supply current (the core
+* on its own supply pin, mean per clock cycle) stays within 10 % of its settled value and the
+* output common mode within 25 mV of 0.6 V.
+.include ../ip/core.spice
+.include blocks.inc
+.include ../build/rtl/wake_seq.spice
+.include front.inc
+.include stim/startup.inc
+Vdda  vdda  0 PWL(0 0 1u {vdd})
+Vcore vcore 0 PWL(0 0 1u {vdd})
+Vddd  vddd  0 PWL(0 0 1u {vddd})
+Vsib  vsib  0 PWL(0 0 1u {vdd})
+Xref  vcmi vcmo vrefp vrefn 0 tb_refs
+Xib   ibias_s vsib tb_ibias
+Vib   ibias_s ibias 0
+Xseq  clk pd rst ready vddd 0 wake_seq
+Xdut  inp inn outp outn vcmi vcmo vrefp vrefn dfb clk pd rst ibias vdda vcore vddd 0 tb_blocks
+Xnp   outp ns2 ns2b ns1 ns1b vddd 0 tb_next
+Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
+.control
+set num_threads=1
+save v(clk) v(pd) v(outp) v(outn) i(vcore)
+tran 0.5n 7.6u uic
+let clk = v(clk)
+let pd = v(pd)
+let outp = v(outp)
+let outn = v(outn)
+let iota = -i(vcore)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat clk pd outp outn iota
+.endc
+.end

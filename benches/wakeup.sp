@@ -1,0 +1,55 @@
+wakeup: from PD falling to the first integrate phase settled within 0.1 %, from a long power-down
+* Two whole integrators side by side on the same sources (review R3): after a long power-down the
+* held CMFB nodes may have leaked anywhere, so one starts with vcmfb and the refresh capacitors'
+* plates at 0 V (_lo) and the other at VDDA (_hi). PD falls at 300 ns; the input alternates so
+* that the steps alternate +-0.15 V. meas/figures.py (wakeup) prints t_ns (the row), and
+* ready_err_pct: the worst error of the step that ends as READY rises and of every later one, as a
+* share of the steady-state step (READY must not rise on an inaccurate step), for the worse
+* circuit and each. The deck prints vcmfb - vbcm as rst falls (the rst tie's precharge).
+.include ../ip/core.spice
+.include ../ip/integrator.spice
+.include ../build/rtl/wake_seq.spice
+.include front.inc
+.include stim/wakeup.inc
+Vdda  vdda 0 {vdd}
+Vddd  vddd 0 {vddd}
+Vsib  vsib 0 {vdd}
+Xref  vcmi vcmo vrefp vrefn 0 tb_refs
+Xiba  iba_s vsib tb_ibias
+Xibb  ibb_s vsib tb_ibias
+Vita  iba_s ibias_lo 0
+Vitb  ibb_s ibias_hi 0
+Xlo   inp inn outp_lo outn_lo vcmi vcmo vrefp vrefn dfb clk pd ready_lo ibias_lo vdda vddd 0 integrator
+Xhi   inp inn outp_hi outn_hi vcmi vcmo vrefp vrefn dfb clk pd ready_hi ibias_hi vdda vddd 0 integrator
+Xnpl  outp_lo ns2 ns2b ns1 ns1b vddd 0 tb_next
+Xnnl  outn_lo ns2 ns2b ns1 ns1b vddd 0 tb_next
+Xnph  outp_hi ns2 ns2b ns1 ns1b vddd 0 tb_next
+Xnnh  outn_hi ns2 ns2b ns1 ns1b vddd 0 tb_next
+.include wakeup_ic.inc
+.control
+set num_threads=1
+save v(clk) v(pd) v(outp_lo) v(outn_lo) v(ready_lo) v(outp_hi) v(outn_hi) v(ready_hi)
++ v(xlo.rst) v(xhi.rst) v(xlo.xcore.vcmfb) v(xlo.xcore.vbcm) v(xhi.xcore.vcmfb) v(xhi.xcore.vbcm)
+tran 0.5n 6.4u
+meas tran t_rst_lo when v(xlo.rst)=0.5 fall=1
+meas tran t_rst_hi when v(xhi.rst)=0.5 fall=1
+meas tran cm_lo find v(xlo.xcore.vcmfb) at=$&t_rst_lo
+meas tran bm_lo find v(xlo.xcore.vbcm) at=$&t_rst_lo
+meas tran cm_hi find v(xhi.xcore.vcmfb) at=$&t_rst_hi
+meas tran bm_hi find v(xhi.xcore.vbcm) at=$&t_rst_hi
+let vcmfb_rst_lo_mv = (cm_lo - bm_lo) * 1000
+let vcmfb_rst_hi_mv = (cm_hi - bm_hi) * 1000
+print vcmfb_rst_lo_mv vcmfb_rst_hi_mv
+let clk = v(clk)
+let pd = v(pd)
+let outp_lo = v(outp_lo)
+let outn_lo = v(outn_lo)
+let ready_lo = v(ready_lo)
+let outp_hi = v(outp_hi)
+let outn_hi = v(outn_hi)
+let ready_hi = v(ready_hi)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat clk pd outp_lo outn_lo ready_lo outp_hi outn_hi ready_hi
+.endc
+.end
