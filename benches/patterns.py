@@ -19,7 +19,7 @@ import sys
 T = 250e-9              # 4 MHz
 EDGE = 1e-9             # logic and input edges
 FIRST = 100e-9          # first CLK rising edge after PD falls
-RST_EDGE = 4            # rst falls on this rising edge after PD falls, READY on the next
+RST_EDGE = 3            # rst falls on this rising edge after PD falls (from 0), READY on the next
 VCM_IN = 0.6            # input common mode (0.6 V +- 0.15 V a side)
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
