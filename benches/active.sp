@@ -19,7 +19,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(ready) i(vdda) i(vddd) i(vib)
-tran 0.5n 3.6u
+tran 0.5n 3.4u
 meas tran t_ready when v(ready)=0.5 rise=1
 let t_a = t_ready
 let t_b = t_ready + 2u

@@ -22,14 +22,14 @@ Xnp   outp ns2 ns2b ns1 ns1b vddd 0 tb_next
 Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.xcore.vcmfb) v(xdut.xcore.vbcm)
-tran 0.5n 3.67u
-* CLK rising edge 14 after PD falls (rise=15 counts from the first) ends the last integrate phase
-meas tran t_end when v(clk)=0.5 rise=15
+save v(clk) v(outp) v(outn) v(xdut.xcore.vcmfb) v(xdut.ibcm)
+tran 0.5n 3.45u
+* the last CLK rising edge before PD rises ends the last integrate phase
+meas tran t_end when v(clk)=0.5 rise=last
 let t_a = t_end - 0.5n
 let t_b = t_end - 250.5n
 let ocm = v(outp) + v(outn)
-let fbd = v(xdut.xcore.vcmfb) - v(xdut.xcore.vbcm)
+let fbd = v(xdut.xcore.vcmfb) - v(xdut.ibcm)
 meas tran cm_a find ocm at=$&t_a
 meas tran cm_b find ocm at=$&t_b
 meas tran fb_a find fbd at=$&t_a

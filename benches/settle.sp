@@ -21,7 +21,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn) v(xdut.p2d)
-tran 0.2n 4.4u
+tran 0.2n 4.15u
 let clk = v(clk)
 let pd = v(pd)
 let outp = v(outp)

@@ -23,8 +23,8 @@ Cln   outn 0 {cslew}
 set num_threads=1
 save v(clk) v(outp) v(outn) i(vcore)
 tran 0.5n 2.6u
-* the stretched integrate phase is cycle 5: its p2 starts at CLK's 6th falling edge
-meas tran t_p2 when v(clk)=0.5 fall=6
+* the stretched integrate phase is cycle 4 (the first after reset steps to -0.3 V): its p2 starts at CLK's 5th falling edge
+meas tran t_p2 when v(clk)=0.5 fall=5
 let t_q1 = t_p2 - 40n
 let t_q2 = t_p2 - 5n
 meas tran iq avg i(vcore) from=$&t_q1 to=$&t_q2

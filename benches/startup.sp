@@ -23,7 +23,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn) i(vcore)
-tran 0.5n 7.6u uic
+tran 0.5n 7.4u uic
 let clk = v(clk)
 let pd = v(pd)
 let outp = v(outp)

@@ -19,7 +19,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(inp) v(inn) v(vrefp) v(vrefn) v(dfb) v(outp) v(outn)
-tran 0.5n 4.5u
+tran 0.5n 4.2u
 let clk = v(clk)
 let pd = v(pd)
 let ready = v(ready)

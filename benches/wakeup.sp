@@ -29,14 +29,14 @@ Xnnh  outn_hi ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp_lo) v(outn_lo) v(ready_lo) v(outp_hi) v(outn_hi) v(ready_hi)
-+ v(xlo.rst) v(xhi.rst) v(xlo.xcore.vcmfb) v(xlo.xcore.vbcm) v(xhi.xcore.vcmfb) v(xhi.xcore.vbcm)
-tran 0.5n 6.4u
++ v(xlo.rst) v(xhi.rst) v(xlo.xcore.vcmfb) v(xlo.ibcm) v(xhi.xcore.vcmfb) v(xhi.ibcm)
+tran 0.5n 6.2u
 meas tran t_rst_lo when v(xlo.rst)=0.5 fall=1
 meas tran t_rst_hi when v(xhi.rst)=0.5 fall=1
 meas tran cm_lo find v(xlo.xcore.vcmfb) at=$&t_rst_lo
-meas tran bm_lo find v(xlo.xcore.vbcm) at=$&t_rst_lo
+meas tran bm_lo find v(xlo.ibcm) at=$&t_rst_lo
 meas tran cm_hi find v(xhi.xcore.vcmfb) at=$&t_rst_hi
-meas tran bm_hi find v(xhi.xcore.vbcm) at=$&t_rst_hi
+meas tran bm_hi find v(xhi.ibcm) at=$&t_rst_hi
 let vcmfb_rst_lo_mv = (cm_lo - bm_lo) * 1000
 let vcmfb_rst_hi_mv = (cm_hi - bm_hi) * 1000
 print vcmfb_rst_lo_mv vcmfb_rst_hi_mv

@@ -1,0 +1,60 @@
+cmloop: loop gain of the common-mode loop through the switched-capacitor CMFB (row cm_loop; R2, R8)
+* OTA + cmfb (c1 held high: Cr off the outputs, the lighter load and the faster loop) on one bias
+* (IBIAS from a transistor source) with the vbcm replica; the DC effect of the refresh by tb_cmdc
+* (bench). Outputs loaded by {cload} and by the sampling-phase network (Ci = 2 pF to the input
+* nodes, Cp = 0.33 pF there), inputs held at 0.75 V CM by a DC-only differential tie (bench).
+* The loop is broken between the CMFB's vcmfb (f, the sense caps' node) and the OTA's vcmfb pin
+* (x, the CM devices' gates) by a series source: T = -v(f)/v(x). The voltage injection reads T
+* high by about the ratio of the CM devices' gate capacitance to the sense node's (~0.1); both
+* numbers below carry it.
+* Printed: pm_deg (180 + phase of T where |T| = 1), ugf_mhz, lf_phase_deg (phase of T at 1 kHz:
+* near 0 for negative feedback, near +-180 for positive), lf_gain_db, vcm_out (V).
+.param cload=2p
+.include cmdc.inc
+.include front.inc
+Vdda  vdda 0 {vdd}
+Vsib  vsib 0 {vdd}
+Xib   ibias vsib tb_ibias
+Xpd   pd 0 tb_pd
+Xbias ibias pd vbn vbcn vbcp ibcm vdda 0 bias
+Xrep  ibcm vbcn pd 0 tb_rep
+Vcmo  vcmo 0 0.6
+Vc1   c1 0 {vdd}
+Vc1b  c1b 0 0
+Vc2   c2 0 0
+Vc2b  c2b 0 {vdd}
+Vrst  rst 0 0
+X1    inp inn outp outn x vbn vbcn vbcp pd vdda 0 ota
+Xc1   outp outn f vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
+Xd1   outp outn f vcmo ibcm tb_cmdc
+Vinj  x f dc 0 ac 1
+Cip   outp inn 2p
+Cin   outn inp 2p
+Cpp   inp 0 0.33p
+Cpn   inn 0 0.33p
+Bdn   xdn 0 V = 0.75 + (v(outp) - v(outn))/2
+Rdn   xdn inn 1G
+Bdp   xdp 0 V = 0.75 - (v(outp) - v(outn))/2
+Rdp   xdp inp 1G
+Clp   outp 0 {cload}
+Cln   outn 0 {cload}
+.control
+set num_threads=1
+op
+let vcm_out = (v(outp) + v(outn))/2
+print vcm_out
+ac dec 40 100 10G
+let t = -v(f)/v(x)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0
+meas ac phu find tph when tdb=0
+meas ac lfph find tph at=1e3
+meas ac lfdb find tdb at=1e3
+let pm_deg = 180 + phu
+let ugf_mhz = fu/1e6
+let lf_phase_deg = lfph
+let lf_gain_db = lfdb
+print pm_deg ugf_mhz lf_phase_deg lf_gain_db
+.endc
+.end

@@ -1,0 +1,108 @@
+* ota: Type-II class-AB single-stage OTA (technique of "Class-AB Single-Stage OpAmp for Low-Power
+* Switched-Capacitor Circuits", Sutula, Dei, Teres and Serra-Graells, 2015), IHP SG13G2 sg13_lv.
+*
+* NMOS input pair (input CM 0.75 V) on a tail of 2 I0 (I0 = 25 uA) from vbn. Each input device
+* feeds a PMOS non-linear current amplifier (NCA) half made of two Type-II cells sharing gp and yp:
+*   A  = 4 units, diode (gate gp) fed by the input device      -> carries Iin
+*   A' = 4(1-k) units, class-A copy of A, drain to the NMOS NCA of the other output
+*   B  = 3 + 3(1-k) units, triode, gate at the other half's gp (cross-coupled)
+*   C  = 1 + (1-k) units, triode, gate at its own gp (split, self-biased limiter)
+*   D  = 2 units, output device, gate gp                        -> carries Iin at the bias point
+* The NMOS NCAs (A/B/C/D = 4/3/1/2, all scaled by 1-k, fed by the copies) drive the NMOS output
+* devices; a common-mode device (gate vcmfb) in parallel with each NMOS output device under its
+* cascode carries the share k of the branch. k = 0.5.
+* PMOS unit = 2 fingers of 1u/0.3u, so the (1-k) cell is whole fingers; NMOS (1-k) unit = 1 finger
+* of 1u/0.3u. All NCA devices and their cascodes use one finger size and L = 0.3 um: short enough to
+* keep the NCA gate poles near 2 GHz, long enough for matching and output resistance.
+* A, A' and D of a half (and A and D of an NMOS NCA) are each cascoded by a device of equal current
+* density on one bias line, so their drains sit at one voltage: A's Vds equals D's and A''s (the
+* diode is a cascoded diode, its gate taken from the cascode's drain).
+* Sign: outp - outn = +A (inp - inn): inp's device feeds the PMOS half whose D drives outp, and
+* its copy feeds the NMOS NCA that drives outn.
+* Quiescent VDDA current: tail 2 I0 + copies 2(1-k) I0 + outputs 2 I0 = 5 I0 = 125 uA by design;
+* 114 uA measured at tt: the cascoded tail's bottom device (Vds ~0.15 V) runs 9% under the 5x of
+* the bias diode (Vds = Vgs), so I0 = 22.8 uA.
+* pd = 1 (VDDA levels): the NCA gates are clamped off (PMOS gates to VDDA, NMOS gates to VSS); the
+* bias lines go to their off rails in bias (vbn, vbcn to VSS, vbcp to VDDA), so the tail and every
+* cascode are off; the CM devices, whose gate vcmfb is held in PD, sit under the NMOS cascodes.
+.subckt ota inp inn outp outn vcmfb vbn vbcn vbcp pd vdda vss
+
+* ---- input pair and tail ----
+* gm1 ~ 0.45 mS at 25 uA (gm/Id ~ 18): Gm ~ 3.6 gm1 ~ 1.6 mS at tt, >= 0.8 mS at ss_cold
+XM1   gp_p inp  tail vss sg13_lv_nmos w=8u l=0.3u ng=4
+XM2   gp_n inn  tail vss sg13_lv_nmos w=8u l=0.3u ng=4
+* tail 2 I0 = 50 uA: 5x the bias diode (4u/2u at 10 uA), cascoded on vbcn. In the sampling phase
+* the input nodes float on Ci and follow the output CM (x0.86): a tail with plain gds closes a
+* positive CM loop (k dItail/2 a side into the CM output resistance) that measured 2.1 with a
+* 2u-long tail alone, which inverts the CM loop the CMFB sees; the cascode cuts it ~20x.
+* Headroom: tail node ~0.33 V (tt), ~0.28 V (ss_cold); cascode source at vbcn - Vgs ~0.15 V.
+XMT   tailc vbn  vss  vss sg13_lv_nmos w=20u l=2u ng=5
+XMTK  tail  vbcn tailc vss sg13_lv_nmos w=20u l=0.5u ng=5
+
+* ---- PMOS NCA, half p (drives outp), fed by XM1 ----
+* A: 8 fingers (4 units), cascoded diode: gate gp_p at the cascode's drain
+XPAp   da_p  gp_p yp_p vdda sg13_lv_pmos w=8u l=0.3u ng=8
+XPKAp  gp_p  vbcp da_p vdda sg13_lv_pmos w=8u l=0.6u ng=8
+* A': 4 fingers (4(1-k) units), copy to the NMOS NCA of outn; cascode of equal density
+XPA2p  dc_p  gp_p yp_p vdda sg13_lv_pmos w=4u l=0.3u ng=4
+XPKA2p gn_n  vbcp dc_p vdda sg13_lv_pmos w=4u l=0.6u ng=4
+* B: 6 + 3 fingers (3 + 3(1-k) units), gate at the other half's gp
+XPBp   yp_p  gp_n vdda vdda sg13_lv_pmos w=9u l=0.3u ng=9
+* C: 2 + 1 fingers (1 + (1-k) units), gate at its own gp
+XPCp   yp_p  gp_p vdda vdda sg13_lv_pmos w=3u l=0.3u ng=3
+* D: 4 fingers (2 units, twice the density of A); its output cascode has 8 fingers, the density of
+* the A cascode (3.1 uA a finger), so D's drain sits at A's drain voltage
+XPDp   do_p  gp_p vdda vdda sg13_lv_pmos w=4u l=0.3u ng=4
+XPKDp  outp  vbcp do_p vdda sg13_lv_pmos w=8u l=0.6u ng=8
+
+* ---- PMOS NCA, half n (drives outn), fed by XM2 ----
+XPAn   da_n  gp_n yp_n vdda sg13_lv_pmos w=8u l=0.3u ng=8
+XPKAn  gp_n  vbcp da_n vdda sg13_lv_pmos w=8u l=0.6u ng=8
+XPA2n  dc_n  gp_n yp_n vdda sg13_lv_pmos w=4u l=0.3u ng=4
+XPKA2n gn_p  vbcp dc_n vdda sg13_lv_pmos w=4u l=0.6u ng=4
+XPBn   yp_n  gp_p vdda vdda sg13_lv_pmos w=9u l=0.3u ng=9
+XPCn   yp_n  gp_n vdda vdda sg13_lv_pmos w=3u l=0.3u ng=3
+XPDn   do_n  gp_n vdda vdda sg13_lv_pmos w=4u l=0.3u ng=4
+XPKDn  outn  vbcp do_n vdda sg13_lv_pmos w=8u l=0.6u ng=8
+
+* ---- NMOS NCA of outp (scaled 1-k: 4/3/1/2 fingers), fed at gn_p by the copy of Iinn ----
+XNKAp  gn_p  vbcn dna_p vss sg13_lv_nmos w=4u l=0.6u ng=4
+XNAp   dna_p gn_p yn_p  vss sg13_lv_nmos w=4u l=0.3u ng=4
+XNBp   yn_p  gn_n vss   vss sg13_lv_nmos w=3u l=0.3u ng=3
+XNCp   yn_p  gn_p vss   vss sg13_lv_nmos w=1u l=0.3u ng=1
+XNDp   dno_p gn_p vss   vss sg13_lv_nmos w=2u l=0.3u ng=2
+* CM device: share k = 0.5 of the branch (12.5 uA at vcmfb = vbcm); 10u/1u, the density of the
+* 4u/1u replica in core at 5 uA; weak inversion for a high gm (~0.3 mS)
+XNCMp  dno_p vcmfb vss  vss sg13_lv_nmos w=10u l=1u ng=2
+* output cascode over D and the CM device (25 uA): 8 fingers, the density of the A cascode
+XNKDp  outp  vbcn dno_p vss sg13_lv_nmos w=8u l=0.6u ng=8
+
+* ---- NMOS NCA of outn, fed at gn_n by the copy of Iinp ----
+XNKAn  gn_n  vbcn dna_n vss sg13_lv_nmos w=4u l=0.6u ng=4
+XNAn   dna_n gn_n yn_n  vss sg13_lv_nmos w=4u l=0.3u ng=4
+XNBn   yn_n  gn_p vss   vss sg13_lv_nmos w=3u l=0.3u ng=3
+XNCn   yn_n  gn_n vss   vss sg13_lv_nmos w=1u l=0.3u ng=1
+XNDn   dno_n gn_n vss   vss sg13_lv_nmos w=2u l=0.3u ng=2
+XNCMn  dno_n vcmfb vss  vss sg13_lv_nmos w=10u l=1u ng=2
+XNKDn  outn  vbcn dno_n vss sg13_lv_nmos w=8u l=0.6u ng=8
+
+* ---- power-down: pdb from an inverter; NCA gates clamped off ----
+XIpdP  pdb pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XIpdN  pdb pd vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+* small clamps: each adds ~1 fF of drain to an NCA gate
+XCLpp  gp_p pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XCLpn  gp_n pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XCLnp  gn_p pd  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XCLnn  gn_n pd  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* ---- wire-load estimates (delete once the block is drawn and extracted) ----
+* NCA gates ~30 um of metal each across the half (~0.1 fF/um), outputs ~50 um, tail ~20 um
+Cw_gpp  gp_p  vss 3f
+Cw_gpn  gp_n  vss 3f
+Cw_gnp  gn_p  vss 3f
+Cw_gnn  gn_n  vss 3f
+Cw_outp outp  vss 5f
+Cw_outn outn  vss 5f
+Cw_tail tail  vss 2f
+Cw_tlc  tailc vss 2f
+.ends ota

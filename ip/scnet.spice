@@ -1,0 +1,143 @@
+* scnet: switches and capacitors of the fully differential SC integrator (IHP SG13G2, sg13_lv, cap_cmim)
+*
+* Bottom-plate sampling, one side (INP's; INN's mirrors it onto vinp with VREFN when DFB = 1):
+*   p1  : top plate tpp to VCMI (PMOS, opens first: charge it injects is signal-independent)
+*   p1d : plate spp to INP (TG, L = 0.3 um; opens later, its charge cannot reach the isolated top)
+*   p2  : top plate tpp to vinn, the OTA's virtual ground (PMOS)
+*   p2d : plate spp to VREFP if the latched DFB is 1, else VREFN (PMOS to 0.9 V, NMOS to 0.3 V)
+*   Ci_p from vinn to outp, Ci_n from vinp to outn: outp - outn steps by Cs/Ci (Vin - Vdac),
+*   Vin = INP - INN, Vdac = VREFP - VREFN = +0.6 V for DFB = 1, -0.6 V for DFB = 0.
+* DFB is latched here (transparent while p1 is high, held through p2 and p2d): a quantiser changes
+* DFB just after the CLK edge that ends p2, while p2/p2d are still high.
+* Reset (rst = 1, PD too): outp/outn tie to VCMO and vinp/vinn to VCMI, so Ci holds zero. The
+* clock generator holds the p phases low then.
+* Switch sizes: at ss_cold (ss, 1.08 V, -20 C), at the voltage each node sees, time constant
+* <= 2 ns with its capacitor (benches/ron.sp prints each). Measured there, ohm x um of width:
+*   NMOS L=0.3 : 5.9k @0.45 V, 19k @0.55, 59k @0.6, 316k @0.65   (L=0.13: dead above 0.5 V)
+*   PMOS L=0.3 : 99k @0.55, 43k @0.6, 25k @0.65, 12.5k @0.75
+*   PMOS L=0.13: 13.2k @0.70, 8.6k @0.75, 4.85k @0.85, 4.0k @0.9;  NMOS L=0.13: 3.1k @0.3, 4.6k @0.35
+* Phases come from clkgen at VDDD level with their complements; the DFB latch, the gates that
+* combine it with p2d, and the rst buffers run on VDDD. Switch PMOS bodies sit on VDDA.
+* p2 itself drives nothing here (the OTA-side switches are PMOS, driven by p2b); the port stays
+* for the common phase bus.
+.subckt scnet inp inn vinp vinn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db
++ rst vdda vddd vss
+
+* ---- capacitors: Cs = 1 pF, Ci = 2 pF a side (cap_cmim PLUS = top, MINUS = bottom plate) ----
+* 25.77 um square = 1.000 pF at tt (1.5 fF/um2 + 40 aF/um). Ci is two Cs units in parallel, so
+* Cs/Ci = 0.5 holds whatever the area/perimeter split; separate instances for mismatch.
+XCs_p   tpp  spp  cap_cmim w=25.77u l=25.77u
+XCs_n   tpn  spn  cap_cmim w=25.77u l=25.77u
+XCi_p1  vinn outp cap_cmim w=25.77u l=25.77u
+XCi_p2  vinn outp cap_cmim w=25.77u l=25.77u
+XCi_n1  vinp outn cap_cmim w=25.77u l=25.77u
+XCi_n2  vinp outn cap_cmim w=25.77u l=25.77u
+* Bottom-plate parasitics (the cap_cmim model has none): 10% of C, on the low-impedance side.
+* Wire-load estimates: they go once the block is drawn and extracted.
+Cw_bp_sp  spp  vss 100f
+Cw_bp_sn  spn  vss 100f
+Cw_bp_op  outp vss 200f
+Cw_bp_on  outn vss 200f
+* top plates and summing-node wiring, ~50 um of metal at ~0.1 fF/um
+Cw_tpp    tpp  vss 5f
+Cw_tpn    tpn  vss 5f
+Cw_vinp   vinp vss 5f
+Cw_vinn   vinn vss 5f
+
+* ---- sampling (p1, p1d) ----
+Xsin_p  inp  spp  p1d p1db vdda vss scnet_sw_in
+Xsin_n  inn  spn  p1d p1db vdda vss scnet_sw_in
+Xscm_p  vcmi tpp  p1  p1b  vdda vss scnet_sw_ota
+Xscm_n  vcmi tpn  p1  p1b  vdda vss scnet_sw_ota
+* ---- charge transfer (p2, p2d) ----
+Xssm_p  vinn tpp  p2  p2b  vdda vss scnet_sw_ota
+Xssm_n  vinp tpn  p2  p2b  vdda vss scnet_sw_ota
+* (a single-device cell leaves its other gate port unconnected inside: tied here to its off rail)
+Xsrp_p  vrefp spp vss   grp_p vdda vss scnet_sw_rp
+Xsrn_p  vrefn spp grn_p vddd  vdda vss scnet_sw_rn
+Xsrp_n  vrefp spn vss   grp_n vdda vss scnet_sw_rp
+Xsrn_n  vrefn spn grn_n vddd  vdda vss scnet_sw_rn
+* ---- reset ties ----
+Xtout_p vcmo outp rsti rstbi vdda vss scnet_sw_tout
+Xtout_n vcmo outn rsti rstbi vdda vss scnet_sw_tout
+Xtin_p  vcmi vinp rsti rstbi vdda vss scnet_sw_tin
+Xtin_n  vcmi vinn rsti rstbi vdda vss scnet_sw_tin
+
+* ---- DFB latch, transparent while p1 is high (VDDD) ----
+Xld0  dfb  db0  vddd vss scnet_inv wn=0.3u wp=0.5u
+* input TG closed in p1, keeper TG closed otherwise: no fight, minimum devices
+XlN1  db0  p1   lm   vss  sg13_lv_nmos w=0.3u l=0.13u
+XlP1  db0  p1b  lm   vddd sg13_lv_pmos w=0.5u l=0.13u
+Xlq   lm   q    vddd vss scnet_inv wn=0.3u wp=0.5u
+Xlf   q    lf   vddd vss scnet_inv wn=0.3u wp=0.5u
+XlN2  lf   p1b  lm   vss  sg13_lv_nmos w=0.3u l=0.13u
+XlP2  lf   p1   lm   vddd sg13_lv_pmos w=0.5u l=0.13u
+Xlqb  q    qb   vddd vss scnet_inv wn=0.3u wp=0.5u
+* ---- reference selection: plate to VREFP when p2d and q (p side) or p2d and qb (n side) ----
+* NAND drives a 6 um PMOS (~15 fF): sub-ns edges are plenty, the plate settles for ~110 ns
+Xgrp_p  p2d  q    grp_p   vddd vss scnet_nand2
+Xgrn_p  p2db q    grn_p   vddd vss scnet_nor2
+Xgrp_n  p2d  qb   grp_n   vddd vss scnet_nand2
+Xgrn_n  p2db qb   grn_n   vddd vss scnet_nor2
+* ---- rst buffers: the ties load rst with ~300 fF; keep the pin a small gate ----
+Xrb1  rst   rstbi vddd vss scnet_inv wn=1u wp=2u
+Xrb2  rstbi rsti  vddd vss scnet_inv wn=1u wp=2u
+.ends scnet
+
+* ======== switch cells (ports a b g gb vdda vss: g = 1 closes, gb its complement) ========
+* Input sampling, node 0.45-0.75 V (0.6 V +- 0.15 V): mid-rail, so L = 0.3 um (Vth 0.45/0.47 V at
+* ss_cold). Worst at ~0.6 V: 16/59k + 20/43k -> 1.35 kohm, x 1.1 pF (Cs + plate) = 1.5 ns.
+.subckt scnet_sw_in a b g gb vdda vss
+XN a g  b vss  sg13_lv_nmos w=16u l=0.3u ng=8
+XP a gb b vdda sg13_lv_pmos w=20u l=0.3u ng=8
+.ends scnet_sw_in
+
+* OTA side, node at VCMI / the virtual ground, 0.70-0.80 V: an NMOS has no gate drive there at
+* ss_cold (Vgs 0.3 V), so a PMOS alone: 13.2k/10 = 1.3 kohm x 1 pF = 1.3 ns. Its channel charge
+* sees the same node voltage on both sides, so it is common mode.
+.subckt scnet_sw_ota a b g gb vdda vss
+XP a gb b vdda sg13_lv_pmos w=10u l=0.13u ng=4
+.ends scnet_sw_ota
+
+* Plate to VREFP (0.9 V): PMOS with its source on the reference, so it conducts hard while the
+* plate slews up from the input level; settled at 0.85-0.95 V: 4.85k/6 = 0.8 kohm x 1.1 pF.
+.subckt scnet_sw_rp a b g gb vdda vss
+XP a gb b vdda sg13_lv_pmos w=6u l=0.13u ng=2
+.ends scnet_sw_rp
+
+* Plate to VREFN (0.3 V): NMOS, source on the reference; settled at 0.25-0.35 V: 4.6k/6 = 0.77 kohm.
+.subckt scnet_sw_rn a b g gb vdda vss
+XN a g b vss sg13_lv_nmos w=6u l=0.13u ng=2
+.ends scnet_sw_rn
+
+* Output tie to VCMO, node 0.5-0.7 V around 0.6 V: mid-rail, L = 0.3 um, with Ci and its
+* bottom plate (2.2 pF): 28/59k + 36/43k -> 0.76 kohm at 0.6 V = 1.7 ns.
+.subckt scnet_sw_tout a b g gb vdda vss
+XN a g  b vss  sg13_lv_nmos w=28u l=0.3u ng=8
+XP a gb b vdda sg13_lv_pmos w=36u l=0.3u ng=12
+.ends scnet_sw_tout
+
+* Summing-node tie to VCMI, 0.70-0.80 V: PMOS alone, 13.2k/18 = 0.73 kohm x 2 pF (Ci) = 1.5 ns.
+.subckt scnet_sw_tin a b g gb vdda vss
+XP a gb b vdda sg13_lv_pmos w=18u l=0.13u ng=6
+.ends scnet_sw_tin
+
+* ======== VDDD logic ========
+.subckt scnet_inv a y vdd vss wn=0.3u wp=0.5u
+XN y a vss vss sg13_lv_nmos w={wn} l=0.13u
+XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends scnet_inv
+
+.subckt scnet_nand2 a b y vdd vss
+XN1 y  a n1  vss sg13_lv_nmos w=0.6u l=0.13u
+XN2 n1 b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XP1 y  a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XP2 y  b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends scnet_nand2
+
+.subckt scnet_nor2 a b y vdd vss
+XP1 n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XP2 y  b n1  vdd sg13_lv_pmos w=1.2u l=0.13u
+XN1 y  a vss vss sg13_lv_nmos w=0.6u l=0.13u
+XN2 y  b vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends scnet_nor2
