@@ -1,12 +1,12 @@
 * bias: bias lines of the first integrator's OTA, IHP SG13G2 sg13_lv
 * IBIAS = 10 uA (in, from the chip's reference) into an NMOS diode: vbn for the OTA tail (5x).
-* Mirrors: 5 uA each for the vbcn and vbcp generators and for ibcm (sourced into the vbcm
-* replica in core). Total 10 + 5 + 5 + 5 + 5 = 30 uA (budget 40 uA).
+* Mirrors: 5 uA each for the vbcn and vbcp generators; ibcm (sourced into the vbcm replica in
+* core) from a cascoded copy of the tail. Total 10 + 5 + 5 + 5 + 2 x 4.6 = 34 uA (budget 40 uA).
 * Cascode biases are self-biased stacks: a replica of the OTA cascodes at their current density
 * (3.1 uA a 1u/0.3u finger) on a triode device with the same gate, whose Vds sets how far the
 * cascoded drains sit from the rail (~0.15-0.2 V: headroom for +-0.15 V a side at 1.08 V).
 * pd = 1 (VDDA level): the IBIAS path opens (series switch), vbn and vbcn go to VSS, vbcp and the
-* PMOS mirror gate to VDDA (so ibcm is off). pdb from an inverter inside.
+* PMOS mirror gates to VDDA (so ibcm is off). pdb from an inverter inside.
 .subckt bias ibias pd vbn vbcn vbcp ibcm vdda vss
 
 * ---- pd complement ----
@@ -37,8 +37,18 @@ XPCR   vbcp vbcp xp   vdda sg13_lv_pmos w=1.6u l=0.6u
 XPTR   xp   vbcp vdda vdda sg13_lv_pmos w=0.5u l=1u
 XPDvbcp vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- ibcm: 5 uA sourced to the vbcm replica in core ----
-XPM2   ibcm vpm  vdda vdda sg13_lv_pmos w=4u l=1u
+* ---- ibcm: sourced to the vbcm replica in core, a tenth of the OTA's tail ----
+* The CM devices must carry D_p - D_n = k I0 at vcmfb = vbcm, and I0 is half of whatever the
+* tail carries (its cascoded bottom device runs ~9% under the 5x of the diode above, whose Vds is
+* its Vgs). So ibcm is taken from a cascoded copy of the tail (one 2u/2u finger against the tail's
+* 20u/2u, the same cascode density on vbcn), not from the diode: ibcm = tail / 10 = 0.4 k I0 a
+* side, the replica's 4u/1u against a CM device's 10u/1u, whatever the tail's error.
+XNT2   xt2  vbn  vss  vss sg13_lv_nmos w=2u l=2u
+XNT2K  vpc  vbcn xt2  vss sg13_lv_nmos w=2u l=0.5u
+* PMOS 1:1 mirror into ibcm (L = 1 um: ~1% from the 0.2 V Vds difference)
+XPM3   vpc  vpc  vdda vdda sg13_lv_pmos w=4u l=1u
+XPM2   ibcm vpc  vdda vdda sg13_lv_pmos w=4u l=1u
+XPDvpc vpc  pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * ---- wire-load estimates (delete once drawn) ----
 Cw_vpm vpm  vss 3f
