@@ -84,18 +84,20 @@ class Stim:
             self.clk.set(t, HI)
             if self.rst and k == RST_EDGE:
                 self.rst.set(t + 0.3e-9, LO)         # as the sequencer's flop does
-            self.ns2.set(t - 0.5e-9 if k else t, LO)
-            self.ns1.set(t + 3e-9, HI)
+            # the next stage's phases come from a clock generator like this one: its switches
+            # open ~2 ns after the CLK edge and close 3 ns later
+            self.ns2.set(t + 2e-9, LO)
+            self.ns1.set(t + 5e-9, HI)
             # DFB as a quantiser sets it: just after the CLK edge that ends the previous p2,
             # while p2 and p2d are still high (scnet latches it in p1)
             self.dfb.set(t + 0.3e-9, HI if dfb else LO)
             self.clk.set(t + T / 2, LO)
-            self.ns1.set(t + T / 2 - 0.5e-9, LO)
-            self.ns2.set(t + T / 2 + 3e-9, HI)
+            self.ns1.set(t + T / 2 + 2e-9, LO)
+            self.ns2.set(t + T / 2 + 5e-9, HI)
             self.vin.set(t + T / 2 + 60e-9, vin)     # next cycle's input, set in mid-p2
             t += T / 2 + p2
         self.clk.set(t, HI)
-        self.ns2.set(t - 0.5e-9, LO)
+        self.ns2.set(t + 2e-9, LO)
         self.pd.set(t + 60e-9, HI)                   # PD rises in p1; the clock then stops low
         if self.rst:
             self.rst.set(t + 61e-9, HI)

@@ -28,11 +28,11 @@ Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 
 * ---- cross-coupled branches ----
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=60u
-Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=30u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=64u
+Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=31u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=60u
-Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=30u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=64u
+Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=31u
 
 * ---- rst release and assertion without runt phases ----
 * en1 follows rstb only while phase-1's core is idle (a1x and a1d both low) and holds it
@@ -51,7 +51,7 @@ Xen2   rst  ina2 ina2b en2 vddd vss clkgen_latch
 Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1u wp=1u
 Xg1    p1b  p1        vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xg1db  a1d  en1  p1db vddd vss clkgen_nand2 wn=2u wp=2u
-Xg1d   p1db p1d       vddd vss clkgen_inv wn=1.5u wp=2u
+Xg1d   p1db p1d       vddd vss clkgen_inv wn=1.5u wp=2.5u
 Xg2b   a2x  en2  p2b  vddd vss clkgen_nand2 wn=1u wp=1u
 Xg2    p2b  p2        vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xg2db  a2d  en2  p2db vddd vss clkgen_nand2 wn=1u wp=1u
@@ -67,9 +67,9 @@ Xc2    c2b  c2   vddd vss clkgen_inv wn=0.5u wp=0.8u
 * RC delay: driver inverter -> rppd (0.5 um wide, rl long, ~520 ohm/um) -> 100 fF cap_cmim
 * (8.1 um square) -> minimum receiver inverter (slow input, small crowbar current) -> two
 * inverters that sharpen the edge and restore the input's polarity.
-* The driver (~2 kohm) is small against R, so t ~ 0.69 R C + three gate delays.
+* The driver (~2-3 kohm) is small against R (17-40 kohm), so t ~ 0.69 R C + three gate delays.
 .subckt clkgen_rcdly in out vdd vss rl=30u
-Xdrv  in  d   vdd vss clkgen_inv wn=1u wp=1.5u
+Xdrv  in  d   vdd vss clkgen_inv wn=0.5u wp=1u
 XR    d   n   vss rppd w=0.5u l={rl}
 XC    n   vss cap_cmim w=8.1u l=8.1u
 Xrcv  n   nb  vdd vss clkgen_inv wn=0.3u wp=0.5u
@@ -94,9 +94,11 @@ XN1 y  a vss vss sg13_lv_nmos w=0.3u l=0.13u
 XN2 y  b vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends clkgen_nor2
 
+* PMOS at L = 0.2 um: at ff_hot it leaks 1.0 nA/um against 4.2 nA/um at 0.13 um, for ~30% less
+* drive; the NMOS stays at 0.13 um, where it leaks least (1.9 nA/um).
 .subckt clkgen_inv a y vdd vss wn=0.3u wp=0.5u
 XN y a vss vss sg13_lv_nmos w={wn} l=0.13u
-XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XP y a vdd vdd sg13_lv_pmos w={wp} l=0.2u
 .ends clkgen_inv
 
 .subckt clkgen_nand2 a b y vdd vss wn=1u wp=1u

@@ -64,14 +64,18 @@ Xtin_p  vcmi vinp rsti rstbi vdda vss scnet_sw_tin
 Xtin_n  vcmi vinn rsti rstbi vdda vss scnet_sw_tin
 
 * ---- DFB latch, transparent while p1 is high (VDDD) ----
+* also transparent in reset (p phases low then, DFB unused): the latch has one state at power-up
+* and in PD, so no operating point has to pick a side of its keeper
+Xlg   p1b  rstbi lg   vddd vss scnet_nand2
+Xlgb  lg   lgb        vddd vss scnet_inv wn=0.3u wp=0.5u
 Xld0  dfb  db0  vddd vss scnet_inv wn=0.3u wp=0.5u
-* input TG closed in p1, keeper TG closed otherwise: no fight, minimum devices
-XlN1  db0  p1   lm   vss  sg13_lv_nmos w=0.3u l=0.13u
-XlP1  db0  p1b  lm   vddd sg13_lv_pmos w=0.5u l=0.13u
+* input TG closed while lg, keeper TG closed otherwise: no fight, minimum devices
+XlN1  db0  lg   lm   vss  sg13_lv_nmos w=0.3u l=0.13u
+XlP1  db0  lgb  lm   vddd sg13_lv_pmos w=0.5u l=0.13u
 Xlq   lm   q    vddd vss scnet_inv wn=0.3u wp=0.5u
 Xlf   q    lf   vddd vss scnet_inv wn=0.3u wp=0.5u
-XlN2  lf   p1b  lm   vss  sg13_lv_nmos w=0.3u l=0.13u
-XlP2  lf   p1   lm   vddd sg13_lv_pmos w=0.5u l=0.13u
+XlN2  lf   lgb  lm   vss  sg13_lv_nmos w=0.3u l=0.13u
+XlP2  lf   lg   lm   vddd sg13_lv_pmos w=0.5u l=0.13u
 Xlqb  q    qb   vddd vss scnet_inv wn=0.3u wp=0.5u
 * ---- reference selection: plate to VREFP when p2d and q (p side) or p2d and qb (n side) ----
 * NAND drives a 6 um PMOS (~15 fF): sub-ns edges are plenty, the plate settles for ~110 ns

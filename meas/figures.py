@@ -21,6 +21,8 @@ FULL_SCALE = 0.6        # V: the function rows' error is a share of 0.6 V
 GAIN = 0.5              # Cs/Ci
 SETTLE_AT = 100e-9      # s after t0 (p2d at 50 %)
 SETTLE_TOL = 1e-3       # 0.1 % of the step
+END_GUARD = 0.5e-9      # s before the CLK edge that ends p2: the integrate phase's settled value
+PRE_GUARD = 10e-9       # s before p2d rises: the value held from the sampling phase
 
 
 def _thr(v):
@@ -78,11 +80,16 @@ def function_error(w, bursts):
 def settle(w):
     """Settling of each integrate phase stretched beyond 500 ns (one up, one down).
 
-    t0 is p2d at 50 %; the step is y at the phase end (1 ns before p2d falls) minus y at t0;
-    error_pct is |y(t0 + 100 ns) - y_end| over |step|; t_settle_ns is the last time after t0 at
-    which |y - y_end| exceeds 0.1 % of the step. The worse direction is reported."""
+    t0 is p2d at 50 % (the plates start to move) and t1 its fall. The settled value y_end is y
+    END_GUARD before the CLK rising edge that ends the phase (the last one before t1): after that
+    edge the switches open, and the charge they inject belongs to the next phase, not to this
+    one's settling. The step is y_end minus y PRE_GUARD before t0 (the value held through the
+    sampling phase). error_pct is |y(t0 + 100 ns) - y_end| over |step|; t_settle_ns is the last
+    time from t0 to y_end's instant at which |y - y_end| exceeds 0.1 % of the step. The worse
+    direction is reported."""
     t = column(w, "time")
-    p2d = column(w, "p2d")
+    p2d, clk = column(w, "p2d"), column(w, "clk")
+    rise = crossings(t, clk, _thr(clk), True)
     y = _diff(w, "outp", "outn")
     ups = crossings(t, p2d, _thr(p2d), True)
     downs = crossings(t, p2d, _thr(p2d), False)
@@ -91,14 +98,18 @@ def settle(w):
         t1 = min([d for d in downs if d > t0], default=None)
         if t1 is None or t1 - t0 < 500e-9:
             continue
-        y0, yend = sample(t, y, t0), sample(t, y, t1 - 1e-9)
+        ends = [r for r in rise if t0 < r < t1]
+        if not ends:
+            raise WaveError(f"no CLK rising edge ends the stretched phase at {t0*1e9:.1f} ns")
+        te = ends[-1] - END_GUARD
+        y0, yend = sample(t, y, t0 - PRE_GUARD), sample(t, y, te)
         step = yend - y0
         if abs(step) < 0.3:
             raise WaveError(f"stretched phase at {t0*1e9:.1f} ns steps only {step:.3f} V")
         err = 100 * abs(sample(t, y, t0 + SETTLE_AT) - yend) / abs(step)
         last = t0
         for ti, yi in zip(t, y):
-            if t0 <= ti <= t1 - 1e-9 and abs(yi - yend) > SETTLE_TOL * abs(step):
+            if t0 <= ti <= te and abs(yi - yend) > SETTLE_TOL * abs(step):
                 last = ti
         key = "up" if step > 0 else "down"
         if key in out:

@@ -142,8 +142,9 @@ def test_function_missing_vector_fails(tmp_path):
 
 # ---------------------------------------------------------------- settle
 
-def settle_wave(path, tau_up, tau_down, up_first=True):
-    """Two stretched (1 us) integrate phases, each an exponential step of 0.6 V."""
+def settle_wave(path, tau_up, tau_down, up_first=True, end_kick=0.0):
+    """Two stretched (1 us) integrate phases, each an exponential step of 0.6 V; end_kick (V) is
+    added in the last 3 ns before p2d falls (the OTA-side switch opening first)."""
     t_a, t_b = 200e-9, 1400e-9
     ts = times(2700e-9, 0.25e-9)
     steps = [(t_a, 0.6, tau_up), (t_b, -0.6, tau_down)] if up_first else \
@@ -155,8 +156,12 @@ def settle_wave(path, tau_up, tau_down, up_first=True):
             if t >= t0:
                 y += s * (1 - math.exp(-(t - t0) / tau))
         p2d = logic(t, [t_a - 0.5e-9, t_b - 0.5e-9], [t_a + 1e-6, t_b + 1e-6])
-        rows.append([t, p2d, 0.6 + y / 2, 0.6 - y / 2])
-    write(path, ["time", "p2d", "outp", "outn"], rows)
+        if any(t0 + 1e-6 - 5e-9 <= t < t0 + 1e-6 for t0 in (t_a, t_b)):
+            y += end_kick
+        # CLK: low through each stretched p2 from 10 ns before p2d rises, rising 6 ns before p2d falls
+        clk = logic(t, [t_a + 1e-6 - 6e-9, t_b + 1e-6 - 6e-9], [t_a - 10e-9, t_b - 10e-9])
+        rows.append([t, p2d, clk, 0.6 + y / 2, 0.6 - y / 2])
+    write(path, ["time", "p2d", "clk", "outp", "outn"], rows)
 
 
 @pytest.mark.parametrize("up_first", [True, False])
@@ -170,12 +175,23 @@ def test_settle_known_tau_and_worst_of_both(tmp_path, up_first):
     assert f["error_up_pct"] < f["error_down_pct"]
 
 
+@pytest.mark.parametrize("kick", [2e-3, -2e-3])
+def test_settle_ignores_the_kick_after_the_phase(tmp_path, kick):
+    # a 2 mV kick (0.33 % of the step) after the CLK edge that ends p2 is not settling error
+    p = tmp_path / "s.dat"
+    settle_wave(p, tau_up=10e-9, tau_down=12e-9, end_kick=kick)
+    f = figures.settle(read_wrdata(p))
+    assert f["error_pct"] == pytest.approx(100 * math.exp(-100 / 12), rel=0.05)
+    assert f["step_up_v"] == pytest.approx(0.6, rel=1e-3)
+    assert f["step_down_v"] == pytest.approx(-0.6, rel=1e-3)
+
+
 def test_settle_needs_both_directions(tmp_path):
     p = tmp_path / "s.dat"
     ts = times(1500e-9, 0.5e-9)
-    rows = [[t, logic(t, [200e-9], [1200e-9]), 0.6 + (0.3 if t > 210e-9 else -0.3) / 2,
-             0.6 - (0.3 if t > 210e-9 else -0.3) / 2] for t in ts]
-    write(p, ["time", "p2d", "outp", "outn"], rows)
+    rows = [[t, logic(t, [200e-9], [1200e-9]), logic(t, [1190e-9], [190e-9]),
+             0.6 + (0.3 if t > 210e-9 else -0.3) / 2, 0.6 - (0.3 if t > 210e-9 else -0.3) / 2] for t in ts]
+    write(p, ["time", "p2d", "clk", "outp", "outn"], rows)
     with pytest.raises(WaveError, match="need one up and one down"):
         figures.settle(read_wrdata(p))
 
