@@ -28,11 +28,11 @@ Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 
 * ---- cross-coupled branches ----
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=64u
-Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=31u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=60u
+Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=27u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=64u
-Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=31u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=60u
+Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=27u
 
 * ---- rst release and assertion without runt phases ----
 * en1 follows rstb only while phase-1's core is idle (a1x and a1d both low) and holds it
