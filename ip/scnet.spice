@@ -4,7 +4,7 @@
 *   p1  : top plate tpp to VCMI (PMOS, opens first: charge it injects is signal-independent)
 *   p1d : plate spp to INP (TG, L = 0.3 um; opens later, its charge cannot reach the isolated top)
 *   p2  : top plate tpp to vinn, the OTA's virtual ground (PMOS)
-*   p2d : plate spp to VREFP if the latched DFB is 1, else VREFN (PMOS to 0.9 V, NMOS to 0.3 V)
+*   p2d : plate spp to VREFP if the latched DFB is 1, else VREFN (PMOS to VREFP, NMOS to VREFN)
 *   Ci_p from vinn to outp, Ci_n from vinp to outn: outp - outn steps by Cs/Ci (Vin - Vdac),
 *   Vin = INP - INN, Vdac = VREFP - VREFN = +0.6 V for DFB = 1, -0.6 V for DFB = 0.
 * DFB is latched here (transparent while p1 is high, held through p2 and p2d): a quantiser changes
@@ -103,15 +103,19 @@ XP a gb b vdda sg13_lv_pmos w=20u l=0.3u ng=8
 XP a gb b vdda sg13_lv_pmos w=10u l=0.13u ng=4
 .ends scnet_sw_ota
 
-* Plate to VREFP (0.9 V): PMOS with its source on the reference, so it conducts hard while the
-* plate slews up from the input level; settled at 0.85-0.95 V: 4.85k/6 = 0.8 kohm x 1.1 pF.
+* Plate to VREFP: PMOS with its source on the reference, so it conducts hard while the plate
+* slews up from the input level. Two reference sets: 0.9/0.3 V (the 0.6 V settling step) and the
+* second-order loop's working 0.71/0.49 V (model/loop2.py), so the settled end is 0.66-0.95 V:
+* worst at 0.66 V: 2.0 ns measured with 12 um, so 16 um: ~1.5 ns at ss_cold.
 .subckt scnet_sw_rp a b g gb vdda vss
-XP a gb b vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XP a gb b vdda sg13_lv_pmos w=16u l=0.13u ng=4
 .ends scnet_sw_rp
 
-* Plate to VREFN (0.3 V): NMOS, source on the reference; settled at 0.25-0.35 V: 4.6k/6 = 0.77 kohm.
+* Plate to VREFN: NMOS, source on the reference; settled end 0.25-0.54 V (both reference sets).
+* L = 0.3 um: at L = 0.13 um an NMOS is dead above 0.5 V at ss_cold. Worst at 0.54 V,
+* ~18k/12 = 1.5 kohm x 1.1 pF = 1.7 ns.
 .subckt scnet_sw_rn a b g gb vdda vss
-XN a g b vss sg13_lv_nmos w=6u l=0.13u ng=2
+XN a g b vss sg13_lv_nmos w=12u l=0.3u ng=4
 .ends scnet_sw_rn
 
 * Output tie to VCMO, node 0.5-0.7 V around 0.6 V: mid-rail, L = 0.3 um, with Ci and its

@@ -27,3 +27,37 @@ Each entry: what failed, in which run, its cause and its fix.
    ~1.2 uA more than the PMOS side sourced and the CMFB pulled vcmfb 10.7 mV under vbcm. Fix: ibcm
    from a cascoded copy of the tail (a tenth of it), so it follows the tail's error; vcm_err_mv
    -17.2 -> -6.3, vcmfb - vbcm -10.7 -> -0.2 mV.
+5. **Delay cell inverted the phases.** The first RC delay cell had three inversions (driver,
+   receiver, output), so each branch of the cross-coupled generator was inverted and p1 followed
+   CLK low (clkgen bench: p1 rose 4 ns after CLK fell). Cause: polarity not counted. Fix: a fourth
+   inverter (receiver, sharpener, output), so the cell keeps its input's polarity.
+6. **Runt p2 at reset release.** With the p phases gated by a plain NAND with NOT rst, rst falling
+   just after the CLK edge that starts p1 (as the sequencer releases it) found phase 2's core still
+   high for ~3 ns: p2 and p2d passed a 3-5 ns runt, which would move Cs charge onto Ci right after
+   the ties open (clkgen bench, p_in_rst and the waveform). Fix: each branch's enable is a latch
+   that takes NOT rst only while that branch's core and delayed core are both low, so a p phase is
+   whole or absent at either edge of rst.
+7. **No operating point at ss_cold.** The clkgen bench (clkgen + scnet as load) stopped with
+   "timestep too small" at ss_cold (tt and ff_hot ran). Two causes: the DFB latch in scnet held a
+   state that the operating point had to choose (p1 low), and the default 100 DC iterations are too
+   few with fA leakages at -20 C. Fix: the DFB latch is also transparent while rst is high (DFB is
+   unused then), so power-up and PD have one state; the decks set `.option itl1=1000`.
+8. **Operating point of scnet + clkgen at ss_cold found by chance.** The charge-injection deck
+   (scnet driven by clkgen) stopped with "timestep too small" at ss_cold in most of its forms: two
+   copies in one deck; a second transient after `alter` of the sources; a DC Ron sweep in the same
+   deck ("trouble with node clk"); even one copy once its sources became PWL/B sources. Newton,
+   gmin and source stepping all fail; `.option rshunt=1e12` cured some forms, not all; plate ties
+   in reset (tried on a copy of scnet) did not. Cause: many leakage-defined nodes at -20 C (the Cs
+   plates with every switch open, stacked gates), whose DC solution is ill-conditioned. Fix: the
+   DC Ron sweep is its own deck (ron) with the switch cells alone; the transient (qinj) takes no
+   operating point: supplies ramp from 0 V with `uic`, PD and rst high, so every latch powers up
+   transparent. Whole-circuit decks at ss_cold may meet the same; the ramp is the cure that held.
+9. **PD leakage of clkgen 91 nA at ff_hot** against its 50 nA budget. Cause: minimum-length PMOS
+   leak 4.2 nA/um there (NMOS 1.9 nA/um; NMOS leak more at longer L here), and the RC delay drivers
+   were 1 um wide. Fix: all clkgen inverter PMOS at L = 0.2 um (1.0 nA/um), RC drivers halved:
+   40 nA at ff_hot.
+10. **DAC switches sized for 0.9/0.3 V only** (bench ron, ss_cold). The second-order loop needs
+   the working references 0.71/0.49 V (model/loop2.py), where the PMOS to VREFP (6u/0.13u) and
+   the NMOS to VREFN (L = 0.13 um, dead above 0.5 V at ss_cold) were slow. Fix: PMOS 16u/0.13u and
+   NMOS 12u/0.3u, with ron judging 0.66-0.95 V and 0.25-0.54 V: tau_rp 1.52 ns, tau_rn 1.25 ns
+   at ss_cold.
