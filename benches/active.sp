@@ -7,9 +7,11 @@ active: mean supply current (VDDA, VDDD and IBIAS) while integrating at 4 MHz
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/active.inc
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Xib   ibias_s vsib tb_ibias
 Vib   ibias_s ibias 0
@@ -19,7 +21,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(ready) i(vdda) i(vddd) i(vib)
-tran 0.5n 3.4u
+tran 0.5n 3.4u uic
 meas tran t_ready when v(ready)=0.5 rise=1
 let t_a = t_ready
 let t_b = t_ready + 2u

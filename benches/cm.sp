@@ -1,6 +1,6 @@
 cm: output common mode after the switched-capacitor CMFB has settled, untrimmed
 * The analog blocks without the sequencer (blocks.inc: clock generator, bias, core, switches),
-* rst from the bench: PD falls at 60 ns, rst falls on the 4th CLK rising edge after (the CMFB
+* rst from the bench: PD falls at 200 ns, rst falls on the 4th CLK rising edge after (the CMFB
 * precharged by the rst tie), then 10 cycles of alternating steps (+-0.15 V), the next stage
 * loading each output. Mismatch acts in the samples that signoff runs.
 * vcm_err_mv: output common mode minus 0.6 V at the end of the last integrate phase.
@@ -11,9 +11,11 @@ cm: output common mode after the switched-capacitor CMFB has settled, untrimmed
 .include blocks.inc
 .include front.inc
 .include stim/cm.inc
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Xib   ibias_s vsib tb_ibias
 Vib   ibias_s ibias 0
@@ -23,7 +25,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(xdut.xcore.vcmfb) v(xdut.ibcm)
-tran 0.5n 3.45u
+tran 0.5n 3.59u uic
 * the last CLK rising edge before PD rises ends the last integrate phase
 meas tran t_end when v(clk)=0.5 rise=last
 let t_a = t_end - 0.5n

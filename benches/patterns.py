@@ -174,7 +174,7 @@ def main():
     build("active", [function_cycles(12, 2)], "one burst for the active current")
     # benches of the blocks without the sequencer (benches/blocks.inc): rst from the bench
     build("cm", [alt[:RST_EDGE + 10]], "common mode: reset, then 10 cycles of alternating steps",
-          t0=60e-9, rst=True)
+          t0=200e-9, rst=True)
     build("startup", [alt[:RST_EDGE + 22]], "start-up: PD falls 1.5 us after the supplies ramp",
           t0=1.5e-6)
     build("slew", [st], "0.6 V differential steps up and down in stretched integrate phases",

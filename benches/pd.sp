@@ -8,26 +8,28 @@ pd: supply current in power-down with the clock stopped (VDDA, VDDD and IBIAS)
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/pd.inc
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Vinp  inp 0 0.6
 Vinn  inn 0 0.6
 Vdfb  dfb 0 0
-Vaa   vdda_lo 0 {vdd}
-Vda   vddd_lo 0 {vddd}
+Vaa   vdda_lo 0 PWL(0 0 100n {vdd})
+Vda   vddd_lo 0 PWL(0 0 100n {vddd})
 Xiba  iba_s vsib tb_ibias
 Vita  iba_s ibias_lo 0
 Xlo   inp inn outp_lo outn_lo vcmi vcmo vrefp vrefn dfb clk_lo pd ready_lo ibias_lo vdda_lo vddd_lo 0 integrator
-Vab   vdda_hi 0 {vdd}
-Vdb   vddd_hi 0 {vddd}
+Vab   vdda_hi 0 PWL(0 0 100n {vdd})
+Vdb   vddd_hi 0 PWL(0 0 100n {vddd})
 Xibb  ibb_s vsib tb_ibias
 Vitb  ibb_s ibias_hi 0
 Xhi   inp inn outp_hi outn_hi vcmi vcmo vrefp vrefn dfb clk_hi pd ready_hi ibias_hi vdda_hi vddd_hi 0 integrator
 .control
 set num_threads=1
 save i(vaa) i(vda) i(vita) i(vab) i(vdb) i(vitb)
-tran 2n 22.2u
+tran 2n 22.2u uic
 let i_lo = i(vita) - i(vaa) - i(vda)
 let i_hi = i(vitb) - i(vab) - i(vdb)
 meas tran a1 avg i_lo from=3.1u to=3.2u

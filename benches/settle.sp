@@ -9,9 +9,11 @@ settle: integrator 0.6 V differential steps up and down in stretched (1 us) inte
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/settle.inc
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Xib   ibias_s vsib tb_ibias
 Vib   ibias_s ibias 0
@@ -21,7 +23,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp) v(outn) v(xdut.p2d)
-tran 0.2n 4.15u
+tran 0.2n 4.15u uic
 let clk = v(clk)
 let pd = v(pd)
 let outp = v(outp)

@@ -9,10 +9,12 @@ slew: slew figure of merit with 20 pF on each output
 .include front.inc
 .include stim/slew.inc
 .param cslew=20p
-Vdda  vdda 0 {vdd}
-Vcore vcore 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vcore vcore 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Xib   ibias_s vsib tb_ibias
 Vib   ibias_s ibias 0
@@ -21,8 +23,8 @@ Clp   outp 0 {cslew}
 Cln   outn 0 {cslew}
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) i(vcore)
-tran 0.5n 2.6u
+save v(clk) v(outp) v(outn) v(vdda) i(vcore)
+tran 0.5n 2.6u uic
 * the stretched integrate phase is cycle 4 (the first after reset steps to -0.3 V): its p2 starts at CLK's 5th falling edge
 meas tran t_p2 when v(clk)=0.5 fall=5
 let t_q1 = t_p2 - 40n
@@ -33,7 +35,8 @@ meas tran t20 when yd=-0.18 rise=1 from=$&t_p2
 meas tran t80 when yd=0.18 rise=1 from=$&t_p2
 let sr_vus = 0.36 / (t80 - t20) / 1e6
 let iq_ua = -iq * 1e6
-let fom = sr_vus * 20 / (iq_ua * @vdda[dc])
+meas tran vsup find v(vdda) at=$&t_p2
+let fom = sr_vus * 20 / (iq_ua * vsup)
 print sr_vus iq_ua fom
 .endc
 .end

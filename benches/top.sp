@@ -7,9 +7,11 @@ top: whole integrator, one burst at the working references (0.71/0.49 V) with th
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/top.inc
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs vrp=0.71 vrn=0.49
 Xib   ibias_s vsib tb_ibias
 Vib   ibias_s ibias 0
@@ -19,7 +21,7 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(inp) v(inn) v(vrefp) v(vrefn) v(dfb) v(outp) v(outn)
-tran 0.5n 4.2u
+tran 0.5n 4.2u uic
 let clk = v(clk)
 let pd = v(pd)
 let ready = v(ready)

@@ -11,9 +11,11 @@ wakeup: from PD falling to the first integrate phase settled within 0.1 %, from 
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/wakeup.inc
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vsib  vsib 0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+Vdda  vdda 0 PWL(0 0 100n {vdd})
+Vddd  vddd 0 PWL(0 0 100n {vddd})
+Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Xiba  iba_s vsib tb_ibias
 Xibb  ibb_s vsib tb_ibias
@@ -30,7 +32,7 @@ Xnnh  outn_hi ns2 ns2b ns1 ns1b vddd 0 tb_next
 set num_threads=1
 save v(clk) v(pd) v(outp_lo) v(outn_lo) v(ready_lo) v(outp_hi) v(outn_hi) v(ready_hi)
 + v(xlo.rst) v(xhi.rst) v(xlo.xcore.vcmfb) v(xlo.ibcm) v(xhi.xcore.vcmfb) v(xhi.ibcm)
-tran 0.5n 6.2u
+tran 0.5n 6.2u uic
 meas tran t_rst_lo when v(xlo.rst)=0.5 fall=1
 let t_pre_lo = t_rst_lo - 2n
 meas tran t_rst_hi when v(xhi.rst)=0.5 fall=1
