@@ -15,13 +15,16 @@ clkgen: non-overlapping two-phase generator at 4 MHz, loaded by scnet's switch g
 .include ../ip/scnet.spice
 .include ../ip/clkgen.spice
 .include front.inc
-Vddd  vddd  0 {vddd}
-Vdddl vdddl 0 {vddd}
-Vdda  vdda  0 {vdd}
+* Supplies ramp from 0 V in 100 ns with PD and RST high and the transient starts there (uic): the
+* operating point of clkgen + scnet is ill-conditioned at ss_cold (docs/failures.md).
+Vddd  vddd  0 PWL(0 0 100n {vddd})
+Vdddl vdddl 0 PWL(0 0 100n {vddd})
+Vdda  vdda  0 PWL(0 0 100n {vdd})
 * CLK: raw 4 MHz clock from 0.6 us, held high after 4.65 us (raw is high then), 50 ohm
 Vraw  raw 0 pulse(0 {vddd} 600n 1n 1n 124n 250n)
 Bclk  clks 0 v = time > 4.65u ? {vddd} : v(raw)
 Rclk  clks clk 50
+Cclk  clk 0 0.2p
 Vpd   pds 0 pwl(0 {vddd} 700n {vddd} 701n 0 4700n 0 4701n {vddd})
 Rpd   pds pd 50
 Vrst  rsts 0 pwl(0 {vddd} 2100.5n {vddd} 2101.5n 0 4700n 0 4701n {vddd})
@@ -59,7 +62,7 @@ Xload inp inn vinp vinn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p
 .control
 set num_threads=1
 save v(clk) v(p1) v(p1d) v(p2) v(p2d) v(c1) v(c2) v(p1b) v(p2b) v(p1db) v(p2db) i(Vddd)
-tran 0.1n 5.6u
+tran 0.1n 5.6u uic
 * ---- eight cycles: CLK rises at 2.35 us + n x 250 ns (starts p1), falls 125 ns later ----
 let nomin = 1
 let nomax = 0

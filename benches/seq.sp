@@ -12,8 +12,10 @@ seq: the wake-up sequencer's gate netlist at transistor level (sg13g2_stdcell)
 Vddd  vddd 0 {vddd}
 Vclk  clk_s 0 PULSE(0 {vddd} 100n 1n 1n 124n 250n)
 Rclk  clk_s clk 50
+Cclk  clk 0 0.2p
 Vpd   pd_s 0 PWL(0 {vddd} 130n {vddd} 131n 0 2560n 0 2561n {vddd} 3400n {vddd} 3401n 0)
 Rpd   pd_s pd 50
+Cpd   pd 0 0.2p
 Xseq  clk pd rst ready vddd 0 wake_seq
 Crst  rst 0 12f
 Crdy  ready 0 10f

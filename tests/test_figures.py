@@ -44,9 +44,12 @@ def test_missing_file_fails(tmp_path):
 
 # ---------------------------------------------------------------- function (whole integrator)
 
-def integrator_wave(path, y_offset=0.0, gain=0.5, swap=False, bursts=1, pattern=None):
+def integrator_wave(path, y_offset=0.0, gain=0.5, swap=False, bursts=1, pattern=None, leak=0.0,
+                    dfb_delay=60e-9):
     """An ideal integrator clocked at 4 MHz: PD falls at 100 ns, READY rises on the 6th CLK rising
-    edge; each step is gain * (Vin - Vdac), the output moves in the first 10 ns of p2."""
+    edge; each step is gain * (Vin - Vdac) + leak, the output moves in the first 10 ns of p2.
+    DFB for a cycle is set dfb_delay after the CLK edge that starts its p1 (60 ns: mid-p1;
+    0.3 ns: as a quantiser sets it, right after the edge that ends the previous p2)."""
     pattern = pattern or [(0.2, 1), (-0.1, 0), (0.3, 1), (-0.3, 0), (0.0, 1), (0.1, 0)]
     t0, n = 100e-9, len(pattern)
     rises = [t0 + 50e-9 + k * T for k in range(n + 8)]
@@ -69,7 +72,7 @@ def integrator_wave(path, y_offset=0.0, gain=0.5, swap=False, bursts=1, pattern=
             f, e = falls[k - 1], rises[k]
             vin, d = pattern[k - first]
             vdac = 0.6 if d else -0.6
-            step = gain * (vin - vdac)
+            step = gain * (vin - vdac) + leak
             if t >= f:
                 acc += step * min(1.0, (t - f) / 10e-9)
         yv = acc + y_offset
@@ -83,7 +86,7 @@ def integrator_wave(path, y_offset=0.0, gain=0.5, swap=False, bursts=1, pattern=
                 vin = pattern[k - first][0]
         dfb = 0.0
         for k in range(first, first + n):
-            if rises[k - 1] + 60e-9 <= t < rises[k] + 60e-9:
+            if rises[k - 1] + dfb_delay <= t < rises[k] + dfb_delay:
                 dfb = 1.2 * pattern[k - first][1]
         outp, outn = 0.6 + yv / 2, 0.6 - yv / 2
         if swap:
@@ -119,6 +122,23 @@ def test_function_gain_error_gives_known_error(tmp_path):
         worst = max(worst, abs(y))
     f = figures.function_error(read_wrdata(p), 1)
     assert f["error_pct"] == pytest.approx(100 * worst / 0.6, rel=0.02)
+
+
+@pytest.mark.parametrize("leak", [1.5e-3, -1.5e-3])
+def test_function_error_accumulates(tmp_path, leak):
+    # 1.5 mV per step in one direction: each step is only 0.25 % of 0.6 V off, but after the six
+    # steps the output is 9 mV (1.5 %) from the ideal integrator, and that is what counts
+    p = tmp_path / "f.dat"
+    integrator_wave(p, leak=leak)
+    f = figures.function_error(read_wrdata(p), 1)
+    assert f["error_pct"] == pytest.approx(100 * 6 * 1.5e-3 / 0.6, abs=0.02)
+
+
+def test_function_dfb_set_right_after_the_edge(tmp_path):
+    # DFB moving 0.3 ns after the CLK edge that ends p2 is still read for the right phase
+    p = tmp_path / "f.dat"
+    integrator_wave(p, dfb_delay=0.3e-9)
+    assert figures.function_error(read_wrdata(p), 1)["error_pct"] < 0.01
 
 
 def test_function_swapped_outputs_fail_the_row(tmp_path):
