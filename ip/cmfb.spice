@@ -3,11 +3,14 @@
 * Cc holds vcmo - vbcm. Refresh caps Cr (0.15 pF >= Cc; Cc + Cr = 0.27 pF <= 0.3 pF a side) are
 * charged to (vcmo, vbcm) in c1 and put across Cc in c2, so each refresh leaves Cc/(Cc+Cr) = 0.44
 * of an error on Cc.
-* rst = 1: a TG ties vcmfb to vbcm while the integrator's reset ties hold the outputs at vcmo, so
-* Cc is re-precharged to vcmo - vbcm within ns however long PD was (rstb from an inverter here).
-* Switches: TGs with L = 0.3 um (Vth ~0.45 V at ss_cold), so the mid-rail nodes (vcmo 0.6 V,
-* outputs 0.45-0.75 V) see an NMOS and a PMOS on at 1.08 V; 1u/3u for Cr (Ron < 30 kohm at
-* ss_cold, 4.5 ns with 0.15 pF, against ~120 ns phases), 2u/4u for the rst tie.
+* rst = 1: an NMOS ties vcmfb to vbcm while the integrator's reset ties hold the outputs at vcmo,
+* so Cc is re-precharged to vcmo - vbcm within ns however long PD was.
+* Switches: on the output side (vcmo 0.6 V, outputs 0.45-0.75 V) TGs with L = 0.3 um (Vth ~0.45 V
+* at ss_cold), so an NMOS and a PMOS are on at 1.08 V: 1u/3u (Ron < 30 kohm at ss_cold, 4.5 ns
+* with 0.15 pF, against ~120 ns phases). On the vbcm side (vbcm, vcmfb ~0.25-0.35 V) NMOS alone,
+* 1u/0.3u (Vgs >= 0.7 V): a PMOS there has no gate drive (Vsg < |Vth|) and only adds the
+* feedthrough of its gate, which held the output common mode 6 mV low (docs/failures.md).
+* The rst tie likewise: NMOS 2u/0.3u.
 * Caps: bottom plate (MINUS) on the low-impedance side (outputs, the vcmo side of Cr), top plate on
 * vcmfb and on the vbcm side of Cr, so the bottom-plate parasitic loads no high-impedance node.
 * c1/c2 (and complements) on VDDD levels from the clock generator (VDDD = VDDA at every corner).
@@ -25,27 +28,20 @@ XCrn  brn arn cap_cmim w=9.9u l=9.9u
 XN1ap arp c1  vcmo vss  sg13_lv_nmos w=1u l=0.3u
 XP1ap arp c1b vcmo vdda sg13_lv_pmos w=3u l=0.3u
 XN1bp brp c1  vbcm vss  sg13_lv_nmos w=1u l=0.3u
-XP1bp brp c1b vbcm vdda sg13_lv_pmos w=3u l=0.3u
 XN1an arn c1  vcmo vss  sg13_lv_nmos w=1u l=0.3u
 XP1an arn c1b vcmo vdda sg13_lv_pmos w=3u l=0.3u
 XN1bn brn c1  vbcm vss  sg13_lv_nmos w=1u l=0.3u
-XP1bn brn c1b vbcm vdda sg13_lv_pmos w=3u l=0.3u
 
 * ---- c2: Cr across Cc (output side to the output, vbcm side to vcmfb) ----
 XN2ap arp c2  outp vss  sg13_lv_nmos w=1u l=0.3u
 XP2ap arp c2b outp vdda sg13_lv_pmos w=3u l=0.3u
 XN2bp brp c2  vcmfb vss sg13_lv_nmos w=1u l=0.3u
-XP2bp brp c2b vcmfb vdda sg13_lv_pmos w=3u l=0.3u
 XN2an arn c2  outn vss  sg13_lv_nmos w=1u l=0.3u
 XP2an arn c2b outn vdda sg13_lv_pmos w=3u l=0.3u
 XN2bn brn c2  vcmfb vss sg13_lv_nmos w=1u l=0.3u
-XP2bn brn c2b vcmfb vdda sg13_lv_pmos w=3u l=0.3u
 
 * ---- rst: vcmfb tied to vbcm ----
-XIrP  rstb rst vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-XIrN  rstb rst vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XNrs  vcmfb rst  vbcm vss  sg13_lv_nmos w=2u l=0.3u
-XPrs  vcmfb rstb vbcm vdda sg13_lv_pmos w=4u l=0.3u
 
 * ---- wire-load estimates (delete once drawn): bottom-plate parasitic ~10% of C, wiring ----
 Cw_bpp  outp vss 12f

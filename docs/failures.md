@@ -61,3 +61,14 @@ Each entry: what failed, in which run, its cause and its fix.
    the NMOS to VREFN (L = 0.13 um, dead above 0.5 V at ss_cold) were slow. Fix: PMOS 16u/0.13u and
    NMOS 12u/0.3u, with ron judging 0.66-0.95 V and 0.25-0.54 V: tau_rp 1.52 ns, tau_rn 1.25 ns
    at ss_cold.
+11. **Output common mode 6 mV low from the CMFB's own switches** (bench cm, tt, schematic). The
+   switches on the vbcm side of the refresh capacitors and the rst tie were TGs; at 0.25-0.35 V
+   their PMOS has no gate drive and only couples its gate edge into Cr and vcmfb. Fix: NMOS alone
+   there. vcm_err_mv at the nominal sample: tt -8.4 -> -2.7, ff_hot -14.5 -> -7.0, ss_cold -3.0 -> +0.5.
+12. **ngspice stalled at a CLK edge** (benches top at tt, top and clkgen at ss_cold). "Timestep too
+   small, trouble with node clk" at the first CLK edge, or no operating point at ss_cold. Causes:
+   the bench drove CLK, PD and DFB through 50 ohm into a few fF of gates (a sub-ps time constant
+   that gear at reltol 1e-4 could not step across), and at ss_cold an ill-conditioned operating
+   point (leakage-defined nodes). Fix: each logic driver sees 0.2 pF of line; the whole-circuit
+   and clock benches start from a 100 ns supply ramp with PD high and no operating point (uic).
+   rshunt = 1e12 also cured the ss_cold case but brought the stall at tt, so it was dropped.
