@@ -53,7 +53,41 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (every block as transistors with estimated wire loads;
+nothing is drawn yet), from one whole `signoff run signoff/integrator.toml` on this machine, at the
+corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C), ff_hot (ff, 1.32 V,
+85 C). Rows not yet met or not yet built are in `signoff/pending`, so the run ends SIGNOFF OPEN.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.00024 % | 0.0038 % | 0.00009 % | settle (whole circuit) |
+| time to settle within 0.1 % | (figure) | 54 ns | 75 ns | 44 ns | settle |
+| gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 56.3 dB | 50.02 dB | 57.9 dB | gain |
+| pm: phase margin, 1-20 pF, worst of both phases | >= 50 deg | 58.2 deg | 58.8 deg | 57.1 deg | pm |
+| wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (whole circuit, two initial states) |
+| pd_current, clock stopped | <= 1 uA | | | 0.33 uA | pd (whole circuit) |
+| active_current at 4 MHz | <= 360 uA | 153 uA | | | active (whole circuit) |
+| cm_mismatch: output CM - 0.6 V, mean +- 3 sigma of 30 | +-25 mV | -17.8..+9.8 mV | -13.9..+12.3 mV | -23.0..+6.3 mV | cm (blocks, no sequencer) |
+| function_tt: two bursts, worst error against the ideal | <= 2 % | 0.14 % | | | top_tt (whole circuit) |
+| function: one burst at the working references | <= 2 % | 0.11 % | 0.068 % | 0.23 % | top (whole circuit) |
+| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 122 deg | 119 deg | 127 deg | cmloop |
+| startup: first wake-up from every node at 0 V | <= 10 us | 0.1 us | 0.1 us | 0.1 us | startup (blocks + sequencer) |
+| slew_fom (stretch) | >= 1 V/us*pF/uW | 0.62 | 0.57 | 0.63 | slew: missed, printed |
+| model_settle, thd (stretch) | | not built | | | the Verilog-A model: pending |
+| logic_bench, logic_reset, flow rows | | not built | | | the sequencer's bench and flow: pending |
+
+The project's own rows (architecture budgets and review tests), same run: OTA Gm 0.93-1.03 mS
+(>= 0.8), OTA quiescent 114 uA at tt (<= 180), D_p/D_n match 1.20 / 0.26 / 2.83 % (<= 1: missed,
+pending), bias settling 57-77 ns (<= 500) at 30-35 uA (<= 40), worst switch time constant 1.62 ns
+at ss_cold (<= 2), switch charge injection 0.07-0.13 mV (<= 0.5), non-overlap 2.49-4.28 ns (2-5),
+plate-phase lag 1.19-2.60 ns (1-3), clock generator 4.4 uA at tt (<= 30) and 40 nA in PD at
+ff_hot (<= 50), no integrator phase during reset, rst released on the 4th CLK edge after PD falls
+(3.00 periods from the first) and set 0.5-0.8 ns after PD rises, CM drift over the cm bench's last
+cycle 0.09-0.10 mV (<= 0.5), wake-up step error from READY on 0.008-0.010 % (<= 0.1).
+Thin margins to widen next: gain at ss_cold (0.02 dB: the PMOS output cascode runs out of
+headroom at +0.15 V a side) and cm_mismatch at ff_hot (2 mV).
+
+![whole integrator, two bursts at tt](docs/top_tt.png)
 
 ## Commands
 
