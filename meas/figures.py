@@ -33,6 +33,14 @@ def _thr(v):
     return 0.5 * (lo + hi)
 
 
+def _pd_fall(t, pd):
+    """The one time PD falls in a bench that wakes once."""
+    pdf = crossings(t, pd, _thr(pd), False)
+    if len(pdf) != 1:
+        raise WaveError(f"PD fell {len(pdf)} times; the bench wakes once")
+    return pdf[0]
+
+
 def _diff(w, a, b):
     return [x - y for x, y in zip(column(w, a), column(w, b))]
 
@@ -51,6 +59,7 @@ def function_error(w, bursts):
     fall = crossings(t, clk, _thr(clk), False)
     rdy = crossings(t, ready, _thr(ready), True)
     pdr = crossings(t, pd, _thr(pd), True)
+    dfb_thr = _thr(dfb)
     if len(rdy) != bursts:
         raise WaveError(f"READY rose {len(rdy)} times, the bench runs {bursts} bursts")
     worst, steps, ymax = 0.0, 0, 0.0
@@ -65,7 +74,7 @@ def function_error(w, bursts):
             f = max([x for x in fall if x < e], default=None)
             if f is None:
                 raise WaveError(f"no p1 before the integrate phase ending at {e*1e9:.1f} ns")
-            dac = sample(t, vref, 0.5 * (f + e)) * (1 if sample(t, dfb, 0.5 * (f + e)) > _thr(dfb) else -1)
+            dac = sample(t, vref, 0.5 * (f + e)) * (1 if sample(t, dfb, 0.5 * (f + e)) > dfb_thr else -1)
             yi += GAIN * (sample(t, vin, f) - dac)
             ym = sample(t, y, e - 0.5e-9)
             worst = max(worst, abs(ym - yi))
@@ -134,10 +143,8 @@ def wakeup(w, late=4, suffix=""):
     clk, pd = column(w, "clk"), column(w, "pd")
     y = _diff(w, "outp" + suffix, "outn" + suffix)
     ready = column(w, "ready" + suffix)
-    pdf = crossings(t, pd, _thr(pd), False)
-    if len(pdf) != 1:
-        raise WaveError(f"PD fell {len(pdf)} times; the bench wakes once")
-    ends = [e for e in crossings(t, clk, _thr(clk), True) if e > pdf[0] and e + 1e-9 < t[-1]]
+    pdf = _pd_fall(t, pd)
+    ends = [e for e in crossings(t, clk, _thr(clk), True) if e > pdf and e + 1e-9 < t[-1]]
     if len(ends) < 2 * late + 4:
         raise WaveError(f"only {len(ends)} clock cycles after PD fell")
     rdy = crossings(t, ready, _thr(ready), True)
@@ -158,9 +165,9 @@ def wakeup(w, late=4, suffix=""):
     first = next((i for i, e in enumerate(err) if e <= SETTLE_TOL), None)
     if first is None:
         raise WaveError("no step came within 0.1 % of the steady-state step")
-    return {"t_ns": (ends[first + 1] - pdf[0]) * 1e9,
+    return {"t_ns": (ends[first + 1] - pdf) * 1e9,
             "ready_err_pct": 100 * max(err[near[0] - 1:]),
-            "t_ready_ns": (rdy[0] - pdf[0]) * 1e9,
+            "t_ready_ns": (rdy[0] - pdf) * 1e9,
             "step_ss_v": abs(ref[first % 2])}
 
 
@@ -181,10 +188,8 @@ def startup(w, vcm=0.6, cm_tol=0.025, i_tol=0.10, late=4):
     t = column(w, "time")
     clk, pd, iota = column(w, "clk"), column(w, "pd"), column(w, "iota")
     cm = [(a + b) / 2 for a, b in zip(column(w, "outp"), column(w, "outn"))]
-    pdf = crossings(t, pd, _thr(pd), False)
-    if len(pdf) != 1:
-        raise WaveError(f"PD fell {len(pdf)} times; the bench wakes once")
-    edges = [e for e in crossings(t, clk, _thr(clk), True) if e > pdf[0]]
+    pdf = _pd_fall(t, pd)
+    edges = [e for e in crossings(t, clk, _thr(clk), True) if e > pdf]
     if len(edges) < 2 * late + 2:
         raise WaveError(f"only {len(edges)} clock cycles after PD fell")
     im, cmm = _cycle_means(t, iota, edges), _cycle_means(t, cm, edges)
@@ -197,7 +202,7 @@ def startup(w, vcm=0.6, cm_tol=0.025, i_tol=0.10, late=4):
     k = len(ok)
     while k > 0 and ok[k - 1]:
         k -= 1
-    return {"t_us": (edges[k] - pdf[0]) * 1e6,
+    return {"t_us": (edges[k] - pdf) * 1e6,
             "i_ota_ua": iset * 1e6, "vcm_v": sum(cmm[-late:]) / late}
 
 
