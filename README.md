@@ -54,8 +54,9 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 ## Results
 
 All figures below are from the schematic (every block as transistors with estimated wire loads;
-nothing is drawn yet), from one whole `signoff run signoff/integrator.toml` on this machine, at the
-corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C), ff_hot (ff, 1.32 V,
+nothing is drawn yet), from the whole `signoff run signoff/integrator.toml` that `.ci/run` made on
+a clean clone on 2026-12-25 (per-corner values read from its run folders under build/signoff/), at
+the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C), ff_hot (ff, 1.32 V,
 85 C). Rows not yet met or not yet built are in `signoff/pending`, so the run ends SIGNOFF OPEN.
 
 | row | limit | tt | ss_cold | ff_hot | bench |

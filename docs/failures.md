@@ -72,3 +72,12 @@ Each entry: what failed, in which run, its cause and its fix.
    point (leakage-defined nodes). Fix: each logic driver sees 0.2 pF of line; the whole-circuit
    and clock benches start from a 100 ns supply ramp with PD high and no operating point (uic).
    rshunt = 1e12 also cured the ss_cold case but brought the stall at tt, so it was dropped.
+
+## Attempts on limits still missed
+
+- ota_match (D_p/D_n agree within 1 %, own row): 0 attempts beyond the first cut; best figure
+  2.83 % at ff_hot (1.20 % tt, 0.26 % ss_cold). Next try: longer NCA devices.
+- sampling-phase margin (the plan's pole placement for p1 at its lightest load, pending): 0
+  attempts beyond the first cut; p1 state unloaded 21-24 deg.
+- slew_fom (stretch row): 0 attempts; 0.57-0.63 against 1 (peak output current 2.7-3.2x
+  quiescent where the square law gives 5x: the NCA devices run in moderate to weak inversion).
