@@ -37,6 +37,6 @@ shortest run that shows it.
 
 `.ci/run` on a clean clone of the project (empty HOME, ../shared beside it for the lock check):
 build, 42 tests of the measurement code, then `signoff run signoff/integrator.toml`, which took
-1012 s for its spec group; `make check` took 16 min 56 s of wall time on 8 cores (131 min of CPU),
+1042 s for its spec group; `make check` took 17 min 28 s of wall time on 8 cores (134 min of CPU),
 within the 30 min aim (R10). It ended SIGNOFF OPEN: every failure is on signoff/pending (the
 sequencer's bench and flow, the model, the D_p/D_n match).
