@@ -8,7 +8,7 @@ active: mean supply current (VDDA, VDDD and IBIAS) while integrating at 4 MHz
 .include front.inc
 .include stim/active.inc
 * Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
-* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+* ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
 Vdda  vdda 0 PWL(0 0 100n {vdd})
 Vddd  vddd 0 PWL(0 0 100n {vddd})
 Vsib  vsib 0 PWL(0 0 100n {vdd})

@@ -16,7 +16,7 @@ clkgen: non-overlapping two-phase generator at 4 MHz, loaded by scnet's switch g
 .include ../ip/clkgen.spice
 .include front.inc
 * Supplies ramp from 0 V in 100 ns with PD and RST high and the transient starts there (uic): the
-* operating point of clkgen + scnet is ill-conditioned at ss_cold (docs/failures.md).
+* operating point of clkgen + scnet is ill-conditioned at ss_cold (doc/failures.md).
 Vddd  vddd  0 PWL(0 0 100n {vddd})
 Vdddl vdddl 0 PWL(0 0 100n {vddd})
 Vdda  vdda  0 PWL(0 0 100n {vdd})

@@ -66,7 +66,7 @@ def plan_dfb(vins, y0=0.0):
 
 def driver(tag, node, wave):
     """A logic input from the bench: 50 ohm with the wave's edges into 0.2 pF of line (without
-    the line, a node of a few fF behind 50 ohm stalls ngspice at CLK edges: docs/failures.md)."""
+    the line, a node of a few fF behind 50 ohm stalls ngspice at CLK edges: doc/failures.md)."""
     return [f"V{tag:<4} {tag}_s 0 {wave.pwl()}", f"R{tag:<4} {tag}_s {node} 50", f"C{tag:<4} {node} 0 0.2p"]
 
 

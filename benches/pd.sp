@@ -9,7 +9,7 @@ pd: supply current in power-down with the clock stopped (VDDA, VDDD and IBIAS)
 .include front.inc
 .include stim/pd.inc
 * Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
-* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+* ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
 Vddd  vddd 0 PWL(0 0 100n {vddd})
 Vsib  vsib 0 PWL(0 0 100n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs

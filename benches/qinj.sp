@@ -7,11 +7,11 @@ qinj: differential charge injection and transfer of scnet, driven by clkgen
 * Cases: Vin = +-0.3 V full scale (INP/INN 0.75/0.45 and back, DFB following, references
 * 0.75/0.45) and Vin = 0 (all at 0.6 V, DFB alternating); then the transfer's sign and size with
 * the real references (transfer_err_pct). One transient in three segments: two copies in one
-* deck, or a second transient after alter, find no operating point at ss_cold (docs/failures.md).
+* deck, or a second transient after alter, find no operating point at ss_cold (doc/failures.md).
 .include ../ip/scnet.spice
 .include ../ip/clkgen.spice
 * No operating point: at ss_cold the DC solution of this deck (fA leakages, floating plates,
-* stacked gates) is found or not by chance, whatever the options (docs/failures.md). The supplies
+* stacked gates) is found or not by chance, whatever the options (doc/failures.md). The supplies
 * ramp from 0 V instead (uic), with PD and rst high, so every latch powers up transparent.
 Vdda  vdda 0 pwl(0 0 20n {vdd})
 Vddd  vddd 0 pwl(0 0 20n {vddd})

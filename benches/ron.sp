@@ -15,7 +15,7 @@ ron: switch on-resistance time constants of scnet at their nodes' voltages
 * then their source sits on the reference (|Vgs| = VREFP for the PMOS, VDDD - VREFN for the NMOS)
 * from the start, so it is the settled end, ref +-50 mV, that sets their tail.
 * The charge injection is benches/qinj.sp (a transient of scnet with clkgen): in one deck with
-* this sweep, the DC solution of the clocked circuit fails at ss_cold (docs/failures.md).
+* this sweep, the DC solution of the clocked circuit fails at ss_cold (doc/failures.md).
 .include ../ip/scnet.spice
 Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}

@@ -7,7 +7,7 @@ seq: the wake-up sequencer's gate netlist at transistor level (sg13g2_stdcell)
 .include ../build/rtl/wake_seq.spice
 * This logic-only deck loosens reltol to ngspice's default: with gear and reltol=1e-4 the kit's
 * reset flops stall ngspice (timestep too small at CLK) when RESET_B rises within a 1 ns edge while
-* CLK is high; trap, a 5 ns PD edge or reltol=1e-3 each run through it (docs/failures.md).
+* CLK is high; trap, a 5 ns PD edge or reltol=1e-3 each run through it (doc/failures.md).
 .option reltol=1e-3
 Vddd  vddd 0 {vddd}
 Vclk  clk_s 0 PULSE(0 {vddd} 100n 1n 1n 124n 250n)

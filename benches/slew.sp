@@ -10,7 +10,7 @@ slew: slew figure of merit with 20 pF on each output
 .include stim/slew.inc
 .param cslew=20p
 * Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
-* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+* ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
 Vdda  vdda 0 PWL(0 0 100n {vdd})
 Vcore vcore 0 PWL(0 0 100n {vdd})
 Vddd  vddd 0 PWL(0 0 100n {vddd})

@@ -8,7 +8,7 @@ top_tt: whole integrator, two bursts of wake-up, integration of a pattern and po
 .include front.inc
 .include stim/top_tt.inc
 * Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
-* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+* ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
 Vdda  vdda 0 PWL(0 0 100n {vdd})
 Vddd  vddd 0 PWL(0 0 100n {vddd})
 Vsib  vsib 0 PWL(0 0 100n {vdd})

@@ -12,7 +12,7 @@ wakeup: from PD falling to the first integrate phase settled within 0.1 %, from 
 .include front.inc
 .include stim/wakeup.inc
 * Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
-* ss_cold the circuit's operating point is ill-conditioned (docs/failures.md).
+* ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
 Vdda  vdda 0 PWL(0 0 100n {vdd})
 Vddd  vddd 0 PWL(0 0 100n {vddd})
 Vsib  vsib 0 PWL(0 0 100n {vdd})

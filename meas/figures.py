@@ -15,7 +15,7 @@ import argparse
 import os
 import sys
 
-from wave import WaveError, column, crossings, read_wrdata, sample
+from wavedata import WaveError, column, crossings, read_wrdata, sample
 
 FULL_SCALE = 0.6        # V: the function rows' error is a share of 0.6 V
 GAIN = 0.5              # Cs/Ci

@@ -1,11 +1,11 @@
-"""Tests of meas/figures.py and meas/wave.py on synthetic waveforms with known answers."""
+"""Tests of meas/figures.py and meas/wavedata.py on synthetic waveforms with known answers."""
 import math
 
 import pytest
 
 import figures
 from synth import EDGE, T, logic, times, write
-from wave import WaveError, crossings, read_wrdata, sample
+from wavedata import WaveError, crossings, read_wrdata, sample
 
 # ---------------------------------------------------------------- wave primitives
 

@@ -1,8 +1,8 @@
 """Datasheet plot of the whole integrator through its two bursts (bench top_tt, schematic).
 
-    python3 docs/plot_top.py RUN_DIR      RUN_DIR holds top.dat (benches/top_tt.sp, wrdata)
+    python3 doc/plot_top.py RUN_DIR      RUN_DIR holds top.dat (benches/top_tt.sp, wrdata)
 
-Writes docs/top_tt.png: CLK, PD, READY and DFB; the differential input and output with the
+Writes doc/top_tt.png: CLK, PD, READY and DFB; the differential input and output with the
 ideal integrator's value at the end of each integrate phase (meas/figures.py's reference); and
 the output common mode.
 """

@@ -1,10 +1,10 @@
 """Datasheet plots of the switch network and the clock generator, from the benches' own runs.
 
-    python3 docs/plot_sw.py RON_RUN_DIR CLKGEN_RUN_DIR
+    python3 doc/plot_sw.py RON_RUN_DIR CLKGEN_RUN_DIR
 
 RON_RUN_DIR holds ron_curves.txt (benches/ron.sp, DC sweep), CLKGEN_RUN_DIR clkgen_phases.txt
-(benches/clkgen.sp); both are ngspice wrdata tables (x, y pairs). Writes docs/ron_ss_cold.png and
-docs/clkgen_phases_tt.png.
+(benches/clkgen.sp); both are ngspice wrdata tables (x, y pairs). Writes doc/ron_ss_cold.png and
+doc/clkgen_phases_tt.png.
 """
 import sys
 
@@ -62,5 +62,5 @@ def phase_plot(run_dir, out):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
-    ron_plot(sys.argv[1], "docs/ron_ss_cold.png")
-    phase_plot(sys.argv[2], "docs/clkgen_phases_tt.png")
+    ron_plot(sys.argv[1], "doc/ron_ss_cold.png")
+    phase_plot(sys.argv[2], "doc/clkgen_phases_tt.png")

@@ -88,7 +88,7 @@ cycle 0.09-0.10 mV (<= 0.5), wake-up step error from READY on 0.008-0.010 % (<= 
 Thin margins to widen next: gain at ss_cold (0.02 dB: the PMOS output cascode runs out of
 headroom at +0.15 V a side) and cm_mismatch at ff_hot (2 mV).
 
-![whole integrator, two bursts at tt](docs/top_tt.png)
+![whole integrator, two bursts at tt](doc/top_tt.png)
 
 ## Commands
 
@@ -105,5 +105,5 @@ one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
 Layout of the project: `ip/` blocks, `rtl/` the sequencer, `benches/` ngspice decks (their
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the loop model, `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/`, `signoff/` the
-configuration, the copied locked limits and the pending list, `docs/` the review table
-(docs/review.md), design failures (docs/failures.md) and plots.
+configuration, the copied locked limits and the pending list, `doc/` the review table
+(doc/review.md), design failures (doc/failures.md) and plots.
