@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "meas"))
-from wave import column, crossings, read_wrdata, sample  # noqa: E402
+from wavedata import column, crossings, read_wrdata, sample  # noqa: E402
 
 
 def main(run_dir):

@@ -3,7 +3,7 @@
 * Mirrors: 5 uA each for the vbcn and vbcp generators; ibcm (sourced into the vbcm replica in
 * core) from a cascoded copy of the tail. Total 10 + 5 + 5 + 5 + 2 x 4.6 = 34 uA (budget 40 uA).
 * Cascode biases are self-biased stacks: a replica of the OTA cascodes at their current density
-* (3.1 uA a 1u/0.3u finger) on a triode device with the same gate, whose Vds sets how far the
+* (NMOS 3.1 uA/um, PMOS 0.71 uA/um) on a triode device with the same gate, whose Vds sets how far the
 * cascoded drains sit from the rail (~0.15-0.2 V: headroom for +-0.15 V a side at 1.08 V).
 * pd = 1 (VDDA level): the IBIAS path opens (series switch), vbn and vbcn go to VSS, vbcp and the
 * PMOS mirror gates to VDDA (so ibcm is off). pdb from an inverter inside.
@@ -25,16 +25,22 @@ XNM1   vpm  vbn  vss  vss sg13_lv_nmos w=2u l=2u
 XPM0   vpm  vpm  vdda vdda sg13_lv_pmos w=4u l=1u
 XPDvpm vpm  pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* ---- vbcn: 5 uA into a cascode replica (1.6u/0.3u, 3.1 uA/um) on a triode device ----
+* ---- vbcn: 5 uA into a cascode replica (1.6u/0.6u, 3.1 uA/um) on a triode device ----
+* the triode device 0.4u/1u puts the NMOS cascodes' sources ~0.2 V up (D_n's Vdsat ~0.18 V at ss_hot)
 XPM1   vbcn vpm  vdda vdda sg13_lv_pmos w=4u l=1u
 XNCR   vbcn vbcn xn   vss sg13_lv_nmos w=1.6u l=0.6u
-XNTR   xn   vbcn vss  vss sg13_lv_nmos w=0.5u l=1u
+XNTR   xn   vbcn vss  vss sg13_lv_nmos w=0.4u l=1u
 XPDvbcn vbcn pd  vss  vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- vbcp: 5 uA sunk from a PMOS cascode replica on a PMOS triode device ----
+* replica 7u/0.4u at 5 uA: the PMOS cascodes' density (32u/0.4u at I0 ~22.8 uA, 0.71 uA/um).
+* The triode device has D's length (0.3 um), so its drop tracks D's overdrive over temperature and
+* process: D's Vsd ~0.21 V at ss_hot (Vdsat 0.19 V), leaving 0.12-0.14 V to the cascode at +0.15 V
+* a side on 1.08 V. Swept over 0.5u/1u .. 1u/0.3u at four corners, 0.5u/0.3u gave the highest
+* lowest gain (54 dB at ss_hot; 1u/0.3u 54.1, 0.5u/0.6u 50.5, 0.5u/1u 47.6).
 XNM2   vbcp vbn  vss  vss sg13_lv_nmos w=2u l=2u
-XPCR   vbcp vbcp xp   vdda sg13_lv_pmos w=1.6u l=0.6u
-XPTR   xp   vbcp vdda vdda sg13_lv_pmos w=0.5u l=1u
+XPCR   vbcp vbcp xp   vdda sg13_lv_pmos w=7u l=0.4u
+XPTR   xp   vbcp vdda vdda sg13_lv_pmos w=0.5u l=0.3u
 XPDvbcp vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * ---- ibcm: sourced to the vbcm replica in core, a tenth of the OTA's tail ----

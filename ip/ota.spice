@@ -11,12 +11,18 @@
 * The NMOS NCAs (A/B/C/D = 4/3/1/2, all scaled by 1-k, fed by the copies) drive the NMOS output
 * devices; a common-mode device (gate vcmfb) in parallel with each NMOS output device under its
 * cascode carries the share k of the branch. k = 0.5.
-* PMOS unit = 2 fingers of 1u/0.3u, so the (1-k) cell is whole fingers; NMOS (1-k) unit = 1 finger
-* of 1u/0.3u. All NCA devices and their cascodes use one finger size and L = 0.3 um: short enough to
-* keep the NCA gate poles near 2 GHz, long enough for matching and output resistance.
-* A, A' and D of a half (and A and D of an NMOS NCA) are each cascoded by a device of equal current
-* density on one bias line, so their drains sit at one voltage: A's Vds equals D's and A''s (the
-* diode is a cascoded diode, its gate taken from the cascode's drain).
+* PMOS unit = 4 fingers of 1u/0.3u (two fingers in the first cut): at ss_hot (85 C, 1.08 V) D_p
+* and its cascode share 0.33 V at +0.15 V a side, and D at the NCA's highest density had a Vdsat of
+* 0.24 V, which left its cascode in triode (gain 42.5 dB). Twice the width brings D's Vdsat to
+* ~0.19 V; the law's ratios stay whole fingers. NMOS unit = 1 finger of 1u/0.3u ((1-k) cell): the
+* NMOS outputs have 0.45 V at -0.15 V a side. All NCA devices use L = 0.3 um; the wider PMOS gates
+* (~0.25 pF a node) put the NCA poles near 250 MHz, so the sampling phase gets a load by design
+* (scnet_p1load in scnet).
+* A, A' and D of a half are each cascoded by a device of equal current density on one bias line,
+* so their drains sit at one voltage (the diode is a cascoded diode, its gate taken from the
+* cascode's drain). In an NMOS NCA, A's source sits ~40 mV up on B||C and its Vds was 0.127 V
+* (under its Vdsat) against D's 0.175 V at ss_hot: A's cascode runs at two thirds of D's cascode
+* density (6u/0.6u), which lifts A's drain by ~20 mV, and vbcn is ~30 mV higher (bias).
 * Sign: outp - outn = +A (inp - inn): inp's device feeds the PMOS half whose D drives outp, and
 * its copy feeds the NMOS NCA that drives outn.
 * Quiescent VDDA current: tail 2 I0 + copies 2(1-k) I0 + outputs 2 I0 = 5 I0 = 125 uA by design;
@@ -40,33 +46,34 @@ XMT   tailc vbn  vss  vss sg13_lv_nmos w=20u l=2u ng=5
 XMTK  tail  vbcn tailc vss sg13_lv_nmos w=20u l=0.5u ng=5
 
 * ---- PMOS NCA, half p (drives outp), fed by XM1 ----
-* A: 8 fingers (4 units), cascoded diode: gate gp_p at the cascode's drain
-XPAp   da_p  gp_p yp_p vdda sg13_lv_pmos w=8u l=0.3u ng=8
-XPKAp  gp_p  vbcp da_p vdda sg13_lv_pmos w=8u l=0.6u ng=8
-* A': 4 fingers (4(1-k) units), copy to the NMOS NCA of outn; cascode of equal density
-XPA2p  dc_p  gp_p yp_p vdda sg13_lv_pmos w=4u l=0.3u ng=4
-XPKA2p gn_n  vbcp dc_p vdda sg13_lv_pmos w=4u l=0.6u ng=4
-* B: 6 + 3 fingers (3 + 3(1-k) units), gate at the other half's gp
-XPBp   yp_p  gp_n vdda vdda sg13_lv_pmos w=9u l=0.3u ng=9
-* C: 2 + 1 fingers (1 + (1-k) units), gate at its own gp
-XPCp   yp_p  gp_p vdda vdda sg13_lv_pmos w=3u l=0.3u ng=3
-* D: 4 fingers (2 units, twice the density of A); its output cascode has 8 fingers, the density of
-* the A cascode (3.1 uA a finger), so D's drain sits at A's drain voltage
-XPDp   do_p  gp_p vdda vdda sg13_lv_pmos w=4u l=0.3u ng=4
-XPKDp  outp  vbcp do_p vdda sg13_lv_pmos w=8u l=0.6u ng=8
+* A: 16 fingers (4 units), cascoded diode: gate gp_p at the cascode's drain. Cascodes: W/L 80 at
+* 0.71 uA/um (D's 32u/0.4u at I0), Vdsat ~0.15 V at ss_hot; A and A' at the same density
+XPAp   da_p  gp_p yp_p vdda sg13_lv_pmos w=16u l=0.3u ng=16
+XPKAp  gp_p  vbcp da_p vdda sg13_lv_pmos w=32u l=0.4u ng=32
+* A': 8 fingers (4(1-k) units), copy to the NMOS NCA of outn; cascode of equal density
+XPA2p  dc_p  gp_p yp_p vdda sg13_lv_pmos w=8u l=0.3u ng=8
+XPKA2p gn_n  vbcp dc_p vdda sg13_lv_pmos w=16u l=0.4u ng=16
+* B: 12 + 6 fingers (3 + 3(1-k) units), gate at the other half's gp
+XPBp   yp_p  gp_n vdda vdda sg13_lv_pmos w=18u l=0.3u ng=18
+* C: 4 + 2 fingers (1 + (1-k) units), gate at its own gp
+XPCp   yp_p  gp_p vdda vdda sg13_lv_pmos w=6u l=0.3u ng=6
+* D: 8 fingers (2 units, twice the density of A); its output cascode has A's cascode density, so
+* D's drain sits at A's drain voltage; vbcp (bias) puts D's Vsd at ~1.1 Vdsat, the rest to the cascode
+XPDp   do_p  gp_p vdda vdda sg13_lv_pmos w=8u l=0.3u ng=8
+XPKDp  outp  vbcp do_p vdda sg13_lv_pmos w=32u l=0.4u ng=32
 
 * ---- PMOS NCA, half n (drives outn), fed by XM2 ----
-XPAn   da_n  gp_n yp_n vdda sg13_lv_pmos w=8u l=0.3u ng=8
-XPKAn  gp_n  vbcp da_n vdda sg13_lv_pmos w=8u l=0.6u ng=8
-XPA2n  dc_n  gp_n yp_n vdda sg13_lv_pmos w=4u l=0.3u ng=4
-XPKA2n gn_p  vbcp dc_n vdda sg13_lv_pmos w=4u l=0.6u ng=4
-XPBn   yp_n  gp_p vdda vdda sg13_lv_pmos w=9u l=0.3u ng=9
-XPCn   yp_n  gp_n vdda vdda sg13_lv_pmos w=3u l=0.3u ng=3
-XPDn   do_n  gp_n vdda vdda sg13_lv_pmos w=4u l=0.3u ng=4
-XPKDn  outn  vbcp do_n vdda sg13_lv_pmos w=8u l=0.6u ng=8
+XPAn   da_n  gp_n yp_n vdda sg13_lv_pmos w=16u l=0.3u ng=16
+XPKAn  gp_n  vbcp da_n vdda sg13_lv_pmos w=32u l=0.4u ng=32
+XPA2n  dc_n  gp_n yp_n vdda sg13_lv_pmos w=8u l=0.3u ng=8
+XPKA2n gn_p  vbcp dc_n vdda sg13_lv_pmos w=16u l=0.4u ng=16
+XPBn   yp_n  gp_p vdda vdda sg13_lv_pmos w=18u l=0.3u ng=18
+XPCn   yp_n  gp_n vdda vdda sg13_lv_pmos w=6u l=0.3u ng=6
+XPDn   do_n  gp_n vdda vdda sg13_lv_pmos w=8u l=0.3u ng=8
+XPKDn  outn  vbcp do_n vdda sg13_lv_pmos w=32u l=0.4u ng=32
 
-* ---- NMOS NCA of outp (scaled 1-k: 4/3/1/2 fingers), fed at gn_p by the copy of Iinn ----
-XNKAp  gn_p  vbcn dna_p vss sg13_lv_nmos w=4u l=0.6u ng=4
+* ---- NMOS NCA of outp (scaled 1-k: 4/3/1/2 fingers), fed at gn_p by the copy of Iinn; A's cascode 6 fingers ----
+XNKAp  gn_p  vbcn dna_p vss sg13_lv_nmos w=6u l=0.6u ng=6
 XNAp   dna_p gn_p yn_p  vss sg13_lv_nmos w=4u l=0.3u ng=4
 XNBp   yn_p  gn_n vss   vss sg13_lv_nmos w=3u l=0.3u ng=3
 XNCp   yn_p  gn_p vss   vss sg13_lv_nmos w=1u l=0.3u ng=1
@@ -78,7 +85,7 @@ XNCMp  dno_p vcmfb vss  vss sg13_lv_nmos w=10u l=1u ng=2
 XNKDp  outp  vbcn dno_p vss sg13_lv_nmos w=8u l=0.6u ng=8
 
 * ---- NMOS NCA of outn, fed at gn_n by the copy of Iinp ----
-XNKAn  gn_n  vbcn dna_n vss sg13_lv_nmos w=4u l=0.6u ng=4
+XNKAn  gn_n  vbcn dna_n vss sg13_lv_nmos w=6u l=0.6u ng=6
 XNAn   dna_n gn_n yn_n  vss sg13_lv_nmos w=4u l=0.3u ng=4
 XNBn   yn_n  gn_p vss   vss sg13_lv_nmos w=3u l=0.3u ng=3
 XNCn   yn_n  gn_n vss   vss sg13_lv_nmos w=1u l=0.3u ng=1

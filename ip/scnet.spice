@@ -57,6 +57,9 @@ Xsrp_p  vrefp spp vss   grp_p vdda vss scnet_sw_rp
 Xsrn_p  vrefn spp grn_p vddd  vdda vss scnet_sw_rn
 Xsrp_n  vrefp spn vss   grp_n vdda vss scnet_sw_rp
 Xsrn_n  vrefn spn grn_n vddd  vdda vss scnet_sw_rn
+* ---- sampling-phase load (p1, and rst): see scnet_p1load ----
+Xlp_p   outp vcmi p1b rstbi vdda vss scnet_p1load
+Xlp_n   outn vcmi p1b rstbi vdda vss scnet_p1load
 * ---- reset ties ----
 Xtout_p vcmo outp rsti rstbi vdda vss scnet_sw_tout
 Xtout_n vcmo outn rsti rstbi vdda vss scnet_sw_tout
@@ -87,6 +90,27 @@ Xgrn_n  p2db qb   grn_n   vddd vss scnet_nor2
 Xrb1  rst   rstbi vddd vss scnet_inv wn=1u wp=2u
 Xrb2  rstbi rsti  vddd vss scnet_inv wn=1u wp=2u
 .ends scnet
+
+* Sampling-phase load. In p1 the outputs drive only Ci's bottom plate, Cc and wiring (~0.4 pF a
+* side) at feedback factor 0.86, and the loop's unity-gain frequency (~200 MHz) reached the NCA
+* gate poles (~250 MHz): 8-17 deg of margin. Cx = 1 pF (one Cs unit) from the output to a plate
+* that a PMOS ties to VCMI in p1 (and in rst, so the plate is precharged before the first p1)
+* brings the p1 loop to ~60-90 MHz; the switch's ~0.5-1.4 kohm in series puts a zero near
+* 1/(2 pi Ron Cx) ~ 110-300 MHz, which adds phase there (an ideal 300 ohm - 2.5 kohm all gave
+* 52-62 deg unloaded at ff, -20 C on the pm bench). In p2 the plate floats and follows the
+* output, so the integrate phase sees only the plate's parasitic (~0.1 pF) in series with Cx.
+* The plate sits at VCMI 0.75 V -+ the output's step (0.45-1.05 V for +-0.3 V a side): inside
+* the rails, and a PMOS with its source at 0.75 V has gate drive at every corner (8.6 kohm x um
+* at ss_cold, L = 0.13 um: 6 um gives 1.4 kohm). Each p1 the output supplies Cx times its last
+* step (0.3 pC at most), settled within the phase; differential steps cancel at VCMI.
+.subckt scnet_p1load out vcmi p1b rstbi vdda vss
+* Cx: top plate on the output, bottom plate (parasitic ~10%) on the switched plate
+XCx  out lx cap_cmim w=25.77u l=25.77u
+Cw_bp lx vss 100f
+XP1  lx p1b   vcmi vdda sg13_lv_pmos w=6u l=0.13u ng=2
+* rst tie: small, the plate only has to follow rst's microseconds
+XPr  lx rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
+.ends scnet_p1load
 
 * ======== switch cells (ports a b g gb vdda vss: g = 1 closes, gb its complement) ========
 * Input sampling, node 0.45-0.75 V (0.6 V +- 0.15 V): mid-rail, so L = 0.3 um (Vth 0.45/0.47 V at
