@@ -1,4 +1,4 @@
-cmloop: loop gain of the common-mode loop through the switched-capacitor CMFB (row cm_loop; R2, R8)
+cmloop: loop gain of the common-mode loop through the switched-capacitor CMFB (rows cm_loop, cm_loop_sign, cm_loop_hold; R2, R8)
 * OTA + cmfb (c1 held high: Cr off the outputs, the lighter load and the faster loop) on one bias
 * (IBIAS from a transistor source) with the vbcm replica; the DC effect of the refresh by tb_cmdc
 * (bench). Outputs loaded by {cload} and by the sampling-phase network (Ci = 2 pF to the input
@@ -8,7 +8,9 @@ cmloop: loop gain of the common-mode loop through the switched-capacitor CMFB (r
 * high by about the ratio of the CM devices' gate capacitance to the sense node's (~0.1); both
 * numbers below carry it.
 * Printed: pm_deg (180 + phase of T where |T| = 1), ugf_mhz, lf_phase_deg (phase of T at 1 kHz:
-* near 0 for negative feedback, near +-180 for positive), lf_gain_db, vcm_out (V).
+* near 0 for negative feedback, near +-180 for positive), lf_gain_db, vcm_out (V, the output
+* common mode at the operating point: a loop that cannot balance latches its DC model at a rail,
+* where the small-signal phase no longer tells the sign, so vcm_out is judged on its own).
 .param cload=2p
 .include cmdc.inc
 .include front.inc

@@ -72,12 +72,30 @@ Each entry: what failed, in which run, its cause and its fix.
    point (leakage-defined nodes). Fix: each logic driver sees 0.2 pF of line; the whole-circuit
    and clock benches start from a 100 ns supply ramp with PD high and no operating point (uic).
    rshunt = 1e12 also cured the ss_cold case but brought the stall at tt, so it was dropped.
+13. **The common-mode sign row passed a loop latched at the rail** (bench cmloop, schematic, the
+   planted fault cm_device_on_nca_input: the CM devices' drains on the NMOS NCAs' inputs). The
+   outputs ran to VDDA (vcm_out 1.20 V at tt, 1.32 V at ff_hot), and cm_loop_sign read the loop's
+   phase at that point: 6.6 deg at tt, -0.6 deg at ff_hot, met; at ss_cold and ss_hot the loop
+   gain never reached 1 and the run gave no value. Cause: the sign was judged at whatever
+   operating point the DC model of the refresh reached, and a loop that cannot balance latches
+   there, where the small-signal phase no longer tells the sign. Fix: own row cm_loop_hold on the
+   same runs, the output common mode within 25 mV of VCMO (0.594-0.602 V at the four corners;
+   1.20 and 1.32 V with the fault).
 
 ## Attempts on limits still missed
 
 - ota_match (D_p/D_n agree within 1 %, own row): 0 attempts beyond the first cut; best figure
   2.83 % at ff_hot (1.20 % tt, 0.26 % ss_cold). Next try: longer NCA devices.
-- sampling-phase margin (the plan's pole placement for p1 at its lightest load, pending): 0
-  attempts beyond the first cut; p1 state unloaded 21-24 deg.
+- pm_p1 (sampling-phase margin at its real load, own row, at least 45 deg; pending): 0 attempts
+  beyond the first cut. Bench pm's case D (`signoff sim signoff/integrator.toml pm --corner C`,
+  schematic, -20/85 C): 16.2/21.8 deg at tt, 19.6/34.1 at ss_cold and ss_hot, 13.1/18.2 at ff_hot
+  (unloaded p1 state 17.0-31.1). The real load, 0.40 pF a side, is no lighter than the unloaded
+  case's Ci in series with its 0.33 pF input estimate, and the summing node carries ~20 fF, so the
+  feedback factor is 0.99, not 0.86. Cause, from a scratch copy of the OTA at ff_hot, -20 C (node
+  capacitances from the operating point, each cut by 80 % with a negative capacitor): the PMOS NCA
+  gate gp (~65 fF, 23 fF of it the other half's B) gives +17.5 deg, D's drain under the PMOS output
+  cascode (~24 fF) +4.8, every other node under +1.3. Next try: half-width PMOS NCA fingers and
+  0.3 um PMOS output cascodes (29.9 deg there), with 0.3-0.4 pF more a side by design (44.3-47.8
+  deg); the present OTA needs 0.8 pF more a side (46.3 deg).
 - slew_fom (stretch row): 0 attempts; 0.57-0.63 against 1 (peak output current 2.7-3.2x
   quiescent where the square law gives 5x: the NCA devices run in moderate to weak inversion).

@@ -17,7 +17,7 @@ on a clean clone on 2026-12-25 (called "the whole run" below) unless a line name
 | R6 | a 0.6 V step needs 1.2 V of input without a DAC | feedback DAC on VREFP/VREFN chosen by the latched DFB (ip/scnet.spice); settle at ss_cold with every source within 0.3-0.9 V | met: settle error 0.0038 % at ss_cold, t_settle 75 ns |
 | R7 | the +-25 mV CM budget left out the OTA's imbalance and the replica | vbcm replica in core beside the CM devices (4 um2); ibcm from a cascoded copy of the tail so it tracks I0; cm row with 30 samples at each corner, the bench printing vcmfb - vbcm (the CMFB's correction) | met, thinly: mean -4.0 / -0.8 / -8.4 mV and sigma 4.6 / 4.4 / 4.9 mV at tt / ss_cold / ff_hot; worst mean - 3 sigma -23.0 mV at ff_hot against -25. I(D_p) - I(D_n) is printed by ota_op (above), not by cm |
 | R8 | DC/AC benches with static CMFB phases leave the CM at DC open | gain, pm and cmloop hold vcmfb's DC through 100 Mohm from each output in series with a bench source of vcmo - vbcm (benches/cmdc.inc: 1 Tohm let gate and switch leakage move vcmfb by 0.6 V) and print the output CM | met: output CM 0.599 (gain, tt), 0.602 (ss_cold), 0.594 V (ff_hot), against 0.597 V at the end of p2 in the clocked cm bench (tt) |
-| R9 | pm tested in the integrate phase only | bench pm: worst of the p2 and p1 states at each cload; p1 unloaded printed | pm row met: 57.1 deg worst (ff_hot, 1 pF, p1 state). Not met: the plan's pole placement for the p1 state; the p1 state with no load has 21-24 deg. The real sampling-phase load (CMFB caps, Ci's bottom plate, wiring, ~0.5 pF) lies between that and the 1 pF row: listed in signoff/pending (sampling-phase-margin) |
+| R9 | pm tested in the integrate phase only | bench pm: worst of the p2 and p1 states at each cload; p1 unloaded printed | pm row met: 57.1 deg worst (ff_hot, 1 pF, p1 state). Not met: the plan's pole placement for the p1 state; the p1 state with no load has 21-24 deg. The real sampling-phase load is now its own case and row (pm_p1, R11): 13.1-34.1 deg at its 0.40 pF a side and feedback factor 0.99 (`signoff sim` of bench pm at the four corners, -20 and 85 C, schematic; not yet in a whole run), listed in signoff/pending |
 | R10 | no CI time budget | time of the whole run recorded; cm without the sequencer from the precharged state; bursts of 12 cycles | an earlier whole run of the same circuit (in a separate clone, before the last edit of the pending list) took 1158 s (19.3 min) on 8 cores, within the 30 min aim. In that run, with 8 runs sharing the cores, one run of top_tt took 248 s, one of top 119-129 s (ss_cold 119 s), one cm sample 53-56 s, and wakeup (two circuits) 475-492 s, over the plan's 3 minutes a run. CI's own wall time: see below |
 
 ## Second review of the plan
