@@ -14,11 +14,11 @@ Edn b vcmfb vcmo vbcm 1
 .ends tb_cmdc
 
 * tb_rep: the vbcm replica as core draws it (a copy of its three devices, for benches that take
-* the ota alone and so have no core around it): 4u/1u diode through a 1.6u/0.3u cascode on vbcn,
+* the ota alone and so have no core around it): 9u/1u diode through a 3.2u/0.6u cascode on vbcn,
 * fed by ibcm from bias; vbcm is the ibcm node.
 .subckt tb_rep ibcm vbcn pd vss
-XRK   ibcm vbcn rd  vss sg13_lv_nmos w=1.6u l=0.6u
-XR    rd   ibcm vss vss sg13_lv_nmos w=4u l=1u
+XRK   ibcm vbcn rd  vss sg13_lv_nmos w=3.2u l=0.6u
+XR    rd   ibcm vss vss sg13_lv_nmos w=8.9u l=1u ng=2
 XRpd  ibcm pd   vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends tb_rep
 

@@ -1,38 +1,37 @@
 pm: loop gain of the differential loop in the integrator's feedback, both phases (rows pm, pm_p1; R8, R9, R11)
-* Four OTAs on one bias (IBIAS from a transistor source), each with its CMFB (cmfb, c1 held high:
+* Three OTAs on one bias (IBIAS from a transistor source), each with its CMFB (cmfb, c1 held high:
 * Cr off the outputs, the lighter load) and the DC model of the refresh (tb_cmdc, bench):
 *  A (p2, integrate): Ci = 2 pF from each output to the opposite input node, Cs = 1 pF from that
 *    node to AC ground (its plate at a reference), Cp = 0.33 pF input parasitic (switches, wiring,
 *    pair): beta = 2/3.33 = 0.6; {cload} on each output.
-*  B (p1, sampling): Ci and Cp only (Cs is away sampling): beta = 2/2.33 = 0.86; {cload} a side.
-*  C (p1, unloaded): as B without cload.
-*  D (p1, real load): the sampling phase as the integrator has it, c1 high (clkgen: c1 follows
-*    phase 1, so Cr is away being refreshed and only Cc senses the outputs). The feedback network
-*    and the load are the blocks' own instances in their p1 state, not estimates:
+*  B (p1, sampling) and D (p1, real load): the sampling phase as the integrator has it, c1 high
+*    (clkgen: c1 follows phase 1, so Cr is away being refreshed and only Cc senses the outputs);
+*    B with {cload} a side, D without (the row pm_p1). The feedback network and the load are the
+*    blocks' own instances in their p1 state (tb_p1), not estimates:
 *    scnet (p1, p1d high; p2, p2d, rst low): Ci = 2 x cap_cmim from each output to the opposite
-*      summing node; Ci's bottom plate on the output (Cw_bp_op, 200 fF); the open reset ties' drains
-*      on the outputs (scnet_sw_tout, 28u + 36u) and on the summing nodes (scnet_sw_tin), the open
-*      charge-transfer switches' drains on the summing nodes (scnet_sw_ota), summing-node wiring
-*      (Cw_vinp/n, 5 fF). Cs is off the summing node in p1 (its top plate at VCMI).
+*      summing node; Ci's bottom plate on the output (Cw_bp_op, 200 fF); the sampling-phase load
+*      (scnet_p1load: 1.5 pF through its PMOS to VCMI); the open reset ties' drains on the outputs
+*      (scnet_sw_tout) and on the summing nodes (scnet_sw_tin), the open charge-transfer switches'
+*      drains on the summing nodes (scnet_sw_ota), summing-node wiring (Cw_vinp/n, 5 fF). Cs is off
+*      the summing node in p1 (its top plate at VCMI).
 *    cmfb (c1 high): Cc = 0.118 pF from each output to vcmfb, its bottom-plate estimate (Cw_bpp,
 *      12 fF), the open c2 TGs' drains on the outputs.
 *    ota: its own output drains and output wiring (Cw_outp, 5 fF).
-*    Cw_outD (below): the output wiring between core, scnet and the pins, 15 fF a side, the
+*    Cw_op/Cw_on (tb_p1): the output wiring between core, scnet and the pins, 15 fF a side, the
 *      estimate of ip/integrator.spice (Cw_outp/Cw_outn there).
 *    tb_next (bench): the next stage, which samples in p2: in p1 its TG is open, its near plate
 *      reset to 0.6 V, so only the TG's drains hang on the output.
 *    The input pair's gates load the summing nodes through the series test sources.
 *    At DC the summing nodes are held by tb_dctie (1 Gohm, as in tb_loop).
-*    With the outputs driven from sources (a probe deck at tt, 85 C): 0.40 pF a side in all, Ci in
+*    Without the sampling-phase load (a probe deck at tt, 85 C): 0.40 pF a side in all, Ci in
 *    series with the summing node included, and a feedback factor of 0.99 before the pair's gates
-*    (~20 fF of switch drains and wiring on the summing node, not C's 0.33 pF). So D is no lighter
-*    than C (0.42 pF, of which Ci in series with Cp is 0.28 pF) but has the higher feedback factor.
+*    (~20 fF of switch drains and wiring on the summing node): 13-34 deg of margin there.
 * DC: each input node is tied through 1 Gohm (bench) to 0.75 V -+ vod/2: differential DC
 * feedback only, the input CM held at 0.75 V (as the switches hold it); open at AC above ~1 kHz.
 * Loop broken at the OTA inputs (gates: ~30 fF against the network's ~3 pF) by a series source:
 * T = -(v(fp) - v(fn)) / (v(inp) - v(inn)). PM = 180 + phase(T) where |T| = 1.
-* Printed: pm_deg (worst of A and B), pm_p2_deg, pm_p1_deg, pm_p1_unloaded_deg, ugf_p1_mhz,
-* ugf_p2_mhz, pm_p1_real_deg and ugf_p1_real_mhz (D), vcm_out (output CM at the operating point, V).
+* Printed: pm_deg (worst of A and B), pm_p2_deg, pm_p1_deg, ugf_p1_mhz, ugf_p2_mhz,
+* pm_p1_real_deg and ugf_p1_real_mhz (D), vcm_out (output CM at the operating point, V).
 .param cload=2p
 .include cmdc.inc
 .include front.inc
@@ -60,13 +59,26 @@ Cpp   fp vss 0.33p
 Cpn   fn vss 0.33p
 .ends tb_loop
 * tb_dctie: the DC part of tb_loop alone (differential DC feedback through 1 Gohm, input CM at
-* 0.75 V), for case D, whose Ci and input parasitics are scnet's own.
+* 0.75 V), for cases B and D, whose Ci and input parasitics are scnet's own.
 .subckt tb_dctie op on fp fn vss
 Bdn   xdn vss V = 0.75 + (v(op) - v(on))/2
 Rdn   xdn fn 1G
 Bdp   xdp vss V = 0.75 - (v(op) - v(on))/2
 Rdp   xdp fp 1G
 .ends tb_dctie
+* tb_p1: around one OTA and its CMFB, the integrator's sampling-phase network and load (above);
+* scnet's summing nodes vinp/vinn are fp/fn (network side of the test sources), INP/INN at 0.6 V
+.subckt tb_p1 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd vss
+Xt    outp outn fp fn vss tb_dctie
+Xs    vin vin fp fn outp outn vcmi vcmo vrefp vrefn vss p1 p1b p1d p1db p2 p2b p2d p2db rst
++     vdda vddd vss scnet
+Xr    vcmi vcmo vrefp vrefn vss tb_refs
+Vin   vin vss 0.6
+Cw_op outp vss 15f
+Cw_on outn vss 15f
+Xnp   outp p2 p2b p1 p1b vdda vss tb_next
+Xnn   outn p2 p2b p1 p1b vdda vss tb_next
+.ends tb_p1
 * ---- A: p2 ----
 XA    inpa inna outpa outna vcmfba vbn vbcn vbcp pd vdda 0 ota
 XcA   outpa outna vcmfba vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
@@ -78,36 +90,20 @@ ClpA  outpa 0 {cload}
 ClnA  outna 0 {cload}
 VtpA  inpa fpa dc 0 ac 0.5
 VtnA  inna fna dc 0 ac 0.5 180
-* ---- B: p1 ----
+* ---- B: p1 with {cload} ----
 XB    inpb innb outpb outnb vcmfbb vbn vbcn vbcp pd vdda 0 ota
 XcB   outpb outnb vcmfbb vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
 XdB   outpb outnb vcmfbb vcmo ibcm tb_cmdc
-XlB   outpb outnb fpb fnb vcmo 0 tb_loop
+XpB   outpb outnb fpb fnb p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd 0 tb_p1
 ClpB  outpb 0 {cload}
 ClnB  outnb 0 {cload}
 VtpB  inpb fpb dc 0 ac 0.5
 VtnB  innb fnb dc 0 ac 0.5 180
-* ---- C: p1, unloaded ----
-XC    inpc innc outpc outnc vcmfbc vbn vbcn vbcp pd vdda 0 ota
-XcC   outpc outnc vcmfbc vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
-XdC   outpc outnc vcmfbc vcmo ibcm tb_cmdc
-XlC   outpc outnc fpc fnc vcmo 0 tb_loop
-VtpC  inpc fpc dc 0 ac 0.5
-VtnC  innc fnc dc 0 ac 0.5 180
 * ---- D: p1, the real load ----
 XD    inpd innd outpd outnd vcmfbd vbn vbcn vbcp pd vdda 0 ota
 XcD   outpd outnd vcmfbd vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
 XdD   outpd outnd vcmfbd vcmo ibcm tb_cmdc
-XtD   outpd outnd fpd fnd 0 tb_dctie
-* scnet's summing nodes vinp/vinn are fpd/fnd (network side of the test sources); INP/INN at 0.6 V
-XsD   vind vind fpd fnd outpd outnd vcmid vcmod vrefpd vrefnd 0 p1 p1b p1d p1db p2 p2b p2d p2db rst
-+     vdda vddd 0 scnet
-XrD   vcmid vcmod vrefpd vrefnd 0 tb_refs
-Vind  vind 0 0.6
-Cw_outpD outpd 0 15f
-Cw_outnD outnd 0 15f
-XnpD  outpd p2 p2b p1 p1b vdda 0 tb_next
-XnnD  outnd p2 p2b p1 p1b vdda 0 tb_next
+XpD   outpd outnd fpd fnd p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd 0 tb_p1
 VtpD  inpd fpd dc 0 ac 0.5
 VtnD  innd fnd dc 0 ac 0.5 180
 * the sampling phase's static levels (VDDD): p1, p1d high; p2, p2d low
@@ -127,27 +123,21 @@ print vcm_out
 ac dec 40 1k 20G
 let ta = -(v(fpa) - v(fna))/(v(inpa) - v(inna))
 let tb = -(v(fpb) - v(fnb))/(v(inpb) - v(innb))
-let tc = -(v(fpc) - v(fnc))/(v(inpc) - v(innc))
 let td = -(v(fpd) - v(fnd))/(v(inpd) - v(innd))
 let tadb = db(ta)
 let tbdb = db(tb)
-let tcdb = db(tc)
 let tddb = db(td)
 let taph = 180/pi*cph(ta)
 let tbph = 180/pi*cph(tb)
-let tcph = 180/pi*cph(tc)
 let tdph = 180/pi*cph(td)
 meas ac fua when tadb=0
 meas ac fub when tbdb=0
-meas ac fuc when tcdb=0
 meas ac fud when tddb=0
 meas ac pha find taph when tadb=0
 meas ac phb find tbph when tbdb=0
-meas ac phc find tcph when tcdb=0
 meas ac phd find tdph when tddb=0
 let pm_p2_deg = 180 + pha
 let pm_p1_deg = 180 + phb
-let pm_p1_unloaded_deg = 180 + phc
 let pm_p1_real_deg = 180 + phd
 let pm_deg = pm_p2_deg
 if pm_p1_deg < pm_deg
@@ -155,9 +145,8 @@ if pm_p1_deg < pm_deg
 end
 let ugf_p2_mhz = fua/1e6
 let ugf_p1_mhz = fub/1e6
-let ugf_p1_unloaded_mhz = fuc/1e6
 let ugf_p1_real_mhz = fud/1e6
-print pm_deg pm_p2_deg pm_p1_deg pm_p1_unloaded_deg ugf_p2_mhz ugf_p1_mhz ugf_p1_unloaded_mhz
+print pm_deg pm_p2_deg pm_p1_deg ugf_p2_mhz ugf_p1_mhz
 print pm_p1_real_deg ugf_p1_real_mhz
 .endc
 .end

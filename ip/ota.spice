@@ -78,8 +78,8 @@ XNAp   dna_p gn_p yn_p  vss sg13_lv_nmos w=4u l=0.3u ng=4
 XNBp   yn_p  gn_n vss   vss sg13_lv_nmos w=3u l=0.3u ng=3
 XNCp   yn_p  gn_p vss   vss sg13_lv_nmos w=1u l=0.3u ng=1
 XNDp   dno_p gn_p vss   vss sg13_lv_nmos w=2u l=0.3u ng=2
-* CM device: share k = 0.5 of the branch (12.5 uA at vcmfb = vbcm); 10u/1u, the density of the
-* 4u/1u replica in core at 5 uA; weak inversion for a high gm (~0.3 mS)
+* CM device: share k = 0.5 of the branch (k I0 at vcmfb = vbcm); 10u/1u, against the 9u/1u
+* replica in core at 0.4 I0 (core says why 9 um); weak inversion for a high gm (~0.16 mS)
 XNCMp  dno_p vcmfb vss  vss sg13_lv_nmos w=10u l=1u ng=2
 * output cascode over D and the CM device (25 uA): 8 fingers, the density of the A cascode
 XNKDp  outp  vbcn dno_p vss sg13_lv_nmos w=8u l=0.6u ng=8

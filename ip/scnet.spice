@@ -91,22 +91,24 @@ Xrb1  rst   rstbi vddd vss scnet_inv wn=1u wp=2u
 Xrb2  rstbi rsti  vddd vss scnet_inv wn=1u wp=2u
 .ends scnet
 
-* Sampling-phase load. In p1 the outputs drive only Ci's bottom plate, Cc and wiring (~0.4 pF a
-* side) at feedback factor 0.86, and the loop's unity-gain frequency (~200 MHz) reached the NCA
-* gate poles (~250 MHz): 8-17 deg of margin. Cx = 1 pF (one Cs unit) from the output to a plate
-* that a PMOS ties to VCMI in p1 (and in rst, so the plate is precharged before the first p1)
-* brings the p1 loop to ~60-90 MHz; the switch's ~0.5-1.4 kohm in series puts a zero near
-* 1/(2 pi Ron Cx) ~ 110-300 MHz, which adds phase there (an ideal 300 ohm - 2.5 kohm all gave
-* 52-62 deg unloaded at ff, -20 C on the pm bench). In p2 the plate floats and follows the
-* output, so the integrate phase sees only the plate's parasitic (~0.1 pF) in series with Cx.
+* Sampling-phase load. In p1 the outputs drive only Ci's bottom plate, Cc and wiring (0.40 pF a
+* side) at feedback factor 0.99, and the loop's unity-gain frequency (~170-250 MHz) reached the
+* NCA gate poles (~250 MHz): 13-34 deg of margin (pm bench, case D, without this load). Cx = 1.5 pF
+* from the output to a plate that a PMOS ties to VCMI in p1 (and in rst, so the plate is
+* precharged before the first p1) brings the p1 loop to ~100-130 MHz, and the switch's ~0.5-1.4
+* kohm in series puts a zero near 1/(2 pi Ron Cx) (~75-200 MHz) that adds phase there. Measured on
+* the pm bench (pm_p1, both temperatures): 1 pF with 6 um gave 51.0-59.9 deg, with 4 um 51.2-51.9,
+* with 3 um 43.3-49.2 (Ron too high at ss_cold); 1.5 pF with 6 um 64.1-69.5 deg, the margin kept
+* for the drawn core's gate capacitance. In p2 the plate floats and follows the output, so the
+* integrate phase sees only the plate's parasitic (~0.15 pF) in series with Cx.
 * The plate sits at VCMI 0.75 V -+ the output's step (0.45-1.05 V for +-0.3 V a side): inside
 * the rails, and a PMOS with its source at 0.75 V has gate drive at every corner (8.6 kohm x um
 * at ss_cold, L = 0.13 um: 6 um gives 1.4 kohm). Each p1 the output supplies Cx times its last
-* step (0.3 pC at most), settled within the phase; differential steps cancel at VCMI.
+* step (0.45 pC at most), settled within the phase; differential steps cancel at VCMI.
 .subckt scnet_p1load out vcmi p1b rstbi vdda vss
-* Cx: top plate on the output, bottom plate (parasitic ~10%) on the switched plate
-XCx  out lx cap_cmim w=25.77u l=25.77u
-Cw_bp lx vss 100f
+* Cx: 31.6 um square, 1.5 pF; top plate on the output, bottom plate (parasitic ~10%) on the plate
+XCx  out lx cap_cmim w=31.6u l=31.6u
+Cw_bp lx vss 150f
 XP1  lx p1b   vcmi vdda sg13_lv_pmos w=6u l=0.13u ng=2
 * rst tie: small, the plate only has to follow rst's microseconds
 XPr  lx rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
