@@ -9,11 +9,15 @@ ota_op: OTA operating point (from a transient) and NCA transfer sweep (review R1
 *      Iin = B(2 cn v - v^2) + C(2 cp v - v^2), cp = sqrt(Ion/D), cn = sqrt(Ion'/D),
 *      v = cp - sqrt(Iin/A), A/B/C/D = 4/3/1/2 per cell; solved for Ion from the measured Iin and
 *      the other half's Ion': v = ((3cn + a) - sqrt((3cn + a)^2 - 8a^2))/2, a = sqrt(Iin/4),
-*      Ion = 2 (v + a)^2. The range is Iin from 0.2 to 1.8 I0 (I0 = Iin at vid = 0).
+*      Ion = 2 (v + a)^2, while B is in triode (v < cn). Once v reaches cn (the other half nearly
+*      off, Iin above ~1.4 I0) B saturates and its term is B cn^2: v = sqrt(5a^2 - 3cn^2) - a.
+*      (The triode form alone has no real root there, and read 40 % off.) The range is Iin from
+*      0.2 to 1.8 I0 (I0 = Iin at vid = 0).
 * Printed: i_dp_ua / i_dn_ua a side (I(D_n) referred to the branch: over 1-k = 0.5, since the CM
 * device carries the other half of the branch), id_match_pct (worst), i_cm_ua, i_ota_ua, gm_ms,
 * vcm_out, nca_dev_pct (worst of the PMOS and NMOS NCAs), ion_peak_ratio (peak D_p current over
-* its quiescent value with the whole tail on one side).
+* its quiescent value with the whole tail on one side). nca.dat (run folder): the sweep's Iin, Ion
+* and the law's Ion for both NCAs (doc/plot_nca.py).
 .include cmdc.inc
 .include front.inc
 Vdda  vdda 0 {vdd}
@@ -89,7 +93,11 @@ let a = sqrt(abs(iinp)/4)
 let cn = sqrt(abs(ionn)/2)
 let s = 3*cn + a
 let dsc = s*s - 8*a*a
-let u = (s - sqrt((dsc + abs(dsc))/2))/2
+let v1 = (s - sqrt((dsc + abs(dsc))/2))/2
+let e2 = 5*a*a - 3*cn*cn
+let v2 = sqrt((e2 + abs(e2))/2) - a
+let use1 = (dsc ge 0)*(v1 lt cn)
+let u = use1*v1 + (1 - use1)*v2
 let pred = 2*(u + a)*(u + a)
 let devp = abs(ionp - pred)/(pred + 1e-12)*100
 * NMOS NCA of outp: fed by the copy of Iinn (device XPA2n), output XNDp, other half XNDn
@@ -100,7 +108,11 @@ let aq = sqrt(abs(iinq)/4)
 let cq = sqrt(abs(ionr)/2)
 let sq = 3*cq + aq
 let dsq = sq*sq - 8*aq*aq
-let uq = (sq - sqrt((dsq + abs(dsq))/2))/2
+let v1q = (sq - sqrt((dsq + abs(dsq))/2))/2
+let e2q = 5*aq*aq - 3*cq*cq
+let v2q = sqrt((e2q + abs(e2q))/2) - aq
+let use1q = (dsq ge 0)*(v1q lt cq)
+let uq = use1q*v1q + (1 - use1q)*v2q
 let predq = 2*(uq + aq)*(uq + aq)
 let devn = abs(ionq - predq)/(predq + 1e-12)*100
 let iout = i(Vop2) - i(Von2)
@@ -127,5 +139,9 @@ meas dc gmd find gmv at=0
 let gm_ms = abs(gmd)*1e3
 let iin_peak_ratio = iinpmax/i0
 print gm_ms nca_dev_pct ion_peak_ratio iin_peak_ratio dpmax dnmax
+* the transfer against the law, for doc/plot_nca.py (the run folder only)
+set wr_singlescale
+set wr_vecnames
+wrdata nca.dat iinp ionp pred iinq ionq predq
 .endc
 .end
