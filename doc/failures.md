@@ -82,20 +82,54 @@ Each entry: what failed, in which run, its cause and its fix.
    same runs, the output common mode within 25 mV of VCMO (0.594-0.602 V at the four corners;
    1.20 and 1.32 V with the fault).
 
-## Attempts on limits still missed
+14. **Gain 42.5 dB at ss_hot** (bench gain, ss, 1.08 V, 85 C, schematic; the fourth corner of
+   the specification). At +0.15 V a side D_p and its cascode share 0.33 V; D, at the NCA's highest
+   density, had a Vdsat of 0.24 V and its cascode 0.25 V, so the cascode sat in triode (Vds
+   0.116 V, gds 118 uS) and gave no gain. A 4x wider cascode alone read 44.1 dB: with vbcp fixed,
+   its lower Vsg moved the voltage onto D. Fix: the PMOS NCA twice as wide (D's Vdsat ~0.19 V),
+   the PMOS cascodes at W/L 80 with their replica in the vbcp stack at the same density, and the
+   stack's triode device at D's length (0.3 um), so D's Vsd tracks its overdrive over temperature;
+   its width from a sweep at four corners. Lowest gain 54.5 dB at ss_hot, 58.7-59.0 elsewhere.
+15. **Phase margin lost to the wider NCA** (bench pm, ff_hot, -20 C, 1 pF, sampling phase). The
+   doubled PMOS NCA gates (~0.25 pF a node) brought its poles near the sampling phase's unity-gain
+   frequency: 42.2 deg against 50 (54.3 before), and the real p1 load 13-34 deg. Adding 20 fF at
+   each node in turn showed the PMOS gates first, then the NMOS gates and D's drain. Fix: a
+   sampling-phase load in scnet, 1.5 pF from each output to a plate tied to VCMI in p1 by a 6 um
+   PMOS, floating in p2; the PMOS's resistance puts a zero near the crossover. pm 59.7 deg at
+   worst, pm_p1 62.8 deg at worst (1 pF with the same switch: 51.0).
+16. **D_p/D_n drifted with temperature** (bench ota_op). In the NMOS NCAs A's Vds was 0.127 V
+   against D's 0.175 V at ss_hot (A's source sits on B||C), under its Vdsat; D_n/D_p rose 3.5 %
+   from ss_cold to ss_hot. Fix: A's cascode at two thirds of D's cascode density and the vbcn
+   stack's triode device tuned by a sweep of its length (ip/bias.spice lists the figures).
+17. **Output common mode -6.6 mV at ff_hot** (bench cm, nominal sample). ibcm came from a 2u/2u
+   half finger of the tail, which ran 6-16 % under a tenth of the tail over the corners
+   (narrow-width threshold shift), so the replica's vbcm moved against the CM devices' need.
+   Fix: ibcm from a whole 4u/2u tail finger (tail / 5) and a replica of 8.9u/1u that centres the
+   corners: +0.8 / +2.0 / +1.6 / -1.6 mV at tt / ss_cold / ss_hot / ff_hot.
+18. **Bias current 43.5 uA against 40** (bench bias, tt), once ibcm doubled. Fix: the vbcn and
+   vbcp stacks at ~2.5 uA instead of 5 (2u/4u mirrors, replicas and triode devices halved):
+   35.9-38.0 uA over the corners.
+19. **The NCA law was judged with B always in triode** (bench ota_op, measurement). Once the
+   other half nearly turns off (Iin above ~1.4 I0) the triode form has no real root, and the
+   bench clamped it, which read as 40-47 % off the law. Fix: B's term is B cn^2 once v reaches
+   cn. The transfer then follows the law to ~1.4 I0 and falls short above, where D's Vds (held
+   by its cascode at ~0.2 V) leaves it in triode: 21.7-24.2 % off at 1.8 I0 (doc/nca_law.png).
 
-- ota_match (D_p/D_n agree within 1 %, own row): 0 attempts beyond the first cut; best figure
-  2.83 % at ff_hot (1.20 % tt, 0.26 % ss_cold). Next try: longer NCA devices.
-- pm_p1 (sampling-phase margin at its real load, own row, at least 45 deg; pending): 0 attempts
-  beyond the first cut. Bench pm's case D (`signoff sim signoff/integrator.toml pm --corner C`,
-  schematic, -20/85 C): 16.2/21.8 deg at tt, 19.6/34.1 at ss_cold and ss_hot, 13.1/18.2 at ff_hot
-  (unloaded p1 state 17.0-31.1). The real load, 0.40 pF a side, is no lighter than the unloaded
-  case's Ci in series with its 0.33 pF input estimate, and the summing node carries ~20 fF, so the
-  feedback factor is 0.99, not 0.86. Cause, from a scratch copy of the OTA at ff_hot, -20 C (node
-  capacitances from the operating point, each cut by 80 % with a negative capacitor): the PMOS NCA
-  gate gp (~65 fF, 23 fF of it the other half's B) gives +17.5 deg, D's drain under the PMOS output
-  cascode (~24 fF) +4.8, every other node under +1.3. Next try: half-width PMOS NCA fingers and
-  0.3 um PMOS output cascodes (29.9 deg there), with 0.3-0.4 pF more a side by design (44.3-47.8
-  deg); the present OTA needs 0.8 pF more a side (46.3 deg).
-- slew_fom (stretch row): 0 attempts; 0.57-0.63 against 1 (peak output current 2.7-3.2x
-  quiescent where the square law gives 5x: the NCA devices run in moderate to weak inversion).
+## Attempts on limits
+
+- gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
+  cascode 4x wider: 44.1 dB; attempt 2, the PMOS NCA twice as wide with W/L-80 cascodes and the
+  vbcp stack's triode device at D's length: 54.2 dB; with the later bias changes 54.5 dB (met).
+- ota_match (D_p/D_n agree within 1 %, own row), worst of the four corners on ota_op: first cut
+  2.83 % (three corners); attempt 1 (the wider PMOS NCA): 2.96 % at ff_hot; attempt 2 (NMOS A
+  cascode 8u, vbcn up): 2.61 % at ss_cold; attempt 3 (6u, centred): 2.0 % at ff_hot; after the
+  bias stacks moved to 2.5 uA, a sweep of the vbcn triode device's length: 0.77 % at ss_cold
+  (0.47 / 0.77 / 0.45 / 0.12 % at tt / ss_cold / ss_hot / ff_hot), met.
+- pm_p1 (sampling-phase margin at its real load, own row, at least 45 deg): first cut 13.1-34.1
+  deg; with the sampling-phase load (1.5 pF through a 6 um PMOS to VCMI) 62.8 deg at worst (ff_hot,
+  -20 C), met.
+- slew_fom (stretch row, at least 1): first cut 0.57-0.63; with the wider PMOS NCA and its
+  cascodes 0.66-0.81 (ss_hot 0.66, ff_hot 0.67, tt 0.75, ss_cold 0.81; bench slew, schematic).
+  The peak output current is 3.3-3.7x quiescent against the law's 5x: above ~1.4 I0 D leaves
+  saturation under its cascode (entry 19). No further attempt: the gain row at ss_hot holds D's
+  drain ~0.2 V from the rail, which is what limits the peak.
