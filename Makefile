@@ -3,13 +3,16 @@
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
+#   make crossings each block's shortest bench at the crossings of the specification's ranges
+#                 (crossings/integrator.toml), one run at a time, judged against the rows of
+#                 signoff/*.toml into doc/crossings.md; outside CI (make check does not call it)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns sim test signoff check clean
+.PHONY: all build patterns sim test signoff check crossings clean
 all: build
 build: rtl patterns
 
@@ -29,6 +32,23 @@ signoff: build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 check: build test signoff
+
+# Each run gets its own folder under build/crossings/: signoff's output (sim/), what it printed
+# (sim.txt) and its exit status (rc); a run that fails is judged a failure, never left out. The
+# table is written even when rows miss; the target then fails.
+XDIR := build/crossings
+crossings: build
+	rm -rf $(XDIR) && mkdir -p $(XDIR)
+	$(PYTHON) meas/judge_crossings.py runs crossings/integrator.toml signoff > $(XDIR)/runs.txt
+	@while read -r name bench corner at; do \
+	  echo "== $$bench at $$corner $$at"; mkdir -p $(XDIR)/$$name; \
+	  signoff sim crossings/integrator.toml $$bench --corner $$corner $$at -j 1 \
+	    --out $(XDIR)/$$name/sim > $(XDIR)/$$name/sim.txt 2>&1 < /dev/null; \
+	  echo $$? > $(XDIR)/$$name/rc; head -c 300 $(XDIR)/$$name/sim.txt; echo; \
+	done < $(XDIR)/runs.txt
+	$(PYTHON) meas/judge_crossings.py table crossings/integrator.toml signoff $(XDIR) \
+	  -o $(XDIR)/crossings.md; rc=$$?; \
+	  if [ -s $(XDIR)/crossings.md ]; then cp $(XDIR)/crossings.md doc/crossings.md; fi; exit $$rc
 
 clean:
 	rm -rf build

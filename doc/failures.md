@@ -77,6 +77,14 @@ Each entry: what failed, in which run, its cause and its fix.
 
 - ota_match (D_p/D_n agree within 1 %, own row): 0 attempts beyond the first cut; best figure
   2.83 % at ff_hot (1.20 % tt, 0.26 % ss_cold). Next try: longer NCA devices.
+- gain at the crossing ff, 1.08 V, 85 C (typical passives; make crossings, schematic, outside the
+  four corners): 0 attempts; 43.6 dB at +-0.3 V out (52.9 dB at zero), against 50. Cause, from
+  the output branch's node voltages at that crossing (a scratch copy of the gain deck that prints
+  them): vbcp sits ~0.79 V under VDDA (0.29 V here, 0.54 V at 1.32 V), so at 1.08 V the PMOS
+  output cascode keeps 0.23 V across it at zero output and 0.11 V at outp = 0.74 V, where the gain
+  has fallen by 9 dB; at 1.32 V, -20 C it keeps 0.34 V there and the gain stays at 60.5 dB. The
+  same headroom sets gain at ss_cold (50.02 dB). Next try: with the output-headroom work on the
+  OTA and bias (the PMOS branch's Vdsat, vbcp).
 - sampling-phase margin (the plan's pole placement for p1 at its lightest load, pending): 0
   attempts beyond the first cut; p1 state unloaded 21-24 deg.
 - slew_fom (stretch row): 0 attempts; 0.57-0.63 against 1 (peak output current 2.7-3.2x
