@@ -83,6 +83,15 @@ def load_rows(signoff_dir):
     return list(rows.values())
 
 
+def spec_corners(signoff_dir):
+    """The names of the specification's corners: the [[corner]]s of SIGNOFF_DIR/*.limits.toml."""
+    out = []
+    for fn in sorted(f for f in os.listdir(signoff_dir) if f.endswith(".limits.toml")):
+        out += [c["name"] for c in _load(os.path.join(signoff_dir, fn)).get("corner", [])
+                if c["name"] not in out]
+    return out
+
+
 def cell_benches(signoff_dir):
     """The bench of every [[cell]] of SIGNOFF_DIR/*.toml: each block's shortest bench."""
     out = []
@@ -217,9 +226,10 @@ def _passives(c):
     return r if r == k else f"res {r}, cap {k}"
 
 
-def table(rows, corners, benches, runs_dir, date, commit, source, cells=()):
+def table(rows, corners, benches, runs_dir, date, commit, source, cells=(), spec=()):
     """The markdown of doc/crossings.md, its summary line, and whether anything missed or failed.
-    cells: the blocks' benches, each of which must be among the benches run."""
+    cells: the blocks' benches, each of which must be among the benches run; spec: the names of
+    the specification's corners."""
     runs = plan(rows, corners, benches)
     unrun = [b for b in cells if b not in benches]
     got = {name: read_run(os.path.join(runs_dir, name)) for name, *_ in runs}
@@ -232,8 +242,8 @@ def table(rows, corners, benches, runs_dir, date, commit, source, cells=()):
         "BENCH --corner CROSSING`, one bench at one crossing a run, with the kit's corner "
         "libraries for the crossing's process and passives. Do not edit; run `make crossings`.",
         "",
-        "The specification's corners (tt, ss_cold, ss_hot, ff_hot) leave these crossings of its "
-        "ranges out. VDDD tracks VDDA at each.",
+        f"The specification's corners ({', '.join(spec)}) leave these crossings of its ranges "
+        "out. VDDD tracks VDDA at each.",
         "",
         "| crossing | process | VDDA, VDDD | temperature | passives |",
         "|---|---|---|---|---|",
@@ -256,13 +266,13 @@ def table(rows, corners, benches, runs_dir, date, commit, source, cells=()):
                     label += " (nominal sample)"
                 if r["stretch"]:
                     label += " (stretch)"
-                cells = []
+                cols = []
                 for c in corners:
                     st, text = judge(r, got[run_name(b, c["name"], combo)], c["name"])
                     count[st if st in ("miss", "fail") else "other"] += 1
-                    cells.append(_cell(text))
+                    cols.append(_cell(text))
                 out.append(f"| {label} | {r['kind']} ({', '.join(r['sources'])}) | {r['bench']}."
-                           f"{r['fig']} | {_limit(r)} | " + " | ".join(cells) + " |")
+                           f"{r['fig']} | {_limit(r)} | " + " | ".join(cols) + " |")
     failed = [(n, b, c, got[n]["error"]) for n, b, c, _ in runs if got[n]["error"]]
     summary = (f"Runs: {len(runs)}, failed: {len(failed)}. Rows x crossings missed: "
                f"{count['miss']}, failed: {count['fail']}.")
@@ -324,7 +334,7 @@ def main(argv=None):
             return 0
         text, summary, bad = table(rows, corners, benches, a.runs_dir,
                           a.date or datetime.date.today().isoformat(), a.commit or _commit(),
-                          "schematic", cell_benches(a.signoff_dir))
+                          "schematic", cell_benches(a.signoff_dir), spec_corners(a.signoff_dir))
     except CrossError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 2

@@ -26,6 +26,16 @@ deck = "benches/loop.sp"
 """
 
 LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.08
+temp = -20
 [[spec]]
 name = "gain"
 figure = "amp.min_db"
@@ -130,6 +140,7 @@ def test_known_answer_table(tmp_path):
     rc, text = run_table(tmp_path)
     assert rc == 0
     assert "on 2026-01-02 at commit abc1234, from the schematic" in text
+    assert "The specification's corners (tt, ss_cold) leave these crossings" in text
     assert rows_of(text) == [
         "| crossing | process | VDDA, VDDD | temperature | passives |",
         "| hot | ff | 1.08 V | 85 C | typ |",
