@@ -2,8 +2,9 @@ startup: first wake-up after power-on with every node at 0 V
 * The analog blocks (blocks.inc) with the sequencer's gate netlist: the supplies ramp from 0 to
 * their corner's value in 1 us with every node at 0 V (uic) and PD high; PD falls at 1.5 us.
 * meas/figures.py (startup) prints t_us: from PD falling until the OTA's supply current (the core
-* on its own supply pin, mean per clock cycle) stays within 10 % of its settled value and the
-* output common mode within 25 mV of 0.6 V.
+* on its own supply pin, its mean over the clock period before each time point) stays within 10 %
+* of its settled value and the output common mode, at every time point from rst's fall on (rst
+* ties the outputs to VCMO before), within 25 mV of 0.6 V.
 .include ../ip/core.spice
 .include blocks.inc
 .include ../build/rtl/wake_seq.spice
@@ -22,15 +23,16 @@ Xnp   outp ns2 ns2b ns1 ns1b vddd 0 tb_next
 Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
-save v(clk) v(pd) v(outp) v(outn) i(vcore)
+save v(clk) v(pd) v(rst) v(outp) v(outn) i(vcore)
 tran 0.5n 7.4u uic
 let clk = v(clk)
 let pd = v(pd)
+let rst = v(rst)
 let outp = v(outp)
 let outn = v(outn)
 let iota = -i(vcore)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat clk pd outp outn iota
+wrdata startup.dat clk pd rst outp outn iota
 .endc
 .end

@@ -4,15 +4,19 @@
     python3 meas/figures.py settle FILE                settling of the stretched integrate phases
     python3 meas/figures.py wakeup FILE                first settled integrate phase after PD falls
     python3 meas/figures.py startup FILE               start-up from every node at 0 V
+    python3 meas/figures.py overload FILE              recovery from 8 cycles past range
 
 FILE is taken in $SIGNOFF_DIR (the bench's run folder) when it is relative and that is set.
 Each prints its figures as `name = number` and exits non-zero (printing why) when the waveform
 cannot give them. Time is in seconds in the file; figures are in the units their names say.
 Vectors are named as the bench saves them: clk, pd, ready, inp, inn, vrefp, vrefn, dfb, outp,
-outn, p2d (the delayed integrate phase at the switches), iota (OTA supply current, A).
+outn, p2d (the delayed integrate phase at the switches), iota (OTA supply current, A), rst,
+ovl (the overload bench's hold of DFB).
 """
 import argparse
+import bisect
 import os
+import statistics
 import sys
 
 from wavedata import WaveError, column, crossings, read_wrdata, sample
@@ -181,29 +185,154 @@ def _cycle_means(t, v, edges):
     return out
 
 
+def _running_mean(t, v, period, start, floor=None):
+    """Mean of v over the period before each time point after `start` (trapezoidal, exact for v
+    piecewise linear between points): [(t_i, mean over [t_i - period, t_i])]. With floor, the
+    window never reaches before floor (it grows from floor over the first period)."""
+    if floor is None and start - period < t[0]:
+        raise WaveError("a running mean would reach before the record")
+    area = [0.0]
+    for i in range(1, len(t)):
+        area.append(area[-1] + (t[i] - t[i - 1]) * (v[i] + v[i - 1]) / 2)
+
+    def area_at(ts):
+        j = bisect.bisect_right(t, ts) - 1
+        if j >= len(t) - 1:
+            return area[-1]
+        return area[j] + (ts - t[j]) * (v[j] + sample(t, v, ts)) / 2
+
+    out = []
+    for i, ti in enumerate(t):
+        if ti > start:
+            a = ti - period if floor is None else max(ti - period, floor)
+            out.append((ti, (area[i] - area_at(a)) / (ti - a)))
+    return out
+
+
+def _settled_from(points, ok, floor):
+    """The first time from which every later point is ok, and never before floor; None if the
+    last point is not ok."""
+    last_bad = None
+    for i, (ti, v) in enumerate(points):
+        if not ok(v):
+            last_bad = i
+    if last_bad == len(points) - 1:
+        return None
+    t_ok = points[last_bad + 1][0] if last_bad is not None else points[0][0]
+    return max(t_ok, floor)
+
+
 def startup(w, vcm=0.6, cm_tol=0.025, i_tol=0.10, late=4):
-    """From PD falling until the OTA supply current (per-clock-cycle mean) stays within 10 % of
-    its settled value (mean of the last `late` cycles) and the output common mode (per-cycle
-    mean) within 25 mV of 0.6 V, in us."""
+    """From PD falling until the OTA supply current stays within 10 % of its settled value and
+    the output common mode within 25 mV of 0.6 V, in us (t_us).
+
+    Both are judged at every time point as their mean over the clock period before it, so that
+    the ripple and switching spikes of each cycle average out while the figure resolves a time
+    step, not a cycle. The current from one period after PD falls on; its settled value is its
+    mean over the last `late` clock cycles. The common mode (OUTP + OUTN) / 2 from rst's fall on,
+    its window never reaching before that fall (it grows over the first period): while rst ties
+    the outputs to VCMO the common mode says nothing, so the figure never ends before rst falls,
+    and an excursion right after the fall counts. t_rst_us: rst's fall after PD's; i_ota_ua,
+    vcm_v: the settled current and common mode; cm_peak_mv: the largest |CM - vcm| at any time
+    point after rst falls (the switching spikes, judged by no row)."""
     t = column(w, "time")
-    clk, pd, iota = column(w, "clk"), column(w, "pd"), column(w, "iota")
+    clk, pd, rst, iota = column(w, "clk"), column(w, "pd"), column(w, "rst"), column(w, "iota")
     cm = [(a + b) / 2 for a, b in zip(column(w, "outp"), column(w, "outn"))]
     pdf = _pd_fall(t, pd)
+    rstf = crossings(t, rst, _thr(rst), False, after=pdf)
+    if len(rstf) != 1:
+        raise WaveError(f"rst fell {len(rstf)} times after PD fell; the bench wakes once")
     edges = [e for e in crossings(t, clk, _thr(clk), True) if e > pdf]
     if len(edges) < 2 * late + 2:
         raise WaveError(f"only {len(edges)} clock cycles after PD fell")
-    im, cmm = _cycle_means(t, iota, edges), _cycle_means(t, cm, edges)
-    iset = sum(im[-late:]) / late
-    if abs(iset) < 1e-6:
+    period = statistics.median(b - a for a, b in zip(edges, edges[1:]))
+    iset = sum(_cycle_means(t, iota, edges[-late - 1:])) / late
+    if iset < 1e-6:
         raise WaveError(f"settled OTA current {iset*1e6:.3f} uA: the OTA never started")
-    ok = [abs(i - iset) <= i_tol * abs(iset) and abs(c - vcm) <= cm_tol for i, c in zip(im, cmm)]
-    if not ok[-1]:
+    t_i = _settled_from(_running_mean(t, iota, period, pdf + period),
+                        lambda i: abs(i - iset) <= i_tol * iset, pdf)
+    t_cm = _settled_from(_running_mean(t, cm, period, rstf[0], floor=rstf[0]),
+                         lambda c: abs(c - vcm) <= cm_tol, rstf[0])
+    if t_i is None or t_cm is None:
         raise WaveError("OTA current or output common mode out of its band at the end of the record")
-    k = len(ok)
-    while k > 0 and ok[k - 1]:
+    return {"t_us": (max(t_i, t_cm) - pdf) * 1e6, "t_rst_us": (rstf[0] - pdf) * 1e6,
+            "i_ota_ua": iset * 1e6, "vcm_v": sum(_cycle_means(t, cm, edges[-late - 1:])) / late,
+            "cm_peak_mv": 1e3 * max(abs(c - vcm) for ti, c in zip(t, cm) if ti >= rstf[0])}
+
+
+def overload(w, judge_from=3, keep=2, in_range=0.3):
+    """Recovery from an overload: the integrate phases whose DFB the bench held (ovl high at the
+    CLK falling edge that starts p2) are one block; the phases after it are under the quantiser.
+
+    A step is y 0.5 ns before the CLK rising edge that ends its integrate phase less the same for
+    the phase before. Its reference is the last step of the same sign in the record, which must
+    start and end within +-in_range V (the output back in range, in the quantiser's limit cycle
+    between the same two levels): the ideal 0.5 (Vin - Vdac) is not exact (the OTA's finite gain
+    leaves steps 0.2-0.3 % short) and its shortfall depends on the levels a step runs between.
+    step_err_pct: worst |step - reference| / |reference| from the judge_from-th phase after the
+    block on (the row's 'within 0.1 % again within 2 cycles'); recovery_phases: phases after the
+    block before the steps stay within 0.1 %; in_range_phase: the first phase after the block that
+    starts within +-in_range V (the charge beyond the rails unwound), in_range_err_pct: the worst
+    error from there on (the OTA's own recovery); pre_dev_pct: the same error of the `keep` steps
+    before the block (their levels differ, so it is a check, not a row). i_dev_pct: the OTA's
+    supply current, mean over the last `keep` cycles, against its mean over the `keep` cycles
+    before the block (cycles from one CLK rising edge to the next)."""
+    t = column(w, "time")
+    clk, ovl = column(w, "clk"), column(w, "ovl")
+    y, iota = _diff(w, "outp", "outn"), column(w, "iota")
+    rise = [r for r in crossings(t, clk, _thr(clk), True) if r + 0.5e-9 < t[-1]]
+    fall = crossings(t, clk, _thr(clk), False)
+    ovl_thr = _thr(ovl)
+    # one integrate phase per CLK falling edge that a rising edge follows and one precedes
+    phases = []
+    for f in fall:
+        before = [r for r in rise if r < f]
+        after = [r for r in rise if r > f]
+        if before and after:
+            e0, e1 = before[-1], after[0]
+            phases.append((sample(t, y, e1 - 0.5e-9) - sample(t, y, e0 - 0.5e-9),
+                           sample(t, y, e0 - 0.5e-9), sample(t, y, e1 - 0.5e-9),
+                           sample(t, ovl, f) > ovl_thr, e0, e1))
+    held = [i for i, p in enumerate(phases) if p[3]]
+    if not held:
+        raise WaveError("no integrate phase with DFB held (ovl never high at a CLK falling edge)")
+    if held != list(range(held[0], held[-1] + 1)):
+        raise WaveError("the phases with DFB held are not one block")
+    pre, post = phases[:held[0]], phases[held[-1] + 1:]
+    if len(pre) < keep or len(post) < judge_from + 2 * keep:
+        raise WaveError(f"{len(pre)} phases before and {len(post)} after the overload: too few")
+    ref = {}
+    for sign in (1, -1):
+        last = [p for p in post if p[0] * sign > 0]
+        if not last:
+            raise WaveError(f"no {'rising' if sign > 0 else 'falling'} step after the overload")
+        step, y0, y1 = last[-1][:3]
+        if max(abs(y0), abs(y1)) > in_range:
+            raise WaveError(f"last {'rising' if sign > 0 else 'falling'} step runs from {y0:.3f} "
+                            f"to {y1:.3f} V: the output is not back within +-{in_range} V")
+        ref[sign] = step
+
+    def err(p):
+        r = ref[1 if p[0] > 0 else -1] if p[0] != 0 else ref[1]
+        return 100 * abs(p[0] - r) / abs(r)
+
+    errs = [err(p) for p in post]
+    k = len(errs)
+    while k > 0 and errs[k - 1] <= 100 * SETTLE_TOL:
         k -= 1
-    return {"t_us": (edges[k] - pdf) * 1e6,
-            "i_ota_ua": iset * 1e6, "vcm_v": sum(cmm[-late:]) / late}
+    i_pre = _cycle_means(t, iota, [p[4] for p in pre[-keep:]] + [phases[held[0]][4]])
+    i_post = _cycle_means(t, iota, [p[5] for p in post[-keep - 1:]])
+    ipre, ipost = sum(i_pre) / keep, sum(i_post) / keep
+    if ipre < 1e-6:
+        raise WaveError(f"OTA current before the overload {ipre*1e6:.3f} uA: the OTA is off")
+    back = next(i for i, p in enumerate(post) if abs(p[1]) <= in_range)
+    return {"step_err_pct": max(errs[judge_from - 1:]),
+            "recovery_phases": k,
+            "in_range_phase": back + 1, "in_range_err_pct": max(errs[back:]),
+            "pre_dev_pct": max(err(p) for p in pre[-keep:]),
+            "i_dev_pct": 100 * abs(ipost - ipre) / ipre,
+            "i_pre_ua": ipre * 1e6, "i_post_ua": ipost * 1e6,
+            "held_phases": len(held), "step_up_v": ref[1], "step_down_v": ref[-1]}
 
 
 def _worst_of(w, fn, duts):
@@ -219,7 +348,7 @@ def _worst_of(w, fn, duts):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=["function", "settle", "wakeup", "startup"])
+    ap.add_argument("what", choices=["function", "settle", "wakeup", "startup", "overload"])
     ap.add_argument("file")
     ap.add_argument("--bursts", type=int, default=1)
     ap.add_argument("--duts", default="", help="wakeup: comma-separated suffixes of several circuits; the worst is printed, and each")
@@ -230,7 +359,8 @@ def main(argv=None):
     try:
         w = read_wrdata(path)
         figs = {"function": lambda: function_error(w, a.bursts), "settle": lambda: settle(w),
-                "wakeup": lambda: _worst_of(w, wakeup, a.duts), "startup": lambda: startup(w)}[a.what]()
+                "wakeup": lambda: _worst_of(w, wakeup, a.duts), "startup": lambda: startup(w),
+                "overload": lambda: overload(w)}[a.what]()
     except WaveError as e:
         print(f"measurement failed: {e}")
         return 1

@@ -282,36 +282,117 @@ def test_wakeup_worst_of_two_circuits(tmp_path):
 
 # ---------------------------------------------------------------- startup
 
-def startup_wave(path, t_i, t_cm):
-    """OTA current ramps to 60 uA by t_i; output CM reaches 0.6 V at t_cm (both after PD falls at 1 us)."""
-    t_pd = 1e-6
-    rises = [t_pd + 50e-9 + k * T for k in range(40)]
-    falls = [r + T / 2 for r in rises]
+T_PD = 1e-6
+SU_RISES = [T_PD + 50e-9 + k * T for k in range(40)]
+SU_RST = SU_RISES[3] + 0.3e-9          # rst falls on the 4th CLK rising edge, as from the flop
+
+
+def startup_wave(path, cur, cm, rst_fall=SU_RST, cols=("time", "clk", "pd", "rst", "iota", "outp", "outn")):
+    """PD falls at 1 us, CLK runs from 50 ns later, rst falls at rst_fall (None: never); cur(t)
+    and cm(t) give the OTA current and the output common mode (the outputs 50 mV apart)."""
+    falls = [r + T / 2 for r in SU_RISES]
     rows = []
-    for t in times(rises[-1] + 10e-9, 1e-9):
-        i = 60e-6 * min(1.0, max(0.0, (t - t_pd) / (t_i - t_pd)))
-        cm = 0.6 * min(1.0, max(0.0, (t - t_pd) / (t_cm - t_pd)))
-        rows.append([t, logic(t, rises, falls), logic(t, [], [t_pd]), i, cm, cm])
-    write(path, ["time", "clk", "pd", "iota", "outp", "outn"], rows)
+    for t in times(SU_RISES[-1] + 10e-9, 1e-9):
+        c = cm(t)
+        vals = {"time": t, "clk": logic(t, SU_RISES, falls), "pd": logic(t, [], [T_PD]),
+                "rst": 1.2 if rst_fall is None or t < rst_fall else logic(t, [], [rst_fall]),
+                "iota": cur(t), "outp": c + 0.025, "outn": c - 0.025}
+        rows.append([vals[k] for k in cols])
+    write(path, list(cols), rows)
 
 
-@pytest.mark.parametrize("t_i,t_cm,expect_us", [(3e-6, 2e-6, 1.8), (2e-6, 4e-6, 2.85)])
+def ramp(t_end, top):
+    return lambda t: top * min(1.0, max(0.0, (t - T_PD) / (t_end - T_PD)))
+
+
+@pytest.mark.parametrize("t_i,t_cm,expect_us", [(3e-6, 2e-6, 1.925), (2.5e-6, 4e-6, 3.0)])
 def test_startup_takes_the_later_of_current_and_cm(tmp_path, t_i, t_cm, expect_us):
+    # current ramps to 60 uA by t_i, CM to 0.6 V by t_cm: the one-period mean of a ramp is its
+    # value half a period earlier, so the current is within 10 % from 0.9 of its ramp plus half a
+    # period, the CM within 25 mV from 0.575 / 0.6 of its ramp plus half a period
     p = tmp_path / "s.dat"
-    startup_wave(p, t_i, t_cm)
+    startup_wave(p, ramp(t_i, 60e-6), ramp(t_cm, 0.6))
     f = figures.startup(read_wrdata(p))
-    # current within 10 % from 0.9 of its ramp; CM within 25 mV from 1 - 0.025/0.6 of its ramp;
-    # the figure is quantised to clock cycles (250 ns)
-    assert f["t_us"] == pytest.approx(expect_us, abs=0.26)
+    assert f["t_us"] == pytest.approx(expect_us, abs=0.002)
     assert f["i_ota_ua"] == pytest.approx(60, rel=1e-3)
+    assert f["t_rst_us"] == pytest.approx((SU_RST - T_PD) * 1e6, abs=0.002)
 
 
-def test_startup_dead_ota_fails(tmp_path):
+def test_startup_current_settling_mid_cycle(tmp_path):
+    # 60 uA from 100 ns into a cycle, with a +-20 uA ripple of zero mean after each CLK rising
+    # edge: the one-period mean reaches 54 uA 0.9 periods later, whatever the ripple does
+    t_s = SU_RISES[10] + 100e-9
+
+    def cur(t):
+        if t < t_s:
+            return 0.0
+        ph = min(t - r for r in SU_RISES if r <= t)     # time since the last CLK rising edge
+        return 60e-6 + (20e-6 if ph < 10e-9 else (-20e-6 if ph < 20e-9 else 0.0))
     p = tmp_path / "s.dat"
-    rises = [1.05e-6 + k * T for k in range(20)]
-    rows = [[t, logic(t, rises, [r + T / 2 for r in rises]), logic(t, [], [1e-6]), 0.0, 0.6, 0.6]
-            for t in times(6e-6, 1e-9)]
-    write(p, ["time", "clk", "pd", "iota", "outp", "outn"], rows)
+    startup_wave(p, cur, lambda t: 0.6)
+    f = figures.startup(read_wrdata(p))
+    assert f["t_us"] == pytest.approx((t_s + 0.9 * T - T_PD) * 1e6, abs=0.004)
+
+
+def test_startup_counts_a_cm_excursion_after_rst_falls(tmp_path):
+    # the current is settled early; right after rst falls the CM jumps 60 mV and decays with
+    # 100 ns. Its mean from rst's fall, 60 mV x 100 ns x (1 - exp(-x / 100 ns)) / x, is within
+    # 25 mV from x = 212 ns (the window grows from rst's fall over the first period)
+    def cm(t):
+        return 0.6 + (0.06 * math.exp(-(t - SU_RST) / 100e-9) if t >= SU_RST else 0.0)
+    lo, hi = 1e-9, 250e-9
+    for _ in range(60):
+        x = (lo + hi) / 2
+        lo, hi = (x, hi) if 0.06 * 100e-9 * (1 - math.exp(-x / 100e-9)) / x > 0.025 else (lo, x)
+    p = tmp_path / "s.dat"
+    startup_wave(p, ramp(1.2e-6, 60e-6), cm)
+    f = figures.startup(read_wrdata(p))
+    assert hi == pytest.approx(212e-9, abs=2e-9)
+    assert f["t_us"] == pytest.approx((SU_RST + hi - T_PD) * 1e6, abs=0.002)
+    assert f["cm_peak_mv"] == pytest.approx(60, rel=0.02)
+
+
+def test_startup_switching_spikes_average_out(tmp_path):
+    # a 40 mV spike for 2 ns after every CLK rising edge (0.3 mV over a period) after rst falls:
+    # printed as cm_peak_mv, not a CM error; the figure is rst's fall
+    def cm(t):
+        ph = min(t - r for r in SU_RISES if r <= t) if t >= SU_RISES[0] else 1.0
+        return 0.64 if t > SU_RST + 1e-9 and ph < 2e-9 else 0.6
+    p = tmp_path / "s.dat"
+    startup_wave(p, ramp(1.1e-6, 60e-6), cm)
+    f = figures.startup(read_wrdata(p))
+    assert f["t_us"] == pytest.approx((SU_RST - T_PD) * 1e6, abs=0.003)
+    assert f["cm_peak_mv"] == pytest.approx(40, rel=1e-3)
+
+
+def test_startup_never_ends_before_rst_falls(tmp_path):
+    # the current settled within 0.2 us and the CM is off while rst ties the outputs (not judged),
+    # exact after: the figure is rst's fall
+    p = tmp_path / "s.dat"
+    startup_wave(p, ramp(1.1e-6, 60e-6), lambda t: 0.3 if t < SU_RST else 0.6)
+    f = figures.startup(read_wrdata(p))
+    assert f["t_us"] == pytest.approx((SU_RST - T_PD) * 1e6, abs=0.002)
+
+
+def test_startup_without_rst_fails(tmp_path):
+    p = tmp_path / "s.dat"
+    startup_wave(p, ramp(2e-6, 60e-6), lambda t: 0.6, cols=("time", "clk", "pd", "iota", "outp", "outn"))
+    with pytest.raises(WaveError, match="not in waveform"):
+        figures.startup(read_wrdata(p))
+
+
+def test_startup_rst_never_falling_fails(tmp_path):
+    p = tmp_path / "s.dat"
+    startup_wave(p, ramp(2e-6, 60e-6), lambda t: 0.6, rst_fall=None)
+    with pytest.raises(WaveError):
+        figures.startup(read_wrdata(p))
+
+
+@pytest.mark.parametrize("level", [0.0, -60e-6])
+def test_startup_dead_or_negative_current_fails(tmp_path, level):
+    # a dead OTA, or the supply pin's current read without its sign flip
+    p = tmp_path / "s.dat"
+    startup_wave(p, lambda t: level, lambda t: 0.6)
     with pytest.raises(WaveError, match="never started"):
         figures.startup(read_wrdata(p))
 
@@ -321,3 +402,128 @@ def test_cli_prints_figures_and_fails_on_garbage(tmp_path, capsys):
     p.write_text("time a\n0 1\n1 nope\n2 2\n")
     assert figures.main(["settle", str(p)]) == 1
     assert "measurement failed" in capsys.readouterr().out
+
+# ---------------------------------------------------------------- overload
+
+def overload_wave(path, post, pre=(-0.3, 0.3, 0.3), held=8, rail=1.15, i_pre=115e-6,
+                  i_post=115e-6, sign=1, cols=("time", "clk", "ovl", "outp", "outn", "iota")):
+    """PD falls at 200 ns; 3 reset cycles, then one integrate phase per cycle: the pre steps,
+    `held` phases with ovl high that run y towards `rail`, then the post steps. Each step moves y
+    in the first 10 ns of its p2. ovl for a phase stands from 65 ns before the CLK rising edge
+    that starts its cycle. The OTA current is i_pre up to the first held integrate phase, 80 uA
+    from there to the first integrate phase after the overload, i_post from then on. sign = -1 mirrors y (an overload towards the other
+    rail)."""
+    rises = [300e-9 + k * T for k in range(3 + len(pre) + held + len(post) + 1)]
+    falls = [r + T / 2 for r in rises[:-1]]
+    steps, y = [0.0] * 3 + list(pre), sum(pre)
+    for k in range(held):                       # geometrically into the rail
+        steps.append(0.4 * (rail - y))
+        y += steps[-1]
+    steps += list(post)
+    first_held, first_post = 3 + len(pre), 3 + len(pre) + held
+    rows = []
+    for t in times(rises[-1] + 5e-9, 0.5e-9):
+        yv = sign * sum(s * min(1.0, (t - f) / 10e-9) for s, f in zip(steps, falls) if t >= f)
+        i = i_pre if t < falls[first_held] else (80e-6 if t < falls[first_post] else i_post)
+        vals = {"time": t, "clk": logic(t, rises, falls),
+                "ovl": logic(t, [rises[first_held] - 65e-9], [rises[first_post] - 65e-9]),
+                "outp": 0.6 + yv / 2, "outn": 0.6 - yv / 2, "iota": i}
+        rows.append([vals[c] for c in cols])
+    write(path, list(cols), rows)
+
+
+# after the overload: unwinding from the rail, then the quantiser's limit cycle; the reference
+# steps are the last of each sign: +0.2991 and -0.2989 V
+RECOVER = [-0.0129, -0.0734, -0.2593, -0.2952, -0.2986, -0.2988, 0.2991, -0.2989, 0.2991]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overload_known_errors(tmp_path, sign):
+    p = tmp_path / "o.dat"
+    overload_wave(p, RECOVER, sign=sign)
+    f = figures.overload(read_wrdata(p))
+    # from the 3rd phase after the overload on, -0.2593 against -0.2989 is the worst
+    assert f["step_err_pct"] == pytest.approx(100 * (0.2989 - 0.2593) / 0.2989, rel=1e-3)
+    # the 4th phase misses 0.1 % by 1.2 %, the 5th (-0.2986) by 0.1004 %, the 6th on meet it
+    assert f["recovery_phases"] == 5
+    # y ends the overload at 1.136 V: the 6th phase is the first to start within +-0.3 V (at 0.196 V), and
+    # -0.2988 is 0.033 % off
+    assert f["in_range_phase"] == 6
+    assert f["in_range_err_pct"] == pytest.approx(100 * 0.0001 / 0.2989, rel=1e-3)
+    assert f["held_phases"] == 8
+    up, down = (0.2991, -0.2989) if sign > 0 else (0.2989, -0.2991)
+    assert f["step_up_v"] == pytest.approx(up, abs=1e-6)
+    assert f["step_down_v"] == pytest.approx(down, abs=1e-6)
+    # the last two steps before the overload: +0.3 against +0.2991 (0.301 %)
+    assert f["pre_dev_pct"] == pytest.approx(100 * 0.0009 / 0.2991, rel=1e-3)
+
+
+@pytest.mark.parametrize("errs", [(0.05, 0.2), (0.2, 0.05)])
+def test_overload_worst_of_both_orders(tmp_path, errs):
+    # the 1st and 2nd phases after the overload (33 % short) are not judged; the 3rd and 4th are
+    # 0.05 % and 0.2 % short of the falling reference, in both orders
+    a, b = (-0.2989 * (1 - e / 100) for e in errs)
+    p = tmp_path / "o.dat"
+    overload_wave(p, [-0.2, -0.2, a, b, -0.2989, 0.2991, -0.2989, 0.2991])
+    f = figures.overload(read_wrdata(p))
+    assert f["step_err_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert f["recovery_phases"] == (4 if errs[1] > 0.1 else 3)
+
+
+def test_overload_rising_step_judged_against_rising_reference(tmp_path):
+    # references +0.3000 and -0.2970 (1 % apart): a +0.3000 step is exact, not 1 % off; the
+    # first two falling steps (-0.3000) are 1 % off the falling reference
+    p = tmp_path / "o.dat"
+    overload_wave(p, [-0.3, -0.3, -0.297, -0.297, 0.3, -0.297, 0.3, -0.297, 0.3])
+    f = figures.overload(read_wrdata(p))
+    assert f["step_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert f["recovery_phases"] == 2
+
+
+@pytest.mark.parametrize("i_post", [126.5e-6, 103.5e-6])
+def test_overload_current_known_answer(tmp_path, i_post):
+    p = tmp_path / "o.dat"
+    overload_wave(p, RECOVER, i_post=i_post)
+    f = figures.overload(read_wrdata(p))
+    assert f["i_dev_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert f["i_pre_ua"] == pytest.approx(115.0, rel=1e-4)
+    assert f["i_post_ua"] == pytest.approx(i_post * 1e6, rel=1e-4)
+
+
+def test_overload_current_of_wrong_sign_fails(tmp_path):
+    # the supply pin's current read without its sign flip: negative, never a 0 % deviation
+    p = tmp_path / "o.dat"
+    overload_wave(p, RECOVER, i_pre=-115e-6, i_post=-115e-6)
+    with pytest.raises(WaveError, match="OTA is off"):
+        figures.overload(read_wrdata(p))
+
+
+def test_overload_output_not_back_in_range_fails(tmp_path):
+    # the output unwinds to 0.25 V and then swings 0.25 <-> 0.55 V: never back within +-0.3 V
+    p = tmp_path / "o.dat"
+    overload_wave(p, [-0.3, -0.3, -0.3, 0.3, -0.3, 0.3, -0.3, 0.3, -0.3])
+    with pytest.raises(WaveError, match="not back within"):
+        figures.overload(read_wrdata(p))
+
+
+def test_overload_stuck_at_the_rail_fails(tmp_path):
+    p = tmp_path / "o.dat"
+    overload_wave(p, [-0.001] * 9)
+    with pytest.raises(WaveError, match="no rising step"):
+        figures.overload(read_wrdata(p))
+
+
+@pytest.mark.parametrize("missing", ["ovl", "iota", "outn"])
+def test_overload_missing_vector_fails(tmp_path, missing):
+    p = tmp_path / "o.dat"
+    cols = tuple(c for c in ("time", "clk", "ovl", "outp", "outn", "iota") if c != missing)
+    overload_wave(p, RECOVER, cols=cols)
+    with pytest.raises(WaveError, match="not in waveform"):
+        figures.overload(read_wrdata(p))
+
+
+def test_overload_without_held_phases_fails(tmp_path):
+    p = tmp_path / "o.dat"
+    overload_wave(p, RECOVER, held=0)
+    with pytest.raises(WaveError):
+        figures.overload(read_wrdata(p))

@@ -81,3 +81,10 @@ Each entry: what failed, in which run, its cause and its fix.
   attempts beyond the first cut; p1 state unloaded 21-24 deg.
 - slew_fom (stretch row): 0 attempts; 0.57-0.63 against 1 (peak output current 2.7-3.2x
   quiescent where the square law gives 5x: the NCA devices run in moderate to weak inversion).
+- overload_recovery (own row: steps within 0.1 % again from the 3rd integrate phase after 8
+  cycles past range with DFB held; bench overload): 0 attempts; 13.3 % tt, 5.9 % ss_cold, 9.8 %
+  ss_hot, 17.7 % ff_hot (schematic, `signoff sim` of the overload bench at each corner). No
+  latch: the OTA current returns within 0.15 % and the steps are within 0.013 % from the first
+  phase that starts within +-0.3 V (the 6th-7th). Cause: the outputs sit at the rails and the
+  summing nodes end 0.72 V apart (tt), charge that the quantiser's 0.3 V steps take 4-6 phases to
+  unwind. Next try: drop that charge (clamp the summing nodes' excursion, or reset on overload).
