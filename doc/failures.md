@@ -115,6 +115,16 @@ Each entry: what failed, in which run, its cause and its fix.
    cn. The transfer then follows the law to ~1.4 I0 and falls short above, where D's Vds (held
    by its cascode at ~0.2 V) leaves it in triode: 21.7-24.2 % off at 1.8 I0 (doc/nca_law.png).
 
+20. **The overload row judged steps that no integrator can make** (bench overload, the four
+   corners, schematic). Its first wording took the worst step error from the 3rd integrate phase
+   after the quantiser takes DFB back: 13.3 / 5.9 / 9.8 / 17.7 % at tt / ss_cold / ss_hot /
+   ff_hot. The 8 held cycles integrate ~3.6 V of charge while the outputs sit at the rails; the
+   charge stays on Ci and the summing nodes (0.72 V apart at tt), and the ideal integrator's output
+   would itself be out of range until the quantiser's 0.3 V steps unwind it, 4-6 phases. No node
+   latched: the NCA gates follow the summing nodes back, and the OTA current returns within
+   0.15 %. Fix: the row judges the steps from the first phase that starts back within +-0.3 V
+   (in_range_err_pct, 0.009-0.013 %), and the bench still prints step_err_pct.
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
