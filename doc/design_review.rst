@@ -1,0 +1,239 @@
+Design review table
+===================
+
+Every finding of the plan's reviews: the first review of the plan (R1-R10), the five cases of the
+second review, and the review of the first landing with the plan for the drawn core, the model and
+the logic (R11-R25). For each: the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it with its result.
+
+Severity: **high**, a binding row or the circuit's function fails in some part of the ranges;
+**medium**, an own row, a margin or a test is missing or thin; **low**, the project's records.
+
+Figures are from the schematic (every block as sg13_lv transistors and cap_cmim with estimated
+wire loads; nothing is drawn yet), from the whole ``signoff run signoff/integrator.toml`` that
+``.ci/run`` made on a clean clone on 2026-12-25 at the four corners (tt; ss_cold, ss 1.08 V -20 C;
+ss_hot, ss 1.08 V 85 C; ff_hot, ff 1.32 V 85 C), called "the whole run", unless a line names
+another run. Findings for parts not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 20 18
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - R1
+     - The class-A copy on node yp made D carry 1.5 Iin: a 50 % imbalance a side at every corner.
+     - high
+     - Each NCA half is two Type-II cells sharing gp and yp (A diode + A' copy, B, C, D).
+     - ota_op: I(D_p) and I(D_n) a side (row ota_match, own, within 1 %); the NCA transfer
+       against the Type-II relation (nca_dev_pct, ion_peak_ratio; doc/nca_law.png).
+     - met: ota_match @OTA_MATCH@. The transfer follows the law to ~1.4 I0 and falls short above
+       (D leaves saturation under its cascode): nca_dev_pct @NCA_DEV@ over 0.2-1.8 I0, peak
+       @ION_PEAK@x quiescent (law 5x).
+   * - R2
+     - A CMFB trimming the NMOS NCAs' inputs is positive feedback: the outputs run to a rail.
+     - high
+     - A common-mode device per output under its cascode (ip/ota.spice).
+     - cm settles at 0.6 V; cmloop prints the low-frequency loop phase (row cm_loop_sign) and the
+       operating point (row cm_loop_hold); planted fault cm_device_on_nca_input (tests/faults/).
+     - met: cm_loop_sign @LF_PHASE@ deg, cm_loop_hold @CM_HOLD@ V; the fault runs the outputs to
+       VDDA (1.20 V at tt) and misses cm_loop_hold (faults check).
+   * - R3
+     - CMFB capacitors float in PD; the refresh alone takes 10+ cycles: wake-up over 2 us.
+     - high
+     - rst tie of vcmfb to vbcm (ip/cmfb.spice).
+     - wakeup: two integrators from the refresh plates at 0 V and at VDDA; top_tt's second burst
+       after PD rises in the middle of c1.
+     - met: wakeup @WAKEUP@ ns; function_tt @FUNC_TT@ %.
+   * - R4
+     - Legs gated by held nodes stay on in PD: 3-6 uA at ff_hot against 1 uA.
+     - high
+     - Every leg with a held gate has a device that PD turns off.
+     - pd from 2 us of clocking, the clock stopped low and high, currents at 1 and 20 us.
+     - met: pd_current @PD@ uA at ff_hot.
+   * - R5
+     - Minimum-length TGs are dead near mid-rail at 1.08 V, -20 C.
+     - high
+     - Every switch sized at ss_cold at its node's voltage, L >= 0.3 um at mid-rail.
+     - ron (row switch_tau, every charge-path switch over its node's range); settle and top at
+       ss_cold. The sampling-phase load's switch is no charge-path switch: its resistance is part
+       of the p1 loop's compensation and is judged by pm_p1 at every corner.
+     - met: switch_tau @TAU@ ns.
+   * - R6
+     - A 0.6 V step at Cs/Ci = 0.5 needs 1.2 V of input, beyond the rails at 1.08 V.
+     - high
+     - Feedback DAC on VREFP/VREFN by the latched DFB.
+     - settle at every corner, every source within 0.3-0.9 V.
+     - met: settle @SETTLE@ % at 100 ns.
+   * - R7
+     - The +-25 mV common-mode budget left out the OTA's imbalance and the replica.
+     - high
+     - vbcm replica in core; ibcm from a cascoded tail finger so it tracks I0.
+     - cm, 30 mismatch samples at tt, ss_cold, ff_hot (row cm_mismatch).
+     - @CM_MISMATCH@
+   * - R8
+     - DC and AC benches with static CMFB phases leave the CM loop open at DC.
+     - high
+     - DC model of the refresh in gain, pm, cmloop, ota_op (benches/cmdc.inc).
+     - gain, pm and cmloop print the output CM at their operating points.
+     - met: @CM_DC@
+   * - R9
+     - pm tested the integrate phase only; the sampling phase is faster.
+     - high
+     - pm judges the worst of p2 and p1 at each load, both temperatures; p1 on the blocks' own
+       sampling-phase network (scnet, cmfb), see R11.
+     - pm (row pm).
+     - met: pm @PM@ deg at worst.
+   * - R10
+     - No CI time budget.
+     - medium
+     - cm without the sequencer from the precharged state; bursts of 12 cycles; see R17.
+     - CI wall time of each landing.
+     - @CI_TIME@
+   * - 2nd review, case 1
+     - DAC +-0.6 V drives a real second-order loop's first integrator beyond +-0.3 V (0.8 V).
+     - high
+     - Working references 0.71/0.49 V (model/loop2.py); 0.9/0.3 V kept for the settling row.
+     - tests/test_loop2.py; top at every corner runs the ideal loop's bits at the working
+       references; ron judges both reference sets.
+     - met: function @FUNC@ %.
+   * - 2nd review, case 2
+     - The cm bench stopped before the SC CMFB settled.
+     - medium
+     - Cr >= Cc; cm runs 10 cycles after rst falls.
+     - row cm_settled (own): the CM moves at most 0.5 mV over the last cycle.
+     - met: @CM_SETTLED@ mV.
+   * - 2nd review, case 3
+     - A per-step comparison never judges accumulated error.
+     - medium
+     - meas/figures.py (function) compares each phase end with the running ideal sum.
+     - tests/test_figures.py plants 1.5 mV a step that accumulates to 1.5 %.
+     - met: the test fails the planted case.
+   * - 2nd review, case 4
+     - DFB has no hold time; a quantiser changes it while p2 is still on.
+     - high
+     - DFB latch in scnet, transparent in p1, held through p2 and p2d.
+     - every whole-circuit bench changes DFB 0.3 ns after the CLK edge that ends p2.
+     - met: function_tt @FUNC_TT@ %, function @FUNC@ %.
+   * - 2nd review, case 5
+     - READY may rise before the integrate phases are accurate.
+     - medium
+     - meas/figures.py (wakeup) judges the phase that ends as READY rises and every later one.
+     - row wakeup_ready (own).
+     - met: @WAKEUP_READY@ %.
+   * - R11
+     - The sampling phase's margin at its real load was untested: unloaded 21-24 deg; the real
+       load (0.40 pF a side, feedback factor 0.99) 13-34 deg with the wider NCA.
+     - high
+     - A sampling-phase load in scnet: 1.5 pF from each output to a plate that a 6 um PMOS ties
+       to VCMI in p1 (and rst), floating in p2; the switch's resistance adds a zero near the
+       crossover.
+     - pm's case D on the blocks' own p1 network (row pm_p1, at least 45 deg, -20 and 85 C); the
+       drawn core's extraction next.
+     - met: pm_p1 @PM_P1@ deg at worst.
+   * - R12
+     - The NCA ran off the Type-II law: peak 2.7-3.2x quiescent, D_p/D_n 2.83 % at ff_hot, slew
+       figure of merit 0.57-0.63.
+     - medium
+     - Gain first (R13): the PMOS NCA got twice as wide for D's headroom, away from strong
+       inversion. The bench's law had B in triode throughout and read 40-47 % where the other
+       half turns off; B's saturated term is now used. D_p/D_n set by A's cascode density and
+       vbcn's triode device.
+     - ota_op (nca_dev_pct, ion_peak_ratio, row ota_match); doc/nca_law.png; slew (stretch row
+       slew_fom).
+     - ota_match met (R1). nca_dev_pct @NCA_DEV@, peak @ION_PEAK@x. slew_fom @SLEW@ against 1:
+       missed (stretch row, printed): D's drain sits ~0.2 V from the rail for the gain row, which
+       caps the peak.
+   * - R13
+     - Gain at ss_cold 0.02 dB over its limit, 42.5 dB at ss_hot: the PMOS output cascode in
+       triode at +0.15 V a side.
+     - high
+     - PMOS NCA twice as wide, PMOS cascodes at W/L 80 with their replica, vbcp's triode device
+       at D's length so D's Vsd tracks its overdrive.
+     - gain at four corners; make crossings at four more; core.toml once drawn.
+     - met: gain @GAIN@ dB at worst (ss_hot); crossings @XGAIN@.
+   * - R14
+     - Systematic output CM offset at ff_hot: -8.4 mV mean.
+     - medium
+     - ibcm from a whole tail finger (a half finger ran 6-16 % off over the corners) and a
+       replica width that centres the corners.
+     - cm nominal sample at four corners (``signoff sim ... cm --samples 0``); cm_mismatch keeps
+       its 30 samples.
+     - met: @CM_NOM@
+   * - R15
+     - The review table had no severity and sat in docs/review.md.
+     - low
+     - This table; docs/ became doc/.
+     - the file itself.
+     - done.
+   * - R16
+     - The sequencer is synthesised twice (project script and flow).
+     - medium
+     - Not built yet: the sequencer's flow is a later part (signoff/pending: flow, logic).
+     - logic and flow rows on the flow's netlist.
+     - not built yet.
+   * - R17
+     - CI will pass its 30 min aim with the extracted core, model and faults.
+     - medium
+     - Faults aimed at short benches (cmloop); cm record kept at ~3.6 us; CPU per bench and
+       corner recorded.
+     - CI wall time and CPU per bench and corner at each landing.
+     - @CI_TIME@
+   * - R18
+     - meas/wave.py hid the standard library's wave.
+     - low
+     - Renamed meas/wavedata.py.
+     - tests (pytest).
+     - done: @TESTS@ tests pass.
+   * - R19
+     - The startup figure was the first clock edge after PD falls (one-cycle resolution; the CM
+       test met trivially while rst ties the outputs).
+     - medium
+     - The CM is judged from rst's fall on and the current as a running one-period mean at every
+       time point.
+     - startup at four corners; tests/test_figures.py.
+     - met: startup @STARTUP@ us (set by rst's fall on the 4th CLK edge).
+   * - R20
+     - Overload and the cross-coupled pairs' self-latch untested.
+     - high
+     - None needed: no latch found.
+     - overload bench: 8 cycles past range with DFB held, then under a bench quantiser (rows
+       overload_recovery, overload_current).
+     - met: steps within @OVL_REC@ % from the first phase back within +-0.3 V; OTA current back
+       within @OVL_I@ %. The charge integrated beyond the rails takes 4-6 phases to unwind, as
+       in the ideal integrator.
+   * - R21
+     - The model's settling comparison leaves out a tenth of the load.
+     - medium
+     - Not built yet: the OTA's Verilog-A model is a later part (signoff/pending: model).
+     - model_settle at three corners.
+     - not built yet.
+   * - R22
+     - The core has no vcmfb pin, so the CM loop can't be broken on the extracted core.
+     - medium
+     - Not built yet: the drawn core is the next part (signoff/pending: core-layout).
+     - cmloop, gain, pm on the extracted core.
+     - not built yet.
+   * - R23
+     - With core as the only leaf the OTA benches lose ota and cmfb.
+     - medium
+     - Not built yet: the drawn core (signoff/pending: core-layout).
+     - every OTA row on the extracted core where it can run.
+     - not built yet.
+   * - R24
+     - A circuit fault cannot move a gating figure of the model.
+     - medium
+     - Not built yet with the model; one circuit fault aims at a transistor row today.
+     - faults check: cm_device_on_nca_input against cm_loop_hold.
+     - one of four planted faults built (signoff/pending: faults).
+   * - R25
+     - The three corners missed the worst case for headroom and speed (ss, 1.08 V, 85 C) and pm
+       cold.
+     - high
+     - Fourth corner ss_hot; pm at -20 and 85 C; the circuit reworked for it (R13, R11).
+     - every row at ss_hot; pm at both temperatures.
+     - met: settle at ss_hot @SETTLE_SSHOT@; gain @GAIN@ dB.

@@ -119,5 +119,5 @@ Layout of the project: `ip/` blocks, `rtl/` the sequencer, `benches/` ngspice de
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the loop model, `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/`, `signoff/` the
 configuration, the copied locked limits and the pending list, `crossings/` the configuration of the
-crossings (no rows of its own: it is no sign-off), `doc/` the review table (doc/review.md), design
+crossings (no rows of its own: it is no sign-off), `doc/` the review table (doc/design_review.rst), design
 failures (doc/failures.md), the crossings' table (doc/crossings.md) and plots.
