@@ -29,8 +29,8 @@ Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one
 | ota | ip/ota.spice | Type-II class-AB OTA: NMOS input pair on a cascoded tail, PMOS NCA halves of two cells (A diode + A' class-A copy, B cross-coupled, C self-biased, D output), NMOS NCAs fed by the copies, cascoded outputs, a common-mode device per output, PD clamps |
 | cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), rst tie of vcmfb to vbcm |
 | core | ip/core.spice | ota + cmfb + the vbcm replica: the block to be drawn |
-| bias | ip/bias.spice | 10 uA diode, cascode-bias stacks, ibcm from a cascoded copy of the tail; every leg gated in PD |
-| scnet | ip/scnet.spice | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties |
+| bias | ip/bias.spice | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD |
+| scnet | ip/scnet.spice | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties, the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin) |
 | clkgen | ip/clkgen.spice | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating |
 | wake_seq | rtl/wake_seq.sv | 5 flops: rst falls on the 4th CLK rising edge after PD falls, READY on the 5th |
 | integrator | ip/integrator.spice | the top: the blocks and the wire loads between them |
