@@ -11,7 +11,7 @@ Severity: **high**, a binding row or the circuit's function fails in some part o
 
 Figures are from the schematic (every block as sg13_lv transistors and cap_cmim with estimated
 wire loads; nothing is drawn yet), from the whole ``signoff run signoff/integrator.toml`` that
-``.ci/run`` made on a clean clone on 2026-12-25 at the four corners (tt; ss_cold, ss 1.08 V -20 C;
+``.ci/run`` made on a clean clone of commit 833be22 on 2026-12-25 at the four corners (tt; ss_cold, ss 1.08 V -20 C;
 ss_hot, ss 1.08 V 85 C; ff_hot, ff 1.32 V 85 C), called "the whole run", unless a line names
 another run. Findings for parts not built yet say so.
 
@@ -31,16 +31,16 @@ another run. Findings for parts not built yet say so.
      - Each NCA half is two Type-II cells sharing gp and yp (A diode + A' copy, B, C, D).
      - ota_op: I(D_p) and I(D_n) a side (row ota_match, own, within 1 %); the NCA transfer
        against the Type-II relation (nca_dev_pct, ion_peak_ratio; doc/nca_law.png).
-     - met: ota_match @OTA_MATCH@. The transfer follows the law to ~1.4 I0 and falls short above
-       (D leaves saturation under its cascode): nca_dev_pct @NCA_DEV@ over 0.2-1.8 I0, peak
-       @ION_PEAK@x quiescent (law 5x).
+     - met: ota_match 0.11-0.77 % (worst ss_cold). The transfer follows the law to ~1.4 I0 and falls short above
+       (D leaves saturation under its cascode): nca_dev_pct 21.7-24.2 % over 0.2-1.8 I0, peak
+       3.3-3.7x quiescent (law 5x).
    * - R2
      - A CMFB trimming the NMOS NCAs' inputs is positive feedback: the outputs run to a rail.
      - high
      - A common-mode device per output under its cascode (ip/ota.spice).
      - cm settles at 0.6 V; cmloop prints the low-frequency loop phase (row cm_loop_sign) and the
        operating point (row cm_loop_hold); planted fault cm_device_on_nca_input (tests/faults/).
-     - met: cm_loop_sign @LF_PHASE@ deg, cm_loop_hold @CM_HOLD@ V; the fault runs the outputs to
+     - met: cm_loop_sign -23..+31 deg, cm_loop_hold 0.600-0.603 V; the fault runs the outputs to
        VDDA (1.20 V at tt) and misses cm_loop_hold (faults check).
    * - R3
      - CMFB capacitors float in PD; the refresh alone takes 10+ cycles: wake-up over 2 us.
@@ -48,13 +48,13 @@ another run. Findings for parts not built yet say so.
      - rst tie of vcmfb to vbcm (ip/cmfb.spice).
      - wakeup: two integrators from the refresh plates at 0 V and at VDDA; top_tt's second burst
        after PD rises in the middle of c1.
-     - met: wakeup @WAKEUP@ ns; function_tt @FUNC_TT@ %.
+     - met: wakeup 1100 ns; function_tt 0.18 %.
    * - R4
      - Legs gated by held nodes stay on in PD: 3-6 uA at ff_hot against 1 uA.
      - high
      - Every leg with a held gate has a device that PD turns off.
      - pd from 2 us of clocking, the clock stopped low and high, currents at 1 and 20 us.
-     - met: pd_current @PD@ uA at ff_hot.
+     - met: pd_current 0.33 uA at ff_hot.
    * - R5
      - Minimum-length TGs are dead near mid-rail at 1.08 V, -20 C.
      - high
@@ -62,51 +62,51 @@ another run. Findings for parts not built yet say so.
      - ron (row switch_tau, every charge-path switch over its node's range); settle and top at
        ss_cold. The sampling-phase load's switch is no charge-path switch: its resistance is part
        of the p1 loop's compensation and is judged by pm_p1 at every corner.
-     - met: switch_tau @TAU@ ns.
+     - met: switch_tau 1.62 (ss_cold) ns.
    * - R6
      - A 0.6 V step at Cs/Ci = 0.5 needs 1.2 V of input, beyond the rails at 1.08 V.
      - high
      - Feedback DAC on VREFP/VREFN by the latched DFB.
      - settle at every corner, every source within 0.3-0.9 V.
-     - met: settle @SETTLE@ % at 100 ns.
+     - met: settle 0.0023 (ss_hot) at worst % at 100 ns.
    * - R7
      - The +-25 mV common-mode budget left out the OTA's imbalance and the replica.
      - high
      - vbcm replica in core; ibcm from a cascoded tail finger so it tracks I0.
      - cm, 30 mismatch samples at tt, ss_cold, ff_hot (row cm_mismatch).
-     - @CM_MISMATCH@
+     - met: mean +- 3 sigma -12.1..+12.2 mV (tt), -10.6..+13.0 mV (ss_cold), -15.0..+10.3 mV (ff_hot).
    * - R8
      - DC and AC benches with static CMFB phases leave the CM loop open at DC.
      - high
      - DC model of the refresh in gain, pm, cmloop, ota_op (benches/cmdc.inc).
      - gain, pm and cmloop print the output CM at their operating points.
-     - met: @CM_DC@
+     - met: the output CM at gain's, pm's and cmloop's operating points 0.600-0.603 V at four corners.
    * - R9
      - pm tested the integrate phase only; the sampling phase is faster.
      - high
      - pm judges the worst of p2 and p1 at each load, both temperatures; p1 on the blocks' own
        sampling-phase network (scnet, cmfb), see R11.
      - pm (row pm).
-     - met: pm @PM@ deg at worst.
+     - met: pm 59.7 (ff_hot, 1 pF, -20 C) deg at worst.
    * - R10
      - No CI time budget.
      - medium
      - cm without the sequencer from the precharged state; bursts of 12 cycles; see R17.
      - CI wall time of each landing.
-     - @CI_TIME@
+     - clean-clone .ci/run 21.0 min of wall time on 8 cores; ngspice runs 9553 s in all, the cm bench 4364 s (46 %); per bench and corner in README, Results.
    * - 2nd review, case 1
      - DAC +-0.6 V drives a real second-order loop's first integrator beyond +-0.3 V (0.8 V).
      - high
      - Working references 0.71/0.49 V (model/loop2.py); 0.9/0.3 V kept for the settling row.
      - tests/test_loop2.py; top at every corner runs the ideal loop's bits at the working
        references; ron judges both reference sets.
-     - met: function @FUNC@ %.
+     - met: function 0.21 (ff_hot) at worst %.
    * - 2nd review, case 2
      - The cm bench stopped before the SC CMFB settled.
      - medium
      - Cr >= Cc; cm runs 10 cycles after rst falls.
      - row cm_settled (own): the CM moves at most 0.5 mV over the last cycle.
-     - met: @CM_SETTLED@ mV.
+     - met: 0.008-0.145 mV.
    * - 2nd review, case 3
      - A per-step comparison never judges accumulated error.
      - medium
@@ -118,13 +118,13 @@ another run. Findings for parts not built yet say so.
      - high
      - DFB latch in scnet, transparent in p1, held through p2 and p2d.
      - every whole-circuit bench changes DFB 0.3 ns after the CLK edge that ends p2.
-     - met: function_tt @FUNC_TT@ %, function @FUNC@ %.
+     - met: function_tt 0.18 %, function 0.21 (ff_hot) at worst %.
    * - 2nd review, case 5
      - READY may rise before the integrate phases are accurate.
      - medium
      - meas/figures.py (wakeup) judges the phase that ends as READY rises and every later one.
      - row wakeup_ready (own).
-     - met: @WAKEUP_READY@ %.
+     - met: 0.0015-0.0080 %.
    * - R11
      - The sampling phase's margin at its real load was untested: unloaded 21-24 deg; the real
        load (0.40 pF a side, feedback factor 0.99) 13-34 deg with the wider NCA.
@@ -134,7 +134,7 @@ another run. Findings for parts not built yet say so.
        crossover.
      - pm's case D on the blocks' own p1 network (row pm_p1, at least 45 deg, -20 and 85 C); the
        drawn core's extraction next.
-     - met: pm_p1 @PM_P1@ deg at worst.
+     - met: pm_p1 62.9 (ff_hot, -20 C) deg at worst.
    * - R12
      - The NCA ran off the Type-II law: peak 2.7-3.2x quiescent, D_p/D_n 2.83 % at ff_hot, slew
        figure of merit 0.57-0.63.
@@ -145,7 +145,7 @@ another run. Findings for parts not built yet say so.
        vbcn's triode device.
      - ota_op (nca_dev_pct, ion_peak_ratio, row ota_match); doc/nca_law.png; slew (stretch row
        slew_fom).
-     - ota_match met (R1). nca_dev_pct @NCA_DEV@, peak @ION_PEAK@x. slew_fom @SLEW@ against 1:
+     - ota_match met (R1). nca_dev_pct 21.7-24.2 %, peak 3.3-3.7x. slew_fom 0.66-0.81 against 1:
        missed (stretch row, printed): D's drain sits ~0.2 V from the rail for the gain row, which
        caps the peak.
    * - R13
@@ -155,7 +155,7 @@ another run. Findings for parts not built yet say so.
      - PMOS NCA twice as wide, PMOS cascodes at W/L 80 with their replica, vbcp's triode device
        at D's length so D's Vsd tracks its overdrive.
      - gain at four corners; make crossings at four more; core.toml once drawn.
-     - met: gain @GAIN@ dB at worst (ss_hot); crossings @XGAIN@.
+     - met: gain 54.5 dB at worst (ss_hot); crossings 54.1 dB at worst (ff, 1.08 V, 85 C; make crossings at 497d852).
    * - R14
      - Systematic output CM offset at ff_hot: -8.4 mV mean.
      - medium
@@ -163,7 +163,7 @@ another run. Findings for parts not built yet say so.
        replica width that centres the corners.
      - cm nominal sample at four corners (``signoff sim ... cm --samples 0``); cm_mismatch keeps
        its 30 samples.
-     - met: @CM_NOM@
+     - met: nominal sample +0.82 / +1.97 / +1.57 / -1.57 mV at tt / ss_cold / ss_hot / ff_hot (within +-3 mV); cm_mismatch as R7.
    * - R15
      - The review table had no severity and sat in docs/review.md.
      - low
@@ -182,13 +182,13 @@ another run. Findings for parts not built yet say so.
      - Faults aimed at short benches (cmloop); cm record kept at ~3.6 us; CPU per bench and
        corner recorded.
      - CI wall time and CPU per bench and corner at each landing.
-     - @CI_TIME@
+     - clean-clone .ci/run 21.0 min of wall time on 8 cores; ngspice runs 9553 s in all, the cm bench 4364 s (46 %); per bench and corner in README, Results.
    * - R18
      - meas/wave.py hid the standard library's wave.
      - low
      - Renamed meas/wavedata.py.
      - tests (pytest).
-     - done: @TESTS@ tests pass.
+     - done: 92 tests pass.
    * - R19
      - The startup figure was the first clock edge after PD falls (one-cycle resolution; the CM
        test met trivially while rst ties the outputs).
@@ -196,15 +196,15 @@ another run. Findings for parts not built yet say so.
      - The CM is judged from rst's fall on and the current as a running one-period mean at every
        time point.
      - startup at four corners; tests/test_figures.py.
-     - met: startup @STARTUP@ us (set by rst's fall on the 4th CLK edge).
+     - met: startup 0.85 us (set by rst's fall on the 4th CLK edge).
    * - R20
      - Overload and the cross-coupled pairs' self-latch untested.
      - high
      - None needed: no latch found.
      - overload bench: 8 cycles past range with DFB held, then under a bench quantiser (rows
        overload_recovery, overload_current).
-     - met: steps within @OVL_REC@ % from the first phase back within +-0.3 V; OTA current back
-       within @OVL_I@ %. The charge integrated beyond the rails takes 4-6 phases to unwind, as
+     - met: steps within 0.0013-0.011 % from the first phase back within +-0.3 V; OTA current back
+       within 0.09 %. The charge integrated beyond the rails takes 4-6 phases to unwind, as
        in the ideal integrator.
    * - R21
      - The model's settling comparison leaves out a tenth of the load.
@@ -236,4 +236,4 @@ another run. Findings for parts not built yet say so.
      - high
      - Fourth corner ss_hot; pm at -20 and 85 C; the circuit reworked for it (R13, R11).
      - every row at ss_hot; pm at both temperatures.
-     - met: settle at ss_hot @SETTLE_SSHOT@; gain @GAIN@ dB.
+     - met: settle at ss_hot 0.0023 % (71 ns to 0.1 %); gain 54.5 dB.
