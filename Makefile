@@ -1,5 +1,6 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
-#   make          build: the sequencer's gate netlist and its SPICE, the benches' stimulus
+#   make          build: the sequencer's gate netlist and its SPICE, the benches' stimulus, the
+#                 drawn core's GDS (build/layout/core.gds, from layout/core.tcl in Magic)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
@@ -12,9 +13,24 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns sim test signoff check crossings clean
+.PHONY: all build patterns layout layout-png sim test signoff check crossings clean
 all: build
-build: rtl patterns
+build: rtl patterns layout
+
+# The drawn core: Magic runs layout/core.tcl on the kit's device generators and writes the GDS
+# (never committed); its figures (area, tie distance, wide-line space) go to build/layout/core.log.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
+	  || { cat build/layout/core.log; exit 1; }
+	@test -s $@ || { cat build/layout/core.log; echo "layout: no GDS written"; exit 1; }
+	@grep -E '^[a-z0-9_]+ = ' build/layout/core.log
+
+# The picture of the drawn core in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
+layout-png: layout
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 include rtl/rtl.mk
 

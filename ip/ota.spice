@@ -95,7 +95,9 @@ XNKDn  outn  vbcn dno_n vss sg13_lv_nmos w=8u l=0.6u ng=8
 
 * ---- power-down: pdb from an inverter; NCA gates clamped off ----
 XIpdP  pdb pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-XIpdN  pdb pd vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+* XIpdN 0.5u, not 0.3u: the kit's generated cell of a 0.3u device leaves its drain's Metal1
+* under the minimum area (drawn core)
+XIpdN  pdb pd vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 * small clamps: each adds ~1 fF of drain to an NCA gate
 XCLpp  gp_p pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XCLpn  gp_n pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u

@@ -125,6 +125,20 @@ Each entry: what failed, in which run, its cause and its fix.
    0.15 %. Fix: the row judges the steps from the first phase that starts back within +-0.3 V
    (in_range_err_pct, 0.009-0.013 %), and the bench still prints step_err_pct.
 
+21. **Two nets shorted through the capacitors' risers** (drawn core, LVS: vcmfb and vss shorted,
+   the substrate's net). The top plate of Cc rose on Metal3 into the last row's channel at the same
+   x as that row's substrate-tie drop, which ran down through the same channel. Fix: the
+   capacitors' risers end in a channel of their own under the last row's, so no riser shares a
+   channel with a row's drops.
+
+22. **DRC: the generator's gate vias 0.1 um from its column Metal2** (drawn core, KLayout M2.b,
+   87 places). With full Metal and gate vias, the kit's generated MOS puts its gate-strap Metal2
+   pads within 0.11 um of the source/drain columns' Metal2 at L >= 0.5 um and at narrow fingers.
+   Fix: no generator gate vias; the script widens the Metal1 gate strap upwards and places its own
+   via1 and via2 0.3 um clear of the columns. The same run found Metal2 under its minimum area on
+   the narrow devices' source columns (lengthened down) and a 0.3u device whose drain Metal1 is
+   under its minimum area (XIpdN, 0.5u since).
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
