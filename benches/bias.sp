@@ -7,7 +7,6 @@ bias: bias lines after PD falls (t = 1 us), bias current on and in PD (block bud
 * Printed: t_settle_ns (from PD falling until vbn, vbcn, vbcp and vbcm all stay within 1% of their
 * values at 3 us), i_on_ua (bias VDDA current + IBIAS, mean over 2.5-3 us), i_pd_ua (the same in
 * PD, mean over 0.5-0.9 us), and the line voltages (V).
-.include ../ip/core.spice
 .include front.inc
 Vdda  vdda 0 {vdd}
 Vdb   vdb 0 {vdd}
@@ -23,7 +22,7 @@ Vc1b  c1b 0 {vdd}
 Vc2   c2 0 0
 Vc2b  c2b 0 {vdd}
 Xbias ibias pd vbn vbcn vbcp ibcm vdb 0 bias
-Xcore vcmi vcmi outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vdda 0 core
+Xcore vcmi vcmi outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcmfb vcmfb vdda 0 core
 Rtp   outp vcmo 2k
 Rtn   outn vcmo 2k
 .control

@@ -7,7 +7,6 @@ cm: output common mode after the switched-capacitor CMFB has settled, untrimmed
 * vcm_drift_mv: how far it moved over the last cycle (end of the last integrate phase against the
 * one before): the CMFB has settled only where this is small (the refresh leaves Cc/(Cc+Cr) of an
 * error per cycle). vcmfb_vbcm_mv: vcmfb - vbcm there (the CMFB's correction).
-.include ../ip/core.spice
 .include blocks.inc
 .include front.inc
 .include stim/cm.inc
@@ -24,14 +23,14 @@ Xnp   outp ns2 ns2b ns1 ns1b vddd 0 tb_next
 Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.xcore.vcmfb) v(xdut.ibcm)
+save v(clk) v(outp) v(outn) v(xdut.vcmfb) v(xdut.ibcm)
 tran 0.5n 3.59u uic
 * the last CLK rising edge before PD rises ends the last integrate phase
 meas tran t_end when v(clk)=0.5 rise=last
 let t_a = t_end - 0.5n
 let t_b = t_end - 250.5n
 let ocm = v(outp) + v(outn)
-let fbd = v(xdut.xcore.vcmfb) - v(xdut.ibcm)
+let fbd = v(xdut.vcmfb) - v(xdut.ibcm)
 meas tran cm_a find ocm at=$&t_a
 meas tran cm_b find ocm at=$&t_b
 meas tran fb_a find fbd at=$&t_a

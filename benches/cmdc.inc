@@ -13,8 +13,9 @@ Rdn outn b 100Meg
 Edn b vcmfb vcmo vbcm 1
 .ends tb_cmdc
 
-* tb_rep: the vbcm replica as core draws it (a copy of its three devices, for benches that take
-* the ota alone and so have no core around it): 9u/1u diode through a 3.2u/0.6u cascode on vbcn,
+* tb_rep: the vbcm replica as core draws it (a copy of its three devices, for the one bench that
+* takes the ota alone, ota_op, whose device probes need the ota schematic; gain, pm and cmloop
+* run the core, whose own replica gives vbcm): 8.9u/1u diode through a 3.2u/0.6u cascode on vbcn,
 * fed by ibcm from bias; vbcm is the ibcm node.
 .subckt tb_rep ibcm vbcn pd vss
 XRK   ibcm vbcn rd  vss sg13_lv_nmos w=3.2u l=0.6u

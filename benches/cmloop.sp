@@ -1,12 +1,14 @@
 cmloop: loop gain of the common-mode loop through the switched-capacitor CMFB (rows cm_loop, cm_loop_sign, cm_loop_hold; R2, R8)
-* OTA + cmfb (c1 held high: Cr off the outputs, the lighter load and the faster loop) on one bias
-* (IBIAS from a transistor source) with the vbcm replica; the DC effect of the refresh by tb_cmdc
-* (bench). Outputs loaded by {cload} and by the sampling-phase network (Ci = 2 pF to the input
-* nodes, Cp = 0.33 pF there), inputs held at 0.75 V CM by a DC-only differential tie (bench).
-* The loop is broken between the CMFB's vcmfb (f, the sense caps' node) and the OTA's vcmfb pin
-* (x, the CM devices' gates) by a series source: T = -v(f)/v(x). The voltage injection reads T
-* high by about the ratio of the CM devices' gate capacitance to the sense node's (~0.1); both
-* numbers below carry it.
+* The core (OTA + CMFB + vbcm replica, through its ports only, so that the deck runs the drawn
+* core's extraction as it runs the schematic; the CMFB with c1 held high: Cr off the outputs, the
+* lighter load and the faster loop) on bias (IBIAS from a transistor source); the DC effect of
+* the refresh by tb_cmdc (bench) on f from the outputs and the core's vbcm (ibcm). Outputs loaded
+* by {cload} and by the sampling-phase network (Ci = 2 pF to the input nodes, Cp = 0.33 pF
+* there), inputs held at 0.75 V CM by a DC-only differential tie (bench).
+* The loop is broken between the core's pins vcmfb (f, the CMFB's output, the sense caps' node)
+* and vcmg (x, the CM devices' gates) by a series source: T = -v(f)/v(x). The voltage injection
+* reads T high by about the ratio of the CM devices' gate capacitance to the sense node's (~0.1);
+* both numbers below carry it.
 * Printed: pm_deg (180 + phase of T where |T| = 1), ugf_mhz, lf_phase_deg (phase of T at 1 kHz:
 * near 0 for negative feedback, near +-180 for positive), lf_gain_db, vcm_out (V, the output
 * common mode at the operating point: a loop that cannot balance latches its DC model at a rail,
@@ -19,15 +21,13 @@ Vsib  vsib 0 {vdd}
 Xib   ibias vsib tb_ibias
 Xpd   pd 0 tb_pd
 Xbias ibias pd vbn vbcn vbcp ibcm vdda 0 bias
-Xrep  ibcm vbcn pd 0 tb_rep
 Vcmo  vcmo 0 0.6
 Vc1   c1 0 {vdd}
 Vc1b  c1b 0 0
 Vc2   c2 0 0
 Vc2b  c2b 0 {vdd}
 Vrst  rst 0 0
-X1    inp inn outp outn x vbn vbcn vbcp pd vdda 0 ota
-Xc1   outp outn f vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
+X1    inp inn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst f x vdda 0 core
 Xd1   outp outn f vcmo ibcm tb_cmdc
 Vinj  x f dc 0 ac 1
 Cip   outp inn 2p

@@ -1,11 +1,18 @@
 gain: OTA DC gain over differential outputs from -0.3 V to +0.3 V (row gain; review R8)
-* OTA + bias (IBIAS from a transistor source) + the vbcm replica; output CM held by the DC model of
-* the CMFB refresh (tb_cmdc, bench). The differential output is set by a DC-only feedback loop
-* (bench): the inputs get vid = vt - vod through 1 Gohm and 1 F, closed at DC, open at 10 Hz, so
-* at each target vt the operating point has vod ~ vt, and the open-loop gain there is vod/vid of
-* an AC test at 10 Hz. Loads: 2 pF a side; inputs through 200 ohm at 0.75 V CM.
+* The core (OTA + CMFB + vbcm replica) through its ports only, so that the deck runs the drawn
+* core's extraction as it runs the schematic, on bias (IBIAS from a transistor source). The CMFB
+* is held with c1 high (Cr away being refreshed, Cc on the outputs) and rst low; its vcmfb pin is
+* joined to vcmg as in the integrator, so Cc loads the outputs as in the circuit, and the DC model
+* of the refresh (tb_cmdc, bench) sets that node's DC from the outputs and vbcm (the core's own
+* replica, on ibcm). The differential output is set by a DC-only feedback loop (bench): the
+* inputs get vid = vt - vod through 1 Gohm and 1 F, closed at DC, open at 10 Hz, so at each
+* target vt the operating point has vod ~ vt, and the open-loop gain there is vod/vid of an AC
+* test at 10 Hz. Loads: 2 pF a side; inputs through 200 ohm at 0.75 V CM.
 * Printed: min_db (lowest gain over vod = -0.3..+0.3 V), db_0 (at vod = 0), vcm_0 / vcm_hi /
 * vcm_lo (output CM in V at vod = 0, +0.3, -0.3 V) and vod_hi / vod_lo (the end points reached).
+* bias: a cell of signoff/integrator.toml, which drops this copy; a bench fixture from its schematic
+* in signoff/core.toml, which judges the core alone.
+.include ../ip/bias.spice
 .include cmdc.inc
 .include front.inc
 Vdda  vdda 0 {vdd}
@@ -13,9 +20,13 @@ Vsib  vsib 0 {vdd}
 Xib   ibias vsib tb_ibias
 Xpd   pd 0 tb_pd
 Xbias ibias pd vbn vbcn vbcp ibcm vdda 0 bias
-Xrep  ibcm vbcn pd 0 tb_rep
 Vcmo  vcmo 0 0.6
-X1    inp inn outp outn vcmfb vbn vbcn vbcp pd vdda 0 ota
+Vc1   c1 0 {vdd}
+Vc1b  c1b 0 0
+Vc2   c2 0 0
+Vc2b  c2b 0 {vdd}
+Vrst  rst 0 0
+X1    inp inn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcmfb vcmfb vdda 0 core
 Xcm   outp outn vcmfb vcmo ibcm tb_cmdc
 Clp   outp 0 2p
 Cln   outn 0 2p

@@ -1,4 +1,8 @@
 ota_op: OTA operating point (from a transient) and NCA transfer sweep (review R1)
+* Runs the ota schematic, not the core: its figures come from device probes (D_p, D_n, the CM
+* devices, the input pair, the NCA devices), whose names the drawn core's extraction does not
+* keep (Magic's device names). Hence the ota's own file below (ota is no cell of its own: the
+* core is the leaf) and the copy of the core's vbcm replica (tb_rep, cmdc.inc).
 * Two copies of the OTA on one bias:
 *  X1: in DC differential unity feedback (inp/inn = 0.75 V -+ vod/2 through 1 Meg, bench: the
 *      input CM held at 0.75 V as the switches hold it), 2 pF loads,
@@ -18,6 +22,7 @@ ota_op: OTA operating point (from a transient) and NCA transfer sweep (review R1
 * vcm_out, nca_dev_pct (worst of the PMOS and NMOS NCAs), ion_peak_ratio (peak D_p current over
 * its quiescent value with the whole tail on one side). nca.dat (run folder): the sweep's Iin, Ion
 * and the law's Ion for both NCAs (doc/plot_nca.py).
+.include ../ip/ota.spice
 .include cmdc.inc
 .include front.inc
 Vdda  vdda 0 {vdd}

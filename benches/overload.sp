@@ -17,7 +17,6 @@ overload: 8 cycles past range with DFB held, then back under a quantiser
 * 0.1 %, the first phase that starts within +-0.3 V, the worst error from there on; i_dev_pct:
 * the OTA's current (core supply pin, mean of the last 2 cycles) against its mean over the 2
 * cycles before the overload.
-.include ../ip/core.spice
 .include blocks.inc
 .include front.inc
 .include stim/overload.inc

@@ -1,6 +1,10 @@
 pm: loop gain of the differential loop in the integrator's feedback, both phases (rows pm, pm_p1; R8, R9, R11)
-* Three OTAs on one bias (IBIAS from a transistor source), each with its CMFB (cmfb, c1 held high:
-* Cr off the outputs, the lighter load) and the DC model of the refresh (tb_cmdc, bench):
+* Three cores (OTA + CMFB + vbcm replica, through their ports only, so that the deck runs the drawn
+* core's extraction as it runs the schematic), each on its own bias (IBIAS from a transistor
+* source): one bias a core as in the integrator, since each core's replica takes its bias's whole
+* ibcm. Each CMFB is held with c1 high (Cr off the outputs, the lighter load), its vcmfb pin
+* joined to vcmg as in the integrator (Cc on the outputs and on the CM devices' gates), and the DC
+* model of the refresh (tb_cmdc, bench) sets that node's DC from the outputs and the core's vbcm:
 *  A (p2, integrate): Ci = 2 pF from each output to the opposite input node, Cs = 1 pF from that
 *    node to AC ground (its plate at a reference), Cp = 0.33 pF input parasitic (switches, wiring,
 *    pair): beta = 2/3.33 = 0.6; {cload} on each output.
@@ -38,10 +42,7 @@ pm: loop gain of the differential loop in the integrator's feedback, both phases
 Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 Vsib  vsib 0 {vdd}
-Xib   ibias vsib tb_ibias
 Xpd   pd 0 tb_pd
-Xbias ibias pd vbn vbcn vbcp ibcm vdda 0 bias
-Xrep  ibcm vbcn pd 0 tb_rep
 Vcmo  vcmo 0 0.6
 Vc1   c1 0 {vdd}
 Vc1b  c1b 0 0
@@ -66,7 +67,7 @@ Rdn   xdn fn 1G
 Bdp   xdp vss V = 0.75 - (v(op) - v(on))/2
 Rdp   xdp fp 1G
 .ends tb_dctie
-* tb_p1: around one OTA and its CMFB, the integrator's sampling-phase network and load (above);
+* tb_p1: around one core, the integrator's sampling-phase network and load (above);
 * scnet's summing nodes vinp/vinn are fp/fn (network side of the test sources), INP/INN at 0.6 V
 .subckt tb_p1 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd vss
 Xt    outp outn fp fn vss tb_dctie
@@ -80,9 +81,11 @@ Xnp   outp p2 p2b p1 p1b vdda vss tb_next
 Xnn   outn p2 p2b p1 p1b vdda vss tb_next
 .ends tb_p1
 * ---- A: p2 ----
-XA    inpa inna outpa outna vcmfba vbn vbcn vbcp pd vdda 0 ota
-XcA   outpa outna vcmfba vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
-XdA   outpa outna vcmfba vcmo ibcm tb_cmdc
+XibA  ibiasa vsib tb_ibias
+XbA   ibiasa pd vbna vbcna vbcpa ibcma vdda 0 bias
+XA    inpa inna outpa outna vcmo ibcma vbna vbcna vbcpa pd c1 c1b c2 c2b rst vcmfba vcmfba vdda 0
++     core
+XdA   outpa outna vcmfba vcmo ibcma tb_cmdc
 XlA   outpa outna fpa fna vcmo 0 tb_loop
 Csp   fpa 0 1p
 Csn   fna 0 1p
@@ -91,18 +94,22 @@ ClnA  outna 0 {cload}
 VtpA  inpa fpa dc 0 ac 0.5
 VtnA  inna fna dc 0 ac 0.5 180
 * ---- B: p1 with {cload} ----
-XB    inpb innb outpb outnb vcmfbb vbn vbcn vbcp pd vdda 0 ota
-XcB   outpb outnb vcmfbb vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
-XdB   outpb outnb vcmfbb vcmo ibcm tb_cmdc
+XibB  ibiasb vsib tb_ibias
+XbB   ibiasb pd vbnb vbcnb vbcpb ibcmb vdda 0 bias
+XB    inpb innb outpb outnb vcmo ibcmb vbnb vbcnb vbcpb pd c1 c1b c2 c2b rst vcmfbb vcmfbb vdda 0
++     core
+XdB   outpb outnb vcmfbb vcmo ibcmb tb_cmdc
 XpB   outpb outnb fpb fnb p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd 0 tb_p1
 ClpB  outpb 0 {cload}
 ClnB  outnb 0 {cload}
 VtpB  inpb fpb dc 0 ac 0.5
 VtnB  innb fnb dc 0 ac 0.5 180
 * ---- D: p1, the real load ----
-XD    inpd innd outpd outnd vcmfbd vbn vbcn vbcp pd vdda 0 ota
-XcD   outpd outnd vcmfbd vcmo ibcm c1 c1b c2 c2b rst vdda 0 cmfb
-XdD   outpd outnd vcmfbd vcmo ibcm tb_cmdc
+XibD  ibiasd vsib tb_ibias
+XbD   ibiasd pd vbnd vbcnd vbcpd ibcmd vdda 0 bias
+XD    inpd innd outpd outnd vcmo ibcmd vbnd vbcnd vbcpd pd c1 c1b c2 c2b rst vcmfbd vcmfbd vdda 0
++     core
+XdD   outpd outnd vcmfbd vcmo ibcmd tb_cmdc
 XpD   outpd outnd fpd fnd p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd 0 tb_p1
 VtpD  inpd fpd dc 0 ac 0.5
 VtnD  innd fnd dc 0 ac 0.5 180

@@ -4,7 +4,6 @@ slew: slew figure of merit with 20 pF on each output
 * -0.3 -> +0.3 V. sr_vus: 20-80 % of that step over its time; iq_ua: the OTA's supply current (the
 * core on its own pin) at rest, late in the sampling phase before the step;
 * fom = sr_vus x 20 pF / (iq_ua x vdd), in V/us*pF/uW.
-.include ../ip/core.spice
 .include blocks.inc
 .include front.inc
 .include stim/slew.inc

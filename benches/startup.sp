@@ -5,7 +5,6 @@ startup: first wake-up after power-on with every node at 0 V
 * on its own supply pin, its mean over the clock period before each time point) stays within 10 %
 * of its settled value and the output common mode, at every time point from rst's fall on (rst
 * ties the outputs to VCMO before), within 25 mV of 0.6 V.
-.include ../ip/core.spice
 .include blocks.inc
 .include ../build/rtl/wake_seq.spice
 .include front.inc

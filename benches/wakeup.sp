@@ -6,7 +6,6 @@ wakeup: from PD falling to the first integrate phase settled within 0.1 %, from 
 * ready_err_pct: the worst error of the step that ends as READY rises and of every later one, as a
 * share of the steady-state step (READY must not rise on an inaccurate step), for the worse
 * circuit and each. The deck prints vcmfb - vbcm 2 ns before rst falls (the rst tie's precharge).
-.include ../ip/core.spice
 .include ../ip/integrator.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
@@ -31,15 +30,15 @@ Xnnh  outn_hi ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(pd) v(outp_lo) v(outn_lo) v(ready_lo) v(outp_hi) v(outn_hi) v(ready_hi)
-+ v(xlo.rst) v(xhi.rst) v(xlo.xcore.vcmfb) v(xlo.ibcm) v(xhi.xcore.vcmfb) v(xhi.ibcm)
++ v(xlo.rst) v(xhi.rst) v(xlo.vcmfb) v(xlo.ibcm) v(xhi.vcmfb) v(xhi.ibcm)
 tran 0.5n 6.2u uic
 meas tran t_rst_lo when v(xlo.rst)=0.5 fall=1
 let t_pre_lo = t_rst_lo - 2n
 meas tran t_rst_hi when v(xhi.rst)=0.5 fall=1
 let t_pre_hi = t_rst_hi - 2n
-meas tran cm_lo find v(xlo.xcore.vcmfb) at=$&t_pre_lo
+meas tran cm_lo find v(xlo.vcmfb) at=$&t_pre_lo
 meas tran bm_lo find v(xlo.ibcm) at=$&t_pre_lo
-meas tran cm_hi find v(xhi.xcore.vcmfb) at=$&t_pre_hi
+meas tran cm_hi find v(xhi.vcmfb) at=$&t_pre_hi
 meas tran bm_hi find v(xhi.ibcm) at=$&t_pre_hi
 let vcmfb_rst_lo_mv = (cm_lo - bm_lo) * 1000
 let vcmfb_rst_hi_mv = (cm_hi - bm_hi) * 1000

@@ -215,15 +215,21 @@ another run. Findings for parts not built yet say so.
    * - R22
      - The core has no vcmfb pin, so the CM loop can't be broken on the extracted core.
      - medium
-     - Not built yet: the drawn core is the next part (signoff/pending: core-layout).
-     - cmloop, gain, pm on the extracted core.
-     - not built yet.
+     - Core pins vcmfb (the CMFB's output) and vcmg (the CM devices' gates), joined in the
+       integrator; cmloop breaks the loop between them, gain and pm join them as the integrator
+       does.
+     - cmloop, gain, pm through the core's ports; on the extracted core once it is drawn
+       (signoff/pending: core-layout).
+     - done on the schematic, figures unchanged (within 0.001 dB / 0.001 deg); the extracted core
+       not drawn yet.
    * - R23
      - With core as the only leaf the OTA benches lose ota and cmfb.
      - medium
-     - Not built yet: the drawn core (signoff/pending: core-layout).
+     - core is the leaf in signoff/integrator.toml (its schematic includes ota.spice and
+       cmfb.spice); gain, pm and cmloop instantiate core; ota_op keeps the ota schematic for its
+       device probes; signoff/core.toml holds the gain row on the core alone.
      - every OTA row on the extracted core where it can run.
-     - not built yet.
+     - done on the schematic; the extracted core not drawn yet (signoff/pending: core-layout).
    * - R24
      - A circuit fault cannot move a gating figure of the model.
      - medium

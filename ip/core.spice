@@ -8,8 +8,16 @@
 * bench's nominal sample: +0.8 / +2.0 / +1.6 / -1.6 mV at tt / ss_cold / ss_hot / ff_hot (9 um:
 * +1.7 / +2.7 / +2.5 / -0.7 mV; 8 um ran ~9 mV lower on ota_op). In PD ibcm is off, vbcn is at VSS
 * (cascode off) and vbcm is pulled to VSS.
-.subckt core inp inn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vdda vss
-Xota  inp inn outp outn vcmfb vbn vbcn vbcp pd vdda vss ota
+* Ports vcmfb (the CMFB's output, the sense caps' node) and vcmg (the gates of the OTA's two CM
+* devices) are joined outside, in the integrator: so a bench can break the common-mode loop between
+* them on the drawn core too, whose extracted netlist has no internal probes.
+* The two subcircuits that the core instantiates, each in its own file (paths from this file), so
+* that this file is the core's whole schematic: the one simulated as the leaf and the one the
+* drawn core is compared against.
+.include ota.spice
+.include cmfb.spice
+.subckt core inp inn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcmfb vcmg vdda vss
+Xota  inp inn outp outn vcmg vbn vbcn vbcp pd vdda vss ota
 Xcmfb outp outn vcmfb vcmo ibcm c1 c1b c2 c2b rst vdda vss cmfb
 * vbcm replica: ibcm enters at vbcm (the cascode's drain), the replica's gate
 XRK   ibcm vbcn rd  vss sg13_lv_nmos w=3.2u l=0.6u

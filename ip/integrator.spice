@@ -8,7 +8,8 @@
 Xseq  clk pd rst ready vddd vss wake_seq
 Xclk  clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b vddd vss clkgen
 Xbias ibias pd vbn vbcn vbcp ibcm vdda vss bias
-Xcore vinp vinn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vdda vss core
+* core's vcmfb and vcmg pins joined here: the common-mode loop is closed in the top
+Xcore vinp vinn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcmfb vcmfb vdda vss core
 Xsc   inp inn vinp vinn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db rst
 +     vdda vddd vss scnet
 * Wire-load estimates between blocks (delete each once the blocks it joins are drawn and

@@ -28,7 +28,7 @@ Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one
 |---|---|---|
 | ota | ip/ota.spice | Type-II class-AB OTA: NMOS input pair on a cascoded tail, PMOS NCA halves of two cells (A diode + A' class-A copy, B cross-coupled, C self-biased, D output), NMOS NCAs fed by the copies, cascoded outputs, a common-mode device per output, PD clamps |
 | cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), rst tie of vcmfb to vbcm |
-| core | ip/core.spice | ota + cmfb + the vbcm replica: the block to be drawn |
+| core | ip/core.spice | ota + cmfb + the vbcm replica: the block to be drawn, the leaf that signoff simulates (it includes ota.spice and cmfb.spice); pins vcmfb (CMFB output) and vcmg (CM devices' gates), joined in the integrator, let the gain, pm and cmloop benches run it through its ports |
 | bias | ip/bias.spice | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD |
 | scnet | ip/scnet.spice | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties, the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin) |
 | clkgen | ip/clkgen.spice | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating |
@@ -59,6 +59,8 @@ a clean clone of commit 833be22 on 2026-12-25 (per-corner values read from its r
 values.csv under build/signoff/), at the four corners of the specification: tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ff_hot (ff, 1.32 V,
 85 C). Rows not yet met or not yet built are in `signoff/pending`, so the run ends SIGNOFF OPEN.
+`signoff/core.toml` (kind analog) judges the core alone on its row gain (at least 50 dB at the
+same corners): met on the schematic, open until the core is drawn and extracted.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -149,6 +151,6 @@ one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
 Layout of the project: `ip/` blocks, `rtl/` the sequencer, `benches/` ngspice decks (their
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the loop model, `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/`, `signoff/` the
-configuration, the copied locked limits and the pending list, `crossings/` the configuration of the
+configurations (integrator, core), the copied locked limits and the pending list, `crossings/` the configuration of the
 crossings (no rows of its own: it is no sign-off), `doc/` the review table (doc/design_review.rst), design
 failures (doc/failures.md), the crossings' table (doc/crossings.md) and plots.

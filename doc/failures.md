@@ -124,6 +124,11 @@ Each entry: what failed, in which run, its cause and its fix.
    latched: the NCA gates follow the summing nodes back, and the OTA current returns within
    0.15 %. Fix: the row judges the steps from the first phase that starts back within +-0.3 V
    (in_range_err_pct, 0.009-0.013 %), and the bench still prints step_err_pct.
+21. **ota_op lost its OTA when the core became the leaf** (bench ota_op, tt, schematic). With
+   core in place of ota and cmfb in `[library] cells`, signoff supplies the core's schematic only
+   to decks that instantiate core; ota_op instantiates ota (its device probes need the ota's own
+   device names) and stopped with "unknown subckt ... ota". Fix: ota_op includes ip/ota.spice
+   itself; gain, pm and cmloop instantiate core through its ports.
 
 ## Attempts on limits
 
