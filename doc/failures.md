@@ -130,13 +130,13 @@ Each entry: what failed, in which run, its cause and its fix.
    device names) and stopped with "unknown subckt ... ota". Fix: ota_op includes ip/ota.spice
    itself; gain, pm and cmloop instantiate core through its ports.
 
-21. **Two nets shorted through the capacitors' risers** (drawn core, LVS: vcmfb and vss shorted,
+22. **Two nets shorted through the capacitors' risers** (drawn core, LVS: vcmfb and vss shorted,
    the substrate's net). The top plate of Cc rose on Metal3 into the last row's channel at the same
    x as that row's substrate-tie drop, which ran down through the same channel. Fix: the
    capacitors' risers end in a channel of their own under the last row's, so no riser shares a
    channel with a row's drops.
 
-22. **DRC: the generator's gate vias 0.1 um from its column Metal2** (drawn core, KLayout M2.b,
+23. **DRC: the generator's gate vias 0.1 um from its column Metal2** (drawn core, KLayout M2.b,
    87 places). With full Metal and gate vias, the kit's generated MOS puts its gate-strap Metal2
    pads within 0.11 um of the source/drain columns' Metal2 at L >= 0.5 um and at narrow fingers.
    Fix: no generator gate vias; the script widens the Metal1 gate strap upwards and places its own
