@@ -1,6 +1,7 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
 #   make          build: the sequencer's gate netlist and its SPICE, the benches' stimulus, the
-#                 drawn core's GDS (build/layout/core.gds, from layout/core.tcl in Magic)
+#                 drawn core's GDS (build/layout/core.gds, from layout/core.tcl in Magic) and the
+#                 netlist that the benches simulate for it (build/layout/core_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
@@ -13,9 +14,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns layout layout-png sim test signoff check crossings clean
+.PHONY: all build patterns layout extract layout-png sim test signoff check crossings clean
 all: build
-build: rtl patterns layout
+build: rtl patterns layout extract
 
 # The drawn core: Magic runs layout/core.tcl on the kit's device generators and writes the GDS
 # (never committed); its figures (area, tie distance, wide-line space) go to build/layout/core.log.
@@ -27,6 +28,15 @@ build/layout/core.gds: layout/core.tcl
 	  || { cat build/layout/core.log; exit 1; }
 	@test -s $@ || { cat build/layout/core.log; echo "layout: no GDS written"; exit 1; }
 	@grep -E '^[a-z0-9_]+ = ' build/layout/core.log
+
+# The simulated netlist of the drawn core: signoff extracts the layout (Magic, capacitance, the
+# schematic's net names; with core_extracted empty it extracts the layout alone), then each
+# device's fingers are merged into one instance with m (a third of the instances, the same
+# figures: layout/merge_fingers.py).
+extract: build/layout/core_merged.spice
+build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py $(wildcard ip/*.spice)
+	signoff extract signoff/core.toml core -D core_extracted= --out build/layout/extract --to build/layout/extract
+	$(PYTHON) layout/merge_fingers.py build/layout/extract/core.spice -o $@
 
 # The picture of the drawn core in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
 layout-png: layout

@@ -24,7 +24,10 @@ Xnn   outn ns2 ns2b ns1 ns1b vddd 0 tb_next
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(xdut.vcmfb) v(xdut.ibcm)
-tran 0.5n 3.59u uic
+* Steps of at most 2 ns (the default is the 0.5 ns print step): the common mode moves slowly
+* between the clock edges, and the tolerance sets the steps at the edges; on the extracted core at
+* tt it reads within 0.01 mV of the 0.5 ns run in 80 % of the time (doc/failures.md, CI time).
+tran 0.5n 3.59u 0 2n uic
 * the last CLK rising edge before PD rises ends the last integrate phase
 meas tran t_end when v(clk)=0.5 rise=last
 let t_a = t_end - 0.5n

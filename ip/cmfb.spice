@@ -43,10 +43,4 @@ XN2bn brn c2  vcmfb vss sg13_lv_nmos w=1u l=0.3u
 * ---- rst: vcmfb tied to vbcm ----
 XNrs  vcmfb rst  vbcm vss  sg13_lv_nmos w=2u l=0.3u
 
-* ---- wire-load estimates (delete once drawn): bottom-plate parasitic ~10% of C, wiring ----
-Cw_bpp  outp vss 12f
-Cw_bpn  outn vss 12f
-Cw_bcrp arp  vss 15f
-Cw_bcrn arn  vss 15f
-Cw_cmfb vcmfb vss 4f
 .ends cmfb

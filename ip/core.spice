@@ -23,5 +23,4 @@ Xcmfb outp outn vcmfb vcmo ibcm c1 c1b c2 c2b rst vdda vss cmfb
 XRK   ibcm vbcn rd  vss sg13_lv_nmos w=3.2u l=0.6u
 XR    rd   ibcm vss vss sg13_lv_nmos w=8.9u l=1u ng=2
 XRpd  ibcm pd   vss vss sg13_lv_nmos w=0.5u l=0.13u
-Cw_vbcm ibcm vss 4f
 .ends core

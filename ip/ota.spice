@@ -104,14 +104,4 @@ XCLpn  gp_n pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XCLnp  gn_p pd  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 XCLnn  gn_n pd  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* ---- wire-load estimates (delete once the block is drawn and extracted) ----
-* NCA gates ~30 um of metal each across the half (~0.1 fF/um), outputs ~50 um, tail ~20 um
-Cw_gpp  gp_p  vss 3f
-Cw_gpn  gp_n  vss 3f
-Cw_gnp  gn_p  vss 3f
-Cw_gnn  gn_n  vss 3f
-Cw_outp outp  vss 5f
-Cw_outn outn  vss 5f
-Cw_tail tail  vss 2f
-Cw_tlc  tailc vss 2f
 .ends ota

@@ -24,6 +24,7 @@
 # block's left or right edge, where the port is labelled.
 
 set um 0.005   ;# Magic's internal unit here, in um
+set ::tp 0.7   ;# pitch of the Metal4 tracks and the Metal3 edge lines (0.3 wide, 0.4 apart)
 
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc box_um {x1 y1 x2 y2} {
@@ -171,10 +172,52 @@ set ::caps {
 set ::ports {inp inn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcmfb vcmg vdda vss}
 array set ::edge {
     inp L outp L vbcp L vbn L pd L c1 L c1b L vcmo L vdda L rst L
-    inn R outn R vbcn R ibcm R c2 R c2b R vcmfb R vcmg R vss R
+    inn R outn R vbcn R ibcm R c2 R c2b R vss R
     gp_p L gn_p L yp_p L da_p L dc_p L do_p L dna_p L yn_p L dno_p L arp L brp L
     gp_n R gn_n R yp_n R da_n R dc_n R do_n R dna_n R yn_n R dno_n R arn R brn R
-    tail L tailc R pdb L rd R
+    tail B tailc B pdb L rd B vcmfb B vcmg B
+}
+# B: the nets common to both sides run to both edges, so that the channels stay mirror-symmetric
+# and each side's signals see the same neighbours
+
+# Track order in a channel (and edge lines on a side), so that the coupling between lines is
+# symmetric and away from the clocks: the p side's signals, then the signals common to both sides,
+# then the n side's in mirror order (each p net's neighbours mirror its partner's); then vss and
+# vdda, the inputs, the other supply and bias lines, which shield the signals from the clocks and
+# PD lines that come last.
+set ::supplies {vss vdda vcmo vbcn vbcp vbn ibcm}
+set ::clocks {c1 c1b c2 c2b rst pd pdb}
+proc partner {n} {
+    if {[regexp {^(.*)_p$} $n -> b]} { return ${b}_n }
+    if {[regexp {^(.*)_n$} $n -> b]} { return ${b}_p }
+    array set m {outp outn outn outp inp inn inn inp arp arn arn arp brp brn brn brp}
+    if {[info exists m($n)]} { return $m($n) }
+    return ""
+}
+proc side {n} {
+    if {[regexp {_p$} $n] || $n in {outp inp arp brp}} { return p }
+    if {[regexp {_n$} $n] || $n in {outn inn arn brn}} { return n }
+    return c
+}
+proc order_nets {nets} {
+    set ps {}; set cs {}; set ns {}; set sup {}; set clk {}; set ins {}
+    foreach n $nets {
+        if {$n in $::supplies} { lappend sup $n } elseif {$n in $::clocks} { lappend clk $n } \
+        elseif {$n in {inp inn}} { lappend ins $n } \
+        else { switch [side $n] { p { lappend ps $n } c { lappend cs $n } n { lappend ns $n } } }
+    }
+    set ps [lsort $ps]
+    set nord {}
+    foreach n [lreverse $ps] { if {[partner $n] in $ns} { lappend nord [partner $n] } }
+    foreach n [lsort $ns] { if {$n ni $nord} { lappend nord $n } }
+    # the inputs behind vss or vdda, away from the NCA gates that the pair drives
+    set sorder {}
+    foreach n {vss vdda} { if {$n in $sup} { lappend sorder $n } }
+    lappend sorder {*}[lsort $ins]
+    foreach n $::supplies { if {$n in $sup && $n ni {vss vdda}} { lappend sorder $n } }
+    set corder {}
+    foreach n $::clocks { if {$n in $clk} { lappend corder $n } }
+    return [concat $ps [lsort $cs] $nord $sorder $corder]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -294,15 +337,17 @@ foreach rw $::rowlist {
     if {$xr + 0.9 > $::xmax} { set ::xmax [expr {$xr + 0.9}] }
     # channel under the row: one track a net, in order of first appearance
     set ::chtop($chan) [expr {$db - 1.45}]
-    set ::chnets($chan) {}
+    set nets {}
     foreach dp $::drops {
         lassign $dp n c
-        if {$c == $chan && [lsearch -exact $::chnets($chan) $n] < 0} { lappend ::chnets($chan) $n }
+        if {$c == $chan && [lsearch -exact $nets $n] < 0} { lappend nets $n }
     }
+    set ::chnets($chan) [order_nets $nets]
+    set ::chspan($chan) $::rowspan($rw)
     set ntr [llength $::chnets($chan)]
     puts [format "row %-3s diffusion bottom %8.3f, channel %8.3f to %8.3f, %d tracks, x %.2f to %.2f" \
-        $rw $db $::chtop($chan) [expr {$::chtop($chan) - 0.3 - 0.6 * $ntr}] $ntr $xl $xr]
-    set y_top [expr {$::chtop($chan) - 0.3 - 0.6 * $ntr}]
+        $rw $db $::chtop($chan) [expr {$::chtop($chan) - 0.3 - $::tp * $ntr}] $ntr $xl $xr]
+    set y_top [expr {$::chtop($chan) - 0.3 - $::tp * $ntr}]
 }
 
 # ---- CMFB capacitors: their plates rise into the last row's channel
@@ -310,13 +355,12 @@ foreach rw $::rowlist {
 incr chan
 set lastchan $chan
 set ::chtop($lastchan) [expr {$y_top - 0.3}]
-set ::chnets($lastchan) {}
+set nets {}
 foreach c $::caps {
-    foreach n [lrange $c 2 3] {
-        if {[lsearch -exact $::chnets($lastchan) $n] < 0} { lappend ::chnets($lastchan) $n }
-    }
+    foreach n [lrange $c 2 3] { if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
 }
-set y_top [expr {$::chtop($lastchan) - 0.3 - 0.6 * [llength $::chnets($lastchan)]}]
+set ::chnets($lastchan) [order_nets $nets]
+set y_top [expr {$::chtop($lastchan) - 0.3 - $::tp * [llength $::chnets($lastchan)]}]
 set sides 0.0
 foreach c $::caps { set sides [expr {$sides + [lindex $c 1] + 1.2 + 2.0}] }
 set x [expr {-($sides - 2.0) / 2.0}]
@@ -346,6 +390,7 @@ foreach c $::caps {
     lappend ::drops [list $top $lastchan $xt [expr {$capy+2.3}]]
     set x [expr {$x + $s + 2.0}]
 }
+set ::chspan($lastchan) [list [expr {-($sides - 2.0) / 2.0}] [expr {$x - 2.0}]]
 if {$x - 2.0 > $::xmax} { set ::xmax [expr {$x - 2.0}] }
 if {-($sides - 2.0) / 2.0 < $::xmin} { set ::xmin [expr {-($sides - 2.0) / 2.0}] }
 
@@ -354,7 +399,7 @@ if {-($sides - 2.0) / 2.0 < $::xmin} { set ::xmin [expr {-($sides - 2.0) / 2.0}]
 # ---------------------------------------------------------------------------------------------
 proc tracky {net c} {
     set k [lsearch -exact $::chnets($c) $net]
-    return [expr {$::chtop($c) - 0.3 - 0.6 * $k}]
+    return [expr {$::chtop($c) - 0.3 - $::tp * $k}]
 }
 # nets that need an edge line: ports, and nets in more than one channel
 set ::nets {}
@@ -368,17 +413,49 @@ set edgenets {}
 foreach n $::nets {
     if {[llength $::netch($n)] > 1 || [lsearch -exact $::ports $n] >= 0} { lappend edgenets $n }
 }
+# innermost first: on the left the p side's order, on the right its mirror (order_nets)
+set left {}; set right {}
+foreach n $edgenets {
+    if {![info exists ::edge($n)]} { puts stderr "core.tcl: net $n needs an edge (L or R)"; exit 1 }
+    if {$::edge($n) in {L B}} { lappend left $n }
+    if {$::edge($n) in {R B}} { lappend right $n }
+}
+# On each side: the signals, the side's common nets, vss and vdda, then the input (kept away from
+# the internal nodes and the output behind the two supply lines), the other supplies and bias
+# lines, the clocks outermost. The right side mirrors the left by partner.
+proc edge_order {nets} {
+    set o [order_nets $nets]
+    set sig {}; set inl {}; set sh {}; set rest {}
+    foreach n $o {
+        if {$n in {inp inn}} { lappend inl $n } elseif {$n in {vss vdda}} { lappend sh $n } \
+        elseif {$n in $::supplies || $n in $::clocks} { lappend rest $n } else { lappend sig $n }
+    }
+    return [list $sig $sh $inl $rest]
+}
+lassign [edge_order $left] lsig lsh lin lrest
+lassign [edge_order $right] rsig rsh rin rrest
+set rs {}
+foreach n $lsig {
+    if {[partner $n] in $rsig} { lappend rs [partner $n] } elseif {[side $n] eq "c" && $n in $rsig} { lappend rs $n }
+}
+foreach n $rsig { if {$n ni $rs} { lappend rs $n } }
+set ledge [concat $lsig $lsh $lin $lrest]
+set redge [concat $rs $rsh $rin $rrest]
+set edgenets [lsort -unique [concat $ledge $redge]]
+# wider pitch beside the signals and the input: less coupling along the long edge lines
+foreach n [concat $lsig $lin $rsig $rin] { set ::epitch($n) [expr {2 * $::tp}] }
 foreach p $::ports {
     if {[lsearch -exact $::nets $p] < 0} { puts stderr "core.tcl: port $p has no device"; exit 1 }
 }
-set kl 0; set kr 0
-foreach n $edgenets {
-    if {![info exists ::edge($n)]} { puts stderr "core.tcl: net $n needs an edge (L or R)"; exit 1 }
-    if {$::edge($n) eq "L"} { set ::ex($n) [expr {$::xmin - 0.8 - 0.6 * $kl}]; incr kl } \
-    else { set ::ex($n) [expr {$::xmax + 0.8 + 0.6 * $kr}]; incr kr }
+set kl [expr {$::xmin - 0.8}]; set kr [expr {$::xmax + 0.8}]
+foreach n $ledge {
+    set pt [expr {[info exists ::epitch($n)] ? $::epitch($n) : $::tp}]
+    set kl [expr {$kl - $pt}]; lappend ::ex($n) [expr {$kl + $pt - $::tp}]
 }
-set ::bx1 [expr {$::xmin - 0.8 - 0.6 * $kl}]
-set ::bx2 [expr {$::xmax + 0.8 + 0.6 * $kr}]
+foreach n $redge {
+    set pt [expr {[info exists ::epitch($n)] ? $::epitch($n) : $::tp}]
+    set kr [expr {$kr + $pt}]; lappend ::ex($n) [expr {$kr - $pt + $::tp}]
+}
 # drops: Metal3 from the via2 (or the cap's via3) down or up to the net's track, via3 there
 foreach dp $::drops {
     lassign $dp n c x y
@@ -391,7 +468,9 @@ foreach c [array names ::chnets] {
     foreach n $::chnets($c) {
         set xs {}
         foreach dp $::drops { lassign $dp dn dc x; if {$dn eq $n && $dc == $c} { lappend xs $x } }
-        if {[info exists ::ex($n)]} { lappend xs $::ex($n) }
+        if {[info exists ::ex($n)]} { lappend xs {*}$::ex($n) }
+        # vss and vdda run the channel's whole width: they shield the signals from the clocks
+        if {$n in {vss vdda}} { lappend xs {*}$::chspan($c) }
         set xs [lsort -real $xs]
         set ty [tracky $n $c]
         r metal4 [expr {[lindex $xs 0]-0.15}] [expr {$ty-0.15}] [expr {[lindex $xs end]+0.15}] [expr {$ty+0.15}]
@@ -403,17 +482,18 @@ foreach n $edgenets {
     set ys {}
     foreach c $::netch($n) { lappend ys [tracky $n $c] }
     set ys [lsort -real $ys]
-    set x $::ex($n)
     set y1 [expr {[lindex $ys 0] - 0.15}]; set y2 [expr {[lindex $ys end] + 1.0}]
     if {$y2 - $y1 < 2.0} { set y1 [expr {$y2 - 2.0}] }
-    r metal3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
-    foreach y $ys { via via3 $x $y }
+    foreach x $::ex($n) {
+        r metal3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+        foreach y $ys { via via3 $x $y }
+    }
 }
 foreach n $::ports {
     set ys {}
     foreach c $::netch($n) { lappend ys [tracky $n $c] }
     set y [expr {[lindex [lsort -real $ys] end] + 0.7}]
-    set x $::ex($n)
+    set x [lindex $::ex($n) end]
     box_um [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
     label $n FreeSans 0.2 0 0 0 c metal3
     incr pidx

@@ -12,7 +12,9 @@ current into cascoded output devices, with no compensation. Power-down (PD) stop
 wake-up sequencer in sg13g2_stdcell releases the reset and raises READY.
 
 Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one block a file in
-`ip/`, with estimated wire loads; the sequencer is SystemVerilog (`rtl/`) synthesised with Yosys.
+`ip/`; the sequencer is SystemVerilog (`rtl/`) synthesised with Yosys. The core (OTA, CMFB and the
+vbcm replica) is drawn (`layout/core.tcl`, Magic Tcl on the kit's device generators) and every
+bench that holds it simulates its extraction; the other blocks carry estimated wire loads.
 
 ```
  IBIAS 10uA -> [bias] -vbn,vbcn,vbcp,ibcm-> [core: ota + cmfb + vbcm replica] ---- OUTP/OUTN -> next stage (2 pF)
@@ -28,7 +30,7 @@ Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one
 |---|---|---|
 | ota | ip/ota.spice | Type-II class-AB OTA: NMOS input pair on a cascoded tail, PMOS NCA halves of two cells (A diode + A' class-A copy, B cross-coupled, C self-biased, D output), NMOS NCAs fed by the copies, cascoded outputs, a common-mode device per output, PD clamps |
 | cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), rst tie of vcmfb to vbcm |
-| core | ip/core.spice | ota + cmfb + the vbcm replica: the block to be drawn, the leaf that signoff simulates (it includes ota.spice and cmfb.spice); pins vcmfb (CMFB output) and vcmg (CM devices' gates), joined in the integrator, let the gain, pm and cmloop benches run it through its ports |
+| core | ip/core.spice, layout/core.tcl | ota + cmfb + the vbcm replica, drawn: the leaf that signoff simulates as its extraction (the schematic includes ota.spice and cmfb.spice); pins vcmfb (CMFB output) and vcmg (CM devices' gates), joined in the integrator, let the gain, pm and cmloop benches run it through its ports |
 | bias | ip/bias.spice | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD |
 | scnet | ip/scnet.spice | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties, the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin) |
 | clkgen | ip/clkgen.spice | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating |
@@ -134,7 +136,11 @@ All 48 runs ran and every row holds. Thinnest: gain 54.1 dB at ff, 1.08 V, 85 C 
 
 ## Commands
 
-    make            build: the sequencer's gate netlist and its SPICE (build/rtl/), the benches' stimulus
+    make            build: the sequencer's gate netlist and its SPICE (build/rtl/), the benches' stimulus,
+                    the drawn core's GDS (build/layout/core.gds, its figures printed) and the netlist
+                    that the benches simulate for it (signoff's extraction with each device's fingers
+                    merged, build/layout/core_merged.spice)
+    make layout-png the picture of the drawn core, doc/core_layout.png (KLayout's Python module)
     make sim        the whole integrator at the typical corner (bench top_tt), its figures printed
     make check      the test command: build, the measurement code's tests, then `signoff run` whole
                     on each configuration in signoff/ (.ci/run calls it)
@@ -144,13 +150,15 @@ All 48 runs ran and every row holds. Thinnest: gain 54.1 dB at ff, 1.08 V, 85 C 
                     doc/crossings.md; fails when a row misses or a run fails
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
-ngspice 45, Yosys with read_slang and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
+ngspice 45, Yosys with read_slang, Magic and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
 one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
 `signoff/pending` (each with its figure and reason), the best it can say is SIGNOFF OPEN.
 
-Layout of the project: `ip/` blocks, `rtl/` the sequencer, `benches/` ngspice decks (their
+Layout of the project: `ip/` blocks, `layout/` the drawn core's script (and the finger merge of its
+extraction), `rtl/` the sequencer, `benches/` ngspice decks (their
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the loop model, `meas/`
-the measurement code that a deck's `meas` cannot do, with its tests in `tests/`, `signoff/` the
+the measurement code that a deck's `meas` cannot do, with its tests in `tests/` (their own input
+files in `tests/cases/`, the planted faults' patches in `tests/faults/`), `signoff/` the
 configurations (integrator, core), the copied locked limits and the pending list, `crossings/` the configuration of the
 crossings (no rows of its own: it is no sign-off), `doc/` the review table (doc/design_review.rst), design
 failures (doc/failures.md), the crossings' table (doc/crossings.md) and plots.

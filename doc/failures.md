@@ -144,6 +144,30 @@ Each entry: what failed, in which run, its cause and its fix.
    the narrow devices' source columns (lengthened down) and a 0.3u device whose drain Metal1 is
    under its minimum area (XIpdN, 0.5u since).
 
+24. **CI took 45.8 min with the core extracted finger by finger** (the whole `signoff run
+   signoff/integrator.toml` on the work tree after commit dbe76a8 with the drawn core, 8 cores, seven
+   more cm runs sharing them for its first 5 min).
+   Magic extracts each finger as its own instance: 186 MOS instances for the schematic's 56, and
+   every whole-circuit run took 1.5-2x its schematic time (one cm sample about 100 s, wakeup
+   840-890 s a corner). Fix: the simulated netlist merges each device's fingers into one instance
+   with m (layout/merge_fingers.py, 57 devices; signoff's `extracted` key, which checks it against
+   the schematic and signoff's own extraction), and the cm bench takes steps of up to 2 ns in place
+   of the 0.5 ns print step. One cm sample at tt: 100 s, 82 s with the longer steps, 58 s with both
+   (vcm_err 2.134 / 2.128 / 2.135 mV, drift 0.316 / 0.302 / 0.310 mV: the figures hold).
+
+25. **startup stopped at ss_hot on the finger-by-finger extraction** (the same run: "timestep too
+   small ... trouble with node clk" at 1.60 us). The 186-instance netlist gave the solver a step it
+   could not pass at a clock edge; the merged netlist (entry 24) runs through
+   (`signoff sim signoff/integrator.toml startup --corner ss_hot`: 0.85 us, met). Numerical, as
+   entry 1: the circuit and the bench are unchanged.
+
+26. **The circuit fault could not run once the core was drawn** (the same run, faults check:
+   cm_device_on_nca_input gave no value). The patch changed the OTA's schematic only; every bench
+   simulates the drawn core's extraction, which then no longer matched the patched schematic, so
+   the bench stopped instead of reading the fault. Fix: the patch makes the same slip in the
+   schematic and in layout/core.tcl (the CM devices' drains on gn_p/gn_n), as a designer who
+   meant it would draw it, and the faults check builds the copy (make build) before it runs.
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
