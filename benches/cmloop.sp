@@ -49,14 +49,23 @@ ac dec 40 100 10G
 let t = -v(f)/v(x)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac fu when tdb=0
-meas ac phu find tph when tdb=0
 meas ac lfph find tph at=1e3
 meas ac lfdb find tdb at=1e3
-let pm_deg = 180 + phu
-let ugf_mhz = fu/1e6
 let lf_phase_deg = lfph
 let lf_gain_db = lfdb
-print pm_deg ugf_mhz lf_phase_deg lf_gain_db
+print lf_phase_deg lf_gain_db
+* a loop whose gain never reaches 1 has no margin to print: pm_deg and ugf_mhz are then left
+* out, so the cm_loop row reads not measured (a miss), while vcm_out and the low-frequency
+* figures are still judged
+let tdbmax = vecmax(tdb)
+if tdbmax > 0
+  meas ac fu when tdb=0
+  meas ac phu find tph when tdb=0
+  let pm_deg = 180 + phu
+  let ugf_mhz = fu/1e6
+  print pm_deg ugf_mhz
+else
+  echo "cmloop: loop gain below 0 dB at every frequency, no unity crossing"
+end
 .endc
 .end

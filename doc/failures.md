@@ -167,6 +167,14 @@ Each entry: what failed, in which run, its cause and its fix.
    the bench stopped instead of reading the fault. Fix: the patch makes the same slip in the
    schematic and in layout/core.tcl (the CM devices' drains on gn_p/gn_n), as a designer who
    meant it would draw it, and the faults check builds the copy (make build) before it runs.
+27. **The circuit fault voided the cmloop run instead of missing a row** (bench cmloop, tt, the
+   patched copy, `signoff sim`). With the CM devices on the NCA inputs the loop gain is -7.4 dB
+   at every frequency; the unity-crossing measure then found nothing and signoff voided the
+   cload=20p run, so cm_loop_hold (1.2 V, a rail) read not measured rather than missed. Fix: the
+   deck measures the crossing only when the loop gain exceeds 0 dB somewhere and otherwise prints
+   no pm_deg (cm_loop then reads not measured, a miss); vcm_out and the 1 kHz figures are always
+   printed. Clean deck unchanged at tt: pm 124.5 deg, vcm_out 0.602 V; patched copy: cm_loop_hold
+   missed at 1.2 V.
 
 ## Attempts on limits
 
