@@ -9,11 +9,15 @@ the test or run that covers it with its result.
 Severity: **high**, a binding row or the circuit's function fails in some part of the ranges;
 **medium**, an own row, a margin or a test is missing or thin; **low**, the project's records.
 
-Figures are from the schematic (every block as sg13_lv transistors and cap_cmim with estimated
-wire loads; nothing is drawn yet), from the whole ``signoff run signoff/integrator.toml`` that
-``.ci/run`` made on a clean clone of commit 833be22 on 2026-12-25 at the four corners (tt; ss_cold, ss 1.08 V -20 C;
-ss_hot, ss 1.08 V 85 C; ff_hot, ff 1.32 V 85 C), called "the whole run", unless a line names
-another run. Findings for parts not built yet say so.
+Figures are from the whole ``signoff run signoff/integrator.toml`` (and ``signoff run
+signoff/core.toml``) that ``.ci/run`` made on a clean clone of commit c203111 on 2026-12-25 at the
+four corners (tt; ss_cold, ss 1.08 V -20 C; ss_hot, ss 1.08 V 85 C; ff_hot, ff 1.32 V 85 C),
+called "the whole run", unless a line names another run. In that run every bench that holds the
+core (OTA, CMFB, vbcm replica) simulates its **extraction** from the drawn layout (capacitance,
+fingers merged); bias, scnet, clkgen and the sequencer are schematics with estimated wire loads;
+ota_op runs the OTA's schematic for its device probes. Figures marked "schematic" come from
+ota_op, or from the earlier whole run on commit 833be22, before the core was drawn. Findings for
+parts not built yet say so.
 
 .. list-table::
    :header-rows: 1
@@ -31,24 +35,25 @@ another run. Findings for parts not built yet say so.
      - Each NCA half is two Type-II cells sharing gp and yp (A diode + A' copy, B, C, D).
      - ota_op: I(D_p) and I(D_n) a side (row ota_match, own, within 1 %); the NCA transfer
        against the Type-II relation (nca_dev_pct, ion_peak_ratio; doc/nca_law.png).
-     - met: ota_match 0.11-0.77 % (worst ss_cold). The transfer follows the law to ~1.4 I0 and falls short above
-       (D leaves saturation under its cascode): nca_dev_pct 21.7-24.2 % over 0.2-1.8 I0, peak
-       3.3-3.7x quiescent (law 5x).
+     - met: ota_match 0.11-0.77 % (worst ss_cold; schematic, ota_op). The transfer follows the
+       law to ~1.4 I0 and falls short above (D leaves saturation under its cascode):
+       nca_dev_pct 21.7-24.2 % over 0.2-1.8 I0, peak 3.3-3.7x quiescent (law 5x).
    * - R2
      - A CMFB trimming the NMOS NCAs' inputs is positive feedback: the outputs run to a rail.
      - high
      - A common-mode device per output under its cascode (ip/ota.spice).
      - cm settles at 0.6 V; cmloop prints the low-frequency loop phase (row cm_loop_sign) and the
        operating point (row cm_loop_hold); planted fault cm_device_on_nca_input (tests/faults/).
-     - met: cm_loop_sign -23..+31 deg, cm_loop_hold 0.600-0.603 V; the fault runs the outputs to
-       VDDA (1.20 V at tt) and misses cm_loop_hold (faults check).
+     - met (extracted): cm_loop_sign -16.2..+20.8 deg, cm_loop_hold 0.601-0.603 V; the fault,
+       drawn in the schematic and the layout script alike, runs the outputs to VDDA (1.20 V at
+       tt) and misses cm_loop_hold (faults check of the whole run: caught).
    * - R3
      - CMFB capacitors float in PD; the refresh alone takes 10+ cycles: wake-up over 2 us.
      - high
      - rst tie of vcmfb to vbcm (ip/cmfb.spice).
      - wakeup: two integrators from the refresh plates at 0 V and at VDDA; top_tt's second burst
        after PD rises in the middle of c1.
-     - met: wakeup 1100 ns; function_tt 0.18 %.
+     - met (extracted core): wakeup 1100 ns; function_tt 0.18 %.
    * - R4
      - Legs gated by held nodes stay on in PD: 3-6 uA at ff_hot against 1 uA.
      - high
@@ -68,45 +73,49 @@ another run. Findings for parts not built yet say so.
      - high
      - Feedback DAC on VREFP/VREFN by the latched DFB.
      - settle at every corner, every source within 0.3-0.9 V.
-     - met: settle 0.0023 (ss_hot) at worst % at 100 ns.
+     - met (extracted core): settle 0.0036 % (ff_hot) at worst at 100 ns.
    * - R7
      - The +-25 mV common-mode budget left out the OTA's imbalance and the replica.
      - high
      - vbcm replica in core; ibcm from a cascoded tail finger so it tracks I0.
      - cm, 30 mismatch samples at tt, ss_cold, ff_hot (row cm_mismatch).
-     - met: mean +- 3 sigma -12.1..+12.2 mV (tt), -10.6..+13.0 mV (ss_cold), -15.0..+10.3 mV (ff_hot).
+     - met (extracted core): mean +- 3 sigma -13.8..+15.3 mV (tt), -13.2..+15.6 mV (ss_cold),
+       -15.2..+15.3 mV (ff_hot).
    * - R8
      - DC and AC benches with static CMFB phases leave the CM loop open at DC.
      - high
      - DC model of the refresh in gain, pm, cmloop, ota_op (benches/cmdc.inc).
      - gain, pm and cmloop print the output CM at their operating points.
-     - met: the output CM at gain's, pm's and cmloop's operating points 0.600-0.603 V at four corners.
+     - met (extracted): the output CM at cmloop's operating point 0.601-0.603 V at four corners.
    * - R9
      - pm tested the integrate phase only; the sampling phase is faster.
      - high
      - pm judges the worst of p2 and p1 at each load, both temperatures; p1 on the blocks' own
        sampling-phase network (scnet, cmfb), see R11.
      - pm (row pm).
-     - met: pm 59.7 (ff_hot, 1 pF, -20 C) deg at worst.
+     - met (extracted): pm 52.8 deg (ff_hot, 1 pF, -20 C) at worst, a thin margin (schematic
+       59.7; see R11).
    * - R10
      - No CI time budget.
      - medium
      - cm without the sequencer from the precharged state; bursts of 12 cycles; see R17.
      - CI wall time of each landing.
-     - clean-clone .ci/run 21.0 min of wall time on 8 cores; ngspice runs 9553 s in all, the cm bench 4364 s (46 %); per bench and corner in README, Results.
+     - clean-clone .ci/run 24.7 min of wall time on 8 cores with the core extracted; see R17.
    * - 2nd review, case 1
      - DAC +-0.6 V drives a real second-order loop's first integrator beyond +-0.3 V (0.8 V).
      - high
      - Working references 0.71/0.49 V (model/loop2.py); 0.9/0.3 V kept for the settling row.
      - tests/test_loop2.py; top at every corner runs the ideal loop's bits at the working
        references; ron judges both reference sets.
-     - met: function 0.21 (ff_hot) at worst %.
+     - met (extracted core): function 0.18 % (ff_hot) at worst.
    * - 2nd review, case 2
      - The cm bench stopped before the SC CMFB settled.
      - medium
      - Cr >= Cc; cm runs 10 cycles after rst falls.
      - row cm_settled (own): the CM moves at most 0.5 mV over the last cycle.
-     - met: 0.008-0.145 mV.
+     - met (extracted core): 0.30-0.44 mV on the nominal sample (schematic 0.008-0.145), thin at
+       ss_cold; the mismatch samples, not judged by the row, drift up to 0.68 mV (ss_cold), which
+       cannot move cm_mismatch's 15.6 mV worst past 25.
    * - 2nd review, case 3
      - A per-step comparison never judges accumulated error.
      - medium
@@ -118,13 +127,14 @@ another run. Findings for parts not built yet say so.
      - high
      - DFB latch in scnet, transparent in p1, held through p2 and p2d.
      - every whole-circuit bench changes DFB 0.3 ns after the CLK edge that ends p2.
-     - met: function_tt 0.18 %, function 0.21 (ff_hot) at worst %.
+     - met (extracted core): function_tt 0.18 %, function 0.18 % (ff_hot) at worst.
    * - 2nd review, case 5
      - READY may rise before the integrate phases are accurate.
      - medium
      - meas/figures.py (wakeup) judges the phase that ends as READY rises and every later one.
      - row wakeup_ready (own).
-     - met: 0.0015-0.0080 %.
+     - met (extracted core): 0.043-0.059 % (schematic 0.0015-0.0080 %); the least margin at
+       ss_hot.
    * - R11
      - The sampling phase's margin at its real load was untested: unloaded 21-24 deg; the real
        load (0.40 pF a side, feedback factor 0.99) 13-34 deg with the wider NCA.
@@ -132,9 +142,11 @@ another run. Findings for parts not built yet say so.
      - A sampling-phase load in scnet: 1.5 pF from each output to a plate that a 6 um PMOS ties
        to VCMI in p1 (and rst), floating in p2; the switch's resistance adds a zero near the
        crossover.
-     - pm's case D on the blocks' own p1 network (row pm_p1, at least 45 deg, -20 and 85 C); the
-       drawn core's extraction next.
-     - met: pm_p1 62.9 (ff_hot, -20 C) deg at worst.
+     - pm's case D on the blocks' own p1 network (row pm_p1, at least 45 deg, -20 and 85 C), on
+       the extracted core.
+     - met (extracted): pm_p1 54.5 deg (ff_hot, -20 C) at worst (schematic 62.9). The layout's
+       wiring on the NCA's gate nodes gp_p/gp_n (about 80 fF each) costs 7-8 deg here and in
+       pm.
    * - R12
      - The NCA ran off the Type-II law: peak 2.7-3.2x quiescent, D_p/D_n 2.83 % at ff_hot, slew
        figure of merit 0.57-0.63.
@@ -145,17 +157,20 @@ another run. Findings for parts not built yet say so.
        vbcn's triode device.
      - ota_op (nca_dev_pct, ion_peak_ratio, row ota_match); doc/nca_law.png; slew (stretch row
        slew_fom).
-     - ota_match met (R1). nca_dev_pct 21.7-24.2 %, peak 3.3-3.7x. slew_fom 0.66-0.81 against 1:
-       missed (stretch row, printed): D's drain sits ~0.2 V from the rail for the gain row, which
-       caps the peak.
+     - ota_match met (R1). nca_dev_pct 21.7-24.2 %, peak 3.3-3.7x (schematic, ota_op). slew_fom
+       0.64-0.79 against 1 on the extracted core (schematic 0.66-0.81): missed (stretch row,
+       printed): D's drain sits ~0.2 V from the rail for the gain row, which caps the peak.
    * - R13
      - Gain at ss_cold 0.02 dB over its limit, 42.5 dB at ss_hot: the PMOS output cascode in
        triode at +0.15 V a side.
      - high
      - PMOS NCA twice as wide, PMOS cascodes at W/L 80 with their replica, vbcp's triode device
        at D's length so D's Vsd tracks its overdrive.
-     - gain at four corners; make crossings at four more; core.toml once drawn.
-     - met: gain 54.5 dB at worst (ss_hot); crossings 54.1 dB at worst (ff, 1.08 V, 85 C; make crossings at 497d852).
+     - gain at four corners; make crossings at four more; the same row in signoff/core.toml on
+       the extracted core.
+     - met (extracted): gain 54.16 dB at worst (ss_hot; schematic 54.5), core.toml SIGNOFF PASS;
+       crossings 53.5 dB at worst (ff, 1.08 V, 85 C;
+       make crossings at c203111, extracted core).
    * - R14
      - Systematic output CM offset at ff_hot: -8.4 mV mean.
      - medium
@@ -163,7 +178,9 @@ another run. Findings for parts not built yet say so.
        replica width that centres the corners.
      - cm nominal sample at four corners (``signoff sim ... cm --samples 0``); cm_mismatch keeps
        its 30 samples.
-     - met: nominal sample +0.82 / +1.97 / +1.57 / -1.57 mV at tt / ss_cold / ss_hot / ff_hot (within +-3 mV); cm_mismatch as R7.
+     - met (extracted core): nominal sample +2.14 / +2.56 / +2.11 / +1.52 mV at tt / ss_cold /
+       ss_hot / ff_hot (within +-3 mV; schematic +0.82 / +1.97 / +1.57 / -1.57); cm_mismatch as
+       R7.
    * - R15
      - The review table had no severity and sat in docs/review.md.
      - low
@@ -179,16 +196,20 @@ another run. Findings for parts not built yet say so.
    * - R17
      - CI will pass its 30 min aim with the extracted core, model and faults.
      - medium
-     - Faults aimed at short benches (cmloop); cm record kept at ~3.6 us; CPU per bench and
-       corner recorded.
+     - Faults aimed at short benches (cmloop, LVS); cm record kept at ~3.6 us with a 2 ns step
+       limit; the extracted core's fingers merged into one device each for simulation
+       (layout/merge_fingers.py: 186 fingers, 57 devices); CPU per bench and corner recorded.
      - CI wall time and CPU per bench and corner at each landing.
-     - clean-clone .ci/run 21.0 min of wall time on 8 cores; ngspice runs 9553 s in all, the cm bench 4364 s (46 %); per bench and corner in README, Results.
+     - clean-clone .ci/run 24.7 min of wall time on 8 cores with the core extracted (make check
+       23.7 min); ngspice runs 10549 s in all, the cm bench 4428 s (42 %); per bench and corner
+       in README, Results. Finger by finger the same run took 45.8 min (doc/failures.md).
+       Schematic, 833be22: 21.0 min, 9553 s.
    * - R18
      - meas/wave.py hid the standard library's wave.
      - low
      - Renamed meas/wavedata.py.
      - tests (pytest).
-     - done: 92 tests pass.
+     - done: 97 tests pass.
    * - R19
      - The startup figure was the first clock edge after PD falls (one-cycle resolution; the CM
        test met trivially while rst ties the outputs).
@@ -196,15 +217,15 @@ another run. Findings for parts not built yet say so.
      - The CM is judged from rst's fall on and the current as a running one-period mean at every
        time point.
      - startup at four corners; tests/test_figures.py.
-     - met: startup 0.85 us (set by rst's fall on the 4th CLK edge).
+     - met (extracted core): startup 0.85 us (set by rst's fall on the 4th CLK edge).
    * - R20
      - Overload and the cross-coupled pairs' self-latch untested.
      - high
      - None needed: no latch found.
      - overload bench: 8 cycles past range with DFB held, then under a bench quantiser (rows
        overload_recovery, overload_current).
-     - met: steps within 0.0013-0.011 % from the first phase back within +-0.3 V; OTA current back
-       within 0.09 %. The charge integrated beyond the rails takes 4-6 phases to unwind, as
+     - met (extracted core): steps within 0.0020-0.015 % from the first phase back within
+       +-0.3 V; OTA current back within 0.091 %. The charge integrated beyond the rails takes 4-6 phases to unwind, as
        in the ideal integrator.
    * - R21
      - The model's settling comparison leaves out a tenth of the load.
@@ -218,10 +239,9 @@ another run. Findings for parts not built yet say so.
      - Core pins vcmfb (the CMFB's output) and vcmg (the CM devices' gates), joined in the
        integrator; cmloop breaks the loop between them, gain and pm join them as the integrator
        does.
-     - cmloop, gain, pm through the core's ports; on the extracted core once it is drawn
-       (signoff/pending: core-layout).
-     - done on the schematic, figures unchanged (within 0.001 dB / 0.001 deg); the extracted core
-       not drawn yet.
+     - cmloop, gain, pm through the core's ports, on the extracted core.
+     - done on the extracted core: cm_loop 120.3 deg at worst (ss_hot, 20 pF), gain and pm as
+       R13 and R9; cm_loop_hold catches the circuit fault (R2).
    * - R23
      - With core as the only leaf the OTA benches lose ota and cmfb.
      - medium
@@ -229,17 +249,24 @@ another run. Findings for parts not built yet say so.
        cmfb.spice); gain, pm and cmloop instantiate core; ota_op keeps the ota schematic for its
        device probes; signoff/core.toml holds the gain row on the core alone.
      - every OTA row on the extracted core where it can run.
-     - done on the schematic; the extracted core not drawn yet (signoff/pending: core-layout).
+     - done: settle, gain, pm, pm_p1, cmloop, slew, cm and every whole-circuit bench run the
+       extracted core; ota_op says in its header that it runs the OTA's schematic (device
+       probes: ota_gm, ota_match, ota_quiescent and the NCA transfer).
    * - R24
      - A circuit fault cannot move a gating figure of the model.
      - medium
-     - Not built yet with the model; one circuit fault aims at a transistor row today.
-     - faults check: cm_device_on_nca_input against cm_loop_hold.
-     - one of four planted faults built (signoff/pending: faults).
+     - Not built yet with the model. With the core drawn, a patch to its schematic alone changes
+       nothing simulated and no longer matches the layout: the circuit fault makes the same slip
+       in ip/ota.spice and layout/core.tcl and is built (make build) before its bench.
+     - faults checks: cm_device_on_nca_input against cm_loop_hold (integrator);
+       pair_finger_wrong_side against LVS (core).
+     - both caught in the whole run; two of four planted faults built (signoff/pending:
+       faults).
    * - R25
      - The three corners missed the worst case for headroom and speed (ss, 1.08 V, 85 C) and pm
        cold.
      - high
      - Fourth corner ss_hot; pm at -20 and 85 C; the circuit reworked for it (R13, R11).
      - every row at ss_hot; pm at both temperatures.
-     - met: settle at ss_hot 0.0023 % (71 ns to 0.1 %); gain 54.5 dB.
+     - met (extracted core): settle at ss_hot 0.0035 % (71 ns to 0.1 %); gain 54.16 dB; pm
+       56.1 deg at ss_hot, 52.8 at ff_hot (both at -20 C).

@@ -57,6 +57,16 @@ def load_crossings(config):
     return corners, benches
 
 
+def source_of(config):
+    """What the crossings simulate, for the table's heading: the cells that the config gives a
+    layout run as their extraction, the rest as their schematics."""
+    c = _load(config)
+    drawn = sorted(x["name"] for x in c.get("cell", []) if x.get("layout"))
+    if not drawn:
+        return "schematic"
+    return ("extracted " + ", ".join(drawn) + " (capacitance) with the other blocks' schematics")
+
+
 def load_rows(signoff_dir):
     """Every [[spec]] row of SIGNOFF_DIR/*.toml; a row found in two files (the same name, figure
     and limits) is one row with both sources."""
@@ -334,7 +344,7 @@ def main(argv=None):
             return 0
         text, summary, bad = table(rows, corners, benches, a.runs_dir,
                           a.date or datetime.date.today().isoformat(), a.commit or _commit(),
-                          "schematic", cell_benches(a.signoff_dir), spec_corners(a.signoff_dir))
+                          source_of(a.config), cell_benches(a.signoff_dir), spec_corners(a.signoff_dir))
     except CrossError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 2

@@ -296,3 +296,15 @@ def test_a_block_whose_bench_is_not_run_fails(tmp_path):
     rc, text = run_table(tmp_path)
     assert rc == 1
     assert "Blocks' benches not run: clk (failed)." in text
+
+
+def test_the_heading_names_the_drawn_cells_as_extracted(tmp_path):
+    cfg = tmp_path / "c.toml"
+    cfg.write_text(CONFIG + '[[cell]]\nname = "amp"\nbench = "amp"\n')
+    assert jc.source_of(str(cfg)) == "schematic"
+    cfg.write_text(CONFIG + '[[cell]]\nname = "core"\nlayout = "build/core.gds"\n'
+                   '[[cell]]\nname = "amp"\nbench = "amp"\n')
+    assert jc.source_of(str(cfg)).startswith("extracted core (capacitance)")
+    cfg.write_text("[[corner]\n")
+    with pytest.raises(jc.CrossError):
+        jc.source_of(str(cfg))

@@ -55,82 +55,104 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 
 ## Results
 
-All figures below are from the schematic (every block as transistors with estimated wire loads;
-nothing is drawn yet), from the whole `signoff run signoff/integrator.toml` that `.ci/run` made on
-a clean clone of commit 833be22 on 2026-12-25 (per-corner values read from its run folders and
-values.csv under build/signoff/), at the four corners of the specification: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -20 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ff_hot (ff, 1.32 V,
-85 C). Rows not yet met or not yet built are in `signoff/pending`, so the run ends SIGNOFF OPEN.
-`signoff/core.toml` (kind analog) judges the core alone on its row gain (at least 50 dB at the
-same corners): met on the schematic, open until the core is drawn and extracted.
+All figures below come from the whole `signoff run signoff/integrator.toml` and `signoff run
+signoff/core.toml` that `.ci/run` made on a clean clone of commit c203111 on 2026-12-25
+(per-corner values read from values.csv and the run folders under build/signoff/), at the four
+corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case
+passives), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ff_hot (ff, 1.32 V, 85 C, best-case
+passives). In every bench that holds the core (OTA, CMFB, vbcm replica) it is the **extracted**
+core: signoff's extraction of the drawn layout (capacitance to substrate and between nets), its
+fingers merged; bias, scnet, clkgen and the sequencer are their schematics with estimated wire
+loads. signoff marks such rows "met on the schematic" because not every block is drawn. ota_op
+alone runs the OTA's schematic (its figures are device probes, whose names the extraction does not
+keep). The column "schematic" repeats the worst figure of the same row before the core was drawn
+(the whole run on commit 833be22, the core's schematic with estimated wire loads), to show what the
+layout costs. Rows not yet met or not yet built are in `signoff/pending`, so the integrator's run
+ends SIGNOFF OPEN; the core's ends **SIGNOFF PASS**.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0011 % | 0.00035 % | 0.0023 % | 0.00041 % | settle (whole circuit) |
-| time to settle within 0.1 % | (figure) | 48 ns | 62 ns | 71 ns | 40 ns | settle |
-| gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 58.7 dB | 59.0 dB | 54.5 dB | 57.4 dB | gain |
-| pm: phase margin, 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 61.6 deg | 63.0 deg | 63.0 deg | 59.7 deg | pm |
-| wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (whole circuit, two initial states) |
-| pd_current, clock stopped | <= 1 uA | | | | 0.33 uA | pd (whole circuit) |
-| active_current at 4 MHz | <= 360 uA | 158 uA | | | | active (whole circuit) |
-| cm_mismatch: output CM - 0.6 V, mean +- 3 sigma of 30 | +-25 mV | -12.1..+12.2 mV | -10.6..+13.0 mV | | -15.0..+10.3 mV | cm (blocks, no sequencer) |
-| function_tt: two bursts, worst error against the ideal | <= 2 % | 0.18 % | | | | top_tt (whole circuit) |
-| function: one burst at the working references | <= 2 % | 0.13 % | 0.046 % | 0.086 % | 0.21 % | top (whole circuit) |
-| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 122 deg | 119 deg | 118 deg | 127 deg | cmloop |
-| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | startup (blocks + sequencer) |
-| slew_fom (stretch) | >= 1 V/us*pF/uW | 0.75 | 0.81 | 0.66 | 0.67 | slew: missed, printed |
-| model_settle, thd (stretch) | | not built | | | | the Verilog-A model: pending |
-| logic_bench, logic_reset, flow rows | | not built | | | | the sequencer's bench and flow: pending |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | schematic (833be22) | bench |
+|---|---|---|---|---|---|---|---|
+| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0022 % | 0.0010 % | 0.0035 % | 0.0036 % | 0.0023 % | settle (whole circuit) |
+| time to settle within 0.1 % | (figure) | 46 ns | 61 ns | 71 ns | 37 ns | 71 ns | settle |
+| gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 58.3 dB | 58.5 dB | 54.2 dB | 56.9 dB | 54.5 dB | gain; the same row in core.toml |
+| pm: phase margin, 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 54.8 deg | 56.1 deg | 56.1 deg | 52.8 deg | 59.7 deg | pm (1 pF, -20 C worst) |
+| wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (whole circuit, two initial states) |
+| pd_current, clock stopped | <= 1 uA | | | | 0.33 uA | 0.33 uA | pd (whole circuit) |
+| active_current at 4 MHz | <= 360 uA | 158 uA | | | | 158 uA | active (whole circuit) |
+| cm_mismatch: output CM - 0.6 V, mean +- 3 sigma of 30 | +-25 mV | -13.8..+15.3 mV | -13.2..+15.6 mV | | -15.2..+15.3 mV | -15.0..+13.0 mV | cm (blocks, no sequencer) |
+| function_tt: two bursts, worst error against the ideal | <= 2 % | 0.18 % | | | | 0.18 % | top_tt (whole circuit) |
+| function: one burst at the working references | <= 2 % | 0.12 % | 0.067 % | 0.10 % | 0.18 % | 0.21 % | top (whole circuit) |
+| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.5 deg | 121.3 deg | 120.3 deg | 129.0 deg | 118 deg | cmloop |
+| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | startup (blocks + sequencer) |
+| slew_fom (stretch) | >= 1 V/us*pF/uW | 0.74 | 0.79 | 0.64 | 0.66 | 0.66 | slew: missed, printed |
+| model_settle, thd (stretch) | | not built | | | | | the Verilog-A model: pending |
+| logic_bench, logic_reset, flow rows | | not built | | | | | the sequencer's bench and flow: pending |
+
+The drawn core (layout/core.tcl; doc/core_layout.png): 119.74 x 139.20 um, **16668 um2**; 71
+generated devices placed (186 fingers, merged into 57 devices for simulation); the largest N+ area
+to substrate tie distance 4.85 um (<= 20); the narrowest space beside a wide line 0.270 um; 867.8 fF
+of wiring capacitance extracted. `signoff run signoff/core.toml`: DRC clean, LVS match (60 devices,
+19 ports), extraction, gain 58.29 / 58.50 / 54.16 / 56.93 dB at tt / ss_cold / ss_hot / ff_hot
+(>= 50, extracted), the layout fault pair_finger_wrong_side caught by LVS.
 
 The project's own rows (architecture budgets and review tests), same run, over the four corners:
-OTA Gm 0.90-1.17 mS (>= 0.8, least at ss_hot), OTA quiescent 113 uA at tt (<= 180), D_p/D_n
-match 0.11-0.77 % (<= 1, worst ss_cold), sampling-phase margin pm_p1 62.9-77.4 deg at -20 and
-85 C (>= 45, least at ff_hot, -20 C), CM loop's low-frequency phase -23..+31 deg (within +-90) and
-its operating point 0.600-0.603 V (0.575-0.625), bias settling 74-91 ns (<= 500) at 35.9-38.0 uA
-(<= 40), worst switch time constant 1.62 ns at ss_cold (<= 2), switch charge injection
-0.03-0.13 mV (<= 0.5), non-overlap 2.49-4.36 ns (2-5), plate-phase lag 1.19-2.50 ns (1-3),
-clock generator 4.5 uA at tt (<= 30) and 40 nA in PD at ff_hot (<= 50), no integrator phase
-during reset, rst released on the 4th CLK edge after PD falls (3.00 periods from the first) and set
-0.5-0.8 ns after PD rises, CM drift over the cm bench's last cycle 0.008-0.145 mV (<= 0.5),
-wake-up step error from READY on 0.0015-0.0080 % (<= 0.1), overload: steps back within
-0.0013-0.011 % from the first phase inside +-0.3 V (<= 0.1) and OTA current back within 0.09 %
-(<= 10). Printed, not judged: the nominal sample's output CM +0.82 / +1.97 / +1.57 / -1.57 mV
-(tt / ss_cold / ss_hot / ff_hot); the NCA transfer's deviation from the Type-II law 21.7-24.2 %
+OTA Gm 0.90-1.17 mS (>= 0.8, least at ss_hot; schematic, ota_op), OTA quiescent 113 uA at tt
+(<= 180, schematic), D_p/D_n match 0.11-0.77 % (<= 1, worst ss_cold, schematic), sampling-phase
+margin pm_p1 54.5-69.0 deg at -20 and 85 C (>= 45, least at ff_hot, -20 C; extracted; schematic
+62.9), CM loop's low-frequency phase -16.2..+20.8 deg (within +-90) and its operating point
+0.601-0.603 V (0.575-0.625), bias settling 81-100 ns (<= 500) at 35.9-38.0 uA (<= 40), worst
+switch time constant 1.62 ns at ss_cold (<= 2), switch charge injection 0.03-0.13 mV (<= 0.5),
+non-overlap 2.49-4.36 ns (2-5), plate-phase lag 1.19-2.50 ns (1-3), clock generator 4.5 uA at tt
+(<= 30) and 40 nA in PD at ff_hot (<= 50), no integrator phase during reset, rst released on the
+4th CLK edge after PD falls (3.00 periods from the first) and set 0.5-0.8 ns after PD rises, CM
+drift over the cm bench's last cycle 0.30-0.44 mV on the nominal sample (<= 0.5; schematic
+0.008-0.145), wake-up step error from READY on 0.043-0.059 % (<= 0.1), overload: steps back
+within 0.0020-0.015 % from the first phase inside +-0.3 V (<= 0.1) and OTA current back within
+0.091 % (<= 10). Printed, not judged: the nominal sample's output CM +2.14 / +2.56 / +2.11 /
++1.52 mV (tt / ss_cold / ss_hot / ff_hot, extracted; schematic +0.82 / +1.97 / +1.57 / -1.57);
+the mismatch samples' CM drift over the last cycle, at most 0.46 / 0.68 / 0.45 mV (tt / ss_cold /
+ff_hot; read from their run logs); the NCA transfer's deviation from the Type-II law 21.7-24.2 %
 over 0.2-1.8 I0 and its peak 3.3-3.7x quiescent against the law's 5x (doc/nca_law.png, from
-ota_op at ss_hot and ff_hot); after the overload the 3rd phase's step is still 6.6-15.7 % off while
-the charge integrated beyond the rails unwinds (4-6 phases).
+ota_op at ss_hot and ff_hot, schematic); after the overload the 3rd phase's step is still
+7.1-16.5 % off while the charge integrated beyond the rails unwinds (4-6 phases).
 
-Thinnest margins: gain at ss_hot (4.5 dB; the PMOS output cascode and D share 0.33 V at +0.15 V a
-side on 1.08 V), pm at ff_hot, 1 pF, -20 C (9.7 deg), cm_mismatch at ff_hot (10 mV), the clock
-generator's PD leakage at ff_hot (40 against 50 nA) and the shortest non-overlap at ff_hot
-(0.49 ns over 2 ns). slew_fom misses its stretch aim (0.66-0.81 against 1): D's drain sits about
-0.2 V from the rail for the gain row, which caps the NCA's peak current (doc/failures.md,
-attempts on limits).
+Thinnest margins: pm at ff_hot, 1 pF, -20 C (2.8 deg; the layout took 6.9 deg of it, most from the
+wiring on the NCA's gate nodes gp_p/gp_n, about 80 fF each), the CM drift at ss_cold (0.435 mV
+against 0.5 on the nominal sample; some mismatch samples drift up to 0.68 mV, not judged by the
+row, though 0.7 mV cannot move cm_mismatch's 15.6 mV worst past 25), gain at ss_hot (4.2 dB), the
+clock generator's PD leakage at ff_hot (40 against 50 nA), the shortest non-overlap at ff_hot
+(0.49 ns over 2 ns) and pm_p1 at ff_hot (9.5 deg). slew_fom misses its stretch aim (0.64-0.79
+against 1): D's drain sits about 0.2 V from the rail for the gain row, which caps the NCA's peak
+current (doc/failures.md, attempts on limits).
 
-CI time (against the 30 min aim): that `.ci/run` took 21.0 min of wall time on 8 cores. The
-ngspice runs took 9553 s in all; per bench and corner below, the sum of each run's elapsed time
-(one thread a run, from the file times of its run folder: run.sp written, run.log last written),
-which stands for its CPU time while no more runs than cores go at once. The cm bench's 93 runs
-(30 mismatch samples at three corners and the nominal at four) take 46 % of it.
+CI time (against the 30 min aim): that `.ci/run` took 24.7 min of wall time on 8 cores, of which
+`make check` 23.7 min (the integrator's spec 23.2 min). The ngspice runs took 10549 s in all (9553 s
+on the schematic at 833be22); per bench and corner below, the sum of each run's elapsed time (one
+thread a run, from the file times of its run folder: run.sp written, run.log last written), which
+stands for its CPU time while no more runs than cores go at once. The cm bench's 94 runs (30
+mismatch samples at three corners and the nominal at four) take 42 % of it. The extracted core
+with each finger a device made the same run take 45.8 min (doc/failures.md); merging the fingers
+and a 2 ns step limit in cm brought it back.
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| cm | 1419 s (31 runs) | 1372 s (31) | 48 s (1) | 1525 s (31) |
-| wakeup | 389 s | 380 s | 370 s | 405 s |
-| startup | 167 s | 168 s | 153 s | 169 s |
-| settle, top, overload, qinj (each) | 106-110 s | 105-110 s | 101-109 s | 106-112 s |
-| clkgen | 94 s | 87 s | 90 s | 96 s |
-| top_tt, active, pd | 219 s, 90 s, - | - | - | -, -, 207 s |
-| seq | 42 s | 40 s | 39 s | 41 s |
-| pm (10 runs), slew, gain, ota_op, bias, cmloop, ron | 24, 21, 4, 3, 2, 1, 0 s | 25, 21, 4, 3, 3, 1, 0 s | 26, 21, 3, 3, 3, 1, 0 s | 21, 24, 3, 2, 2, 1, 0 s |
+| cm | 1432 s (31 runs) | 1460 s (31) | 44 s (1) | 1492 s (31) |
+| wakeup | 422 s | 414 s | 379 s | 430 s |
+| startup | 193 s | 186 s | 182 s | 208 s |
+| overload, qinj, settle (each) | 138-144 s | 137-143 s | 129-139 s | 138-143 s |
+| clkgen, top | 116 s, 119 s | 117 s, 115 s | 112 s, 109 s | 132 s, 121 s |
+| top_tt, active, pd | 253 s, 97 s, - | - | - | -, -, 204 s |
+| seq | 61 s | 59 s | 57 s | 57 s |
+| pm (10 runs), slew, gain, ota_op, bias, cmloop (2 runs), ron | 34, 31, 5, 3, 3, 2, 0 s | 36, 28, 5, 3, 3, 2, 0 s | 37, 27, 4, 3, 3, 2, 0 s | 37, 29, 4, 3, 3, 2, 0 s |
 
 Outside CI, `make crossings` ran each block's shortest bench (gain, cmloop, bias, ron, clkgen,
 qinj and pm) once at four crossings of the specification's ranges that its corners leave out: ff
 at 1.08 V and 85 C; ff at 1.32 V and -20 C; ss at 1.08 V and -20 C with the best-case passives;
-ff at 1.32 V and 85 C with the worst-case passives (doc/crossings.md, generated by that run at
-commit 497d852, whose circuits and benches are this commit's, from the schematic, 2026-12-25).
-All 48 runs ran and every row holds. Thinnest: gain 54.1 dB at ff, 1.08 V, 85 C (>= 50), pm
-59.8 deg at ff, 1.32 V, -20 C (1 pF; >= 50), pm_p1 63.1 deg at ss, 1.08 V, -20 C, bcs (>= 45).
+ff at 1.32 V and 85 C with the worst-case passives (doc/crossings.md, generated by that run on
+2026-12-25 at commit c203111 with its crossings configuration and heading as committed next: the
+extracted core with the other blocks' schematics; 20.1 min). All 48 runs ran and every row holds.
+Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -20 C (1 pF;
+>= 50), pm_p1 57.7 deg at the same crossing (>= 45).
 
 ![whole integrator, two bursts at tt](doc/top_tt.png)
 
