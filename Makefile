@@ -76,5 +76,23 @@ crossings: build
 	  -o $(XDIR)/crossings.md; rc=$$?; \
 	  if [ -s $(XDIR)/crossings.md ]; then cp $(XDIR)/crossings.md doc/crossings.md; fi; exit $$rc
 
+# The datasheet's plots in doc/ (outside CI: make check does not call it; needs matplotlib, which
+# it installs if missing). SPEC: a signoff spec folder (default: this checkout's last signoff run or
+# sim), RUN: the run that made it, for the titles; PM_SPEC/PM_RUN another folder for the pm bench.
+# It runs two sweeps of its own into build/plots/ (~1 min): the gain bench over temperature at ss
+# and 1.08 V, and the noise estimate (benches/noise.sp, no row) at the four corners.
+SPEC ?= build/signoff/integrator/spec
+HEAD_ID := $(shell git rev-parse --short HEAD)
+RUN ?= signoff run at $(HEAD_ID)
+PM_SPEC ?= $(SPEC)
+PM_RUN ?= $(RUN)
+.PHONY: plots
+plots: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/integrator.toml gain --corner ss_hot --at temp=-20,0,27,50,85 -j 2 --out build/plots/gain_temp
+	signoff sim signoff/integrator.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/plots/noise
+	$(PYTHON) doc/plots.py $(SPEC) --run "$(RUN)" --pm $(PM_SPEC) --pm-run "$(PM_RUN)" \
+	  --gain-temp build/plots/gain_temp/spec --noise build/plots/noise/spec --sweep-run "signoff sim at $(HEAD_ID)"
+
 clean:
 	rm -rf build

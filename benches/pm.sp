@@ -36,6 +36,7 @@ pm: loop gain of the differential loop in the integrator's feedback, both phases
 * T = -(v(fp) - v(fn)) / (v(inp) - v(inn)). PM = 180 + phase(T) where |T| = 1.
 * Printed: pm_deg (worst of A and B), pm_p2_deg, pm_p1_deg, ugf_p1_mhz, ugf_p2_mhz,
 * pm_p1_real_deg and ugf_p1_real_mhz (D), vcm_out (output CM at the operating point, V).
+* Written: pm_loop.dat, |T| (dB) and phase (deg) of A, B and D against frequency.
 .param cload=2p
 .include cmdc.inc
 .include front.inc
@@ -155,5 +156,9 @@ let ugf_p1_mhz = fub/1e6
 let ugf_p1_real_mhz = fud/1e6
 print pm_deg pm_p2_deg pm_p1_deg ugf_p2_mhz ugf_p1_mhz
 print pm_p1_real_deg ugf_p1_real_mhz
+* the three loop gains for the datasheet (doc/plots.py): |T| in dB and its phase in degrees
+set wr_singlescale
+set wr_vecnames
+wrdata pm_loop.dat tadb taph tbdb tbph tddb tdph
 .endc
 .end

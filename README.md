@@ -170,6 +170,10 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
                     crossings of crossings/integrator.toml, one `signoff sim` run at a time (~20 min),
                     judged by meas/judge_crossings.py against the rows of signoff/*.toml into
                     doc/crossings.md; fails when a row misses or a run fails
+    make plots      outside CI: the datasheet's plots doc/settle.png, gain.png, loop_gain.png, cm.png,
+                    wakeup.png and noise.png (doc/plots.py) from a signoff spec folder (SPEC=..., RUN=
+                    the run's name for the titles), with its own gain sweep over temperature at ss,
+                    1.08 V and the noise estimate (benches/noise.sp, no row) at the four corners
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45, Yosys with read_slang, Magic and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
