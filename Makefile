@@ -1,10 +1,13 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
-#   make          build: the sequencer's gate netlist and its SPICE, the benches' stimulus, the
-#                 drawn core's GDS (build/layout/core.gds, from layout/core.tcl in Magic) and the
-#                 netlist that the benches simulate for it (build/layout/core_merged.spice)
+#   make          build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone)
+#                 and its SPICE, the benches' stimulus, the drawn core's GDS (build/layout/core.gds,
+#                 from layout/core.tcl in Magic) and the netlist that the benches simulate for it
+#                 (build/layout/core_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
+#   make logic    the sequencer's logic bench and reset test in Icarus (bench logic), in build/logic
+#   make flow     the sequencer through the OpenROAD flow (bench flow, ~1 min), in build/flow
 #   make crossings each block's shortest bench at the crossings of the specification's ranges
 #                 (crossings/integrator.toml), one run at a time, judged against the rows of
 #                 signoff/*.toml into doc/crossings.md; outside CI (make check does not call it)
@@ -14,7 +17,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns layout extract layout-png sim test signoff check crossings clean
+.PHONY: all build patterns layout extract layout-png sim test signoff check crossings clean logic flow
 all: build
 build: rtl patterns layout extract
 
@@ -50,6 +53,12 @@ patterns:
 
 sim: build
 	signoff sim signoff/integrator.toml top_tt --corner tt
+
+logic: rtl
+	sh rtl/tb/logic.sh build/logic
+
+flow: rtl
+	sh flow/run.sh build/flow
 
 test:
 	$(PYTHON) -m pytest -q tests

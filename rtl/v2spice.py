@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Turn a flat gate-level Verilog netlist of sg13g2_stdcell cells (Yosys write_verilog -noattr)
-into a SPICE subcircuit of the kit's own cell subcircuits.
+"""Turn a flat gate-level Verilog netlist of sg13g2_stdcell cells (Yosys write_verilog, here from
+the OpenROAD flow's synthesis step) into a SPICE subcircuit of the kit's own cell subcircuits.
 
-    python3 rtl/v2spice.py build/rtl/wake_seq.v -o build/rtl/wake_seq.spice
+    python3 rtl/v2spice.py build/rtl/flow/results/ihp-sg13g2/wake_seq/base/1_2_yosys.v \
+        -o build/rtl/wake_seq.spice
 
 - The subcircuit takes the module's ports in their Verilog order, then the supplies vddd and vss.
 - Each instance becomes one X line whose nodes follow the port order of the kit's .subckt line
@@ -328,7 +329,7 @@ def convert(text, name, kit, vdd="vddd", vss="vss"):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("verilog", help="flat gate-level Verilog (Yosys write_verilog -noattr)")
+    ap.add_argument("verilog", help="flat gate-level Verilog (Yosys write_verilog; attributes are skipped)")
     ap.add_argument("-o", "--output", required=True, help="SPICE file to write")
     ap.add_argument("--cells", help="folder of the kit's cell SPICE (default: $PDK_ROOT/" + KIT_SPICE + ")")
     args = ap.parse_args(argv)

@@ -4,7 +4,9 @@
 // (the start of a p1, CLK high) at the 4th rising edge after PD falls, or the 5th when PD falls
 // inside the first flop's recovery window: 0.75-1.25 us at 4 MHz, after the bias has settled
 // (0.5 us). READY rises on the next rising edge, at the end of the first integrate phase (p2).
-// rst and ready each come from one flop, so neither can glitch.
+// Neither output can glitch: READY is one flop's Q; rst is one flop's Q through one inverter (the
+// kit's plain flops reset to 0 only, so synthesis keeps NOT rst in a reset flop and inverts its Q),
+// and a one-input gate makes one transition for each of its input's, with no other input to race.
 module wake_seq (
     input  logic clk,   // 4 MHz, p1 while high
     input  logic pd,    // 1 = power-down, asynchronous

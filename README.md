@@ -158,7 +158,8 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
 
 ## Commands
 
-    make            build: the sequencer's gate netlist and its SPICE (build/rtl/), the benches' stimulus,
+    make            build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone, flow/)
+                    and its SPICE (build/rtl/), the benches' stimulus,
                     the drawn core's GDS (build/layout/core.gds, its figures printed) and the netlist
                     that the benches simulate for it (signoff's extraction with each device's fingers
                     merged, build/layout/core_merged.spice)
@@ -166,18 +167,24 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
     make sim        the whole integrator at the typical corner (bench top_tt), its figures printed
     make check      the test command: build, the measurement code's tests, then `signoff run` whole
                     on each configuration in signoff/ (.ci/run calls it)
+    make logic      the sequencer's self-checking bench and reset test in Icarus, on its RTL and on
+                    the flow's gate netlist (bench logic: rtl/tb/)
+    make flow       the sequencer placed and routed by the OpenROAD flow from that same netlist, slow
+                    and fast corners, 5 % derate (bench flow: flow/run.sh, ~1 min)
     make crossings  outside CI (make check does not call it): each block's shortest bench at the
                     crossings of crossings/integrator.toml, one `signoff sim` run at a time (~20 min),
                     judged by meas/judge_crossings.py against the rows of signoff/*.toml into
                     doc/crossings.md; fails when a row misses or a run fails
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
-ngspice 45, Yosys with read_slang, Magic and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
+ngspice 45, Yosys with read_slang, Magic, Icarus Verilog, the OpenROAD flow under $FLOW_HOME (with
+OpenROAD and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
 one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
 `signoff/pending` (each with its figure and reason), the best it can say is SIGNOFF OPEN.
 
 Layout of the project: `ip/` blocks, `layout/` the drawn core's script (and the finger merge of its
-extraction), `rtl/` the sequencer, `benches/` ngspice decks (their
+extraction), `rtl/` the sequencer (its logic bench in `rtl/tb/`), `flow/` its OpenROAD settings,
+constraints and script, `benches/` ngspice decks (their
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the loop model, `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/` (their own input
 files in `tests/cases/`, the planted faults' patches in `tests/faults/`), `signoff/` the

@@ -175,6 +175,22 @@ Each entry: what failed, in which run, its cause and its fix.
    no pm_deg (cm_loop then reads not measured, a miss); vcm_out and the 1 kHz figures are always
    printed. Clean deck unchanged at tt: pm 124.5 deg, vcm_out 0.602 V; patched copy: cm_loop_hold
    missed at 1.2 V.
+28. **The reset test could not fail** (bench logic, reset test in Icarus, run once against a copy
+   of the RTL whose flops PD no longer resets, outside the project). The test found rst and READY
+   at X after PD rose, and printed unknown_outputs = 0: it added two one-bit flags, and 1 + 1 in
+   one bit is 0. Fix: the flags are summed as integers; that copy now prints 2, and a copy whose
+   PD leaves READY's flop alone prints 1.
+29. **The logic bench failed the sequencer on its own faults** (bench logic, first runs on the RTL:
+   501, then 22 failures). Causes, all in the bench: time in ps was taken as $realtime x 1000 +
+   0.5 and cast, but the cast itself rounds, so some edges read 1 ps late; checks fell on the very
+   instants where the sweep moved PD (10 ps either side of a CLK edge, and mid-period), where the
+   order of events within one time step decides what a check sees; and a rule wanted every
+   integrator phase to end within 10 ns of rst rising, which a PD pulse shorter than the clock
+   generator's delay cells (20 ps to 3 ns) does not bring about: clkgen lets the phase in progress
+   end whole, as designed, and starts none while rst is high. Fix: the cast alone; checks 3 ps
+   after each event, off the stimulus's 10 ps grid; the rule judges the phases 10 ns after PD
+   rises while PD is still high. Then 0 failures in 11611 checks, on the RTL and on the flow's
+   gate netlist.
 
 ## Attempts on limits
 
