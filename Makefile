@@ -17,9 +17,15 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns layout extract layout-png sim test signoff check crossings clean logic flow
+.PHONY: all build patterns layout extract model layout-png sim test signoff check crossings clean logic flow
 all: build
-build: rtl patterns layout extract
+build: rtl patterns layout extract model
+
+# The OTA's Verilog-A model, compiled by OpenVAF (never committed): the model bench's runs load it
+model: build/model/ota.osdi
+build/model/ota.osdi: model/ota.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # The drawn core: Magic runs layout/core.tcl on the kit's device generators and writes the GDS
 # (never committed); its figures (area, tie distance, wide-line space) go to build/layout/core.log.

@@ -90,8 +90,9 @@ def function_error(w, bursts):
     return {"error_pct": 100 * worst / FULL_SCALE, "steps": steps, "ideal_peak_v": ymax}
 
 
-def settle(w):
-    """Settling of each integrate phase stretched beyond 500 ns (one up, one down).
+def settle(w, directions=("up", "down")):
+    """Settling of each integrate phase stretched beyond 500 ns: one for each of `directions`
+    (a rising step "up", a falling one "down"), no more and no less.
 
     t0 is p2d at 50 % (the plates start to move) and t1 its fall. The settled value y_end is y
     END_GUARD before the CLK rising edge that ends the phase (the last one before t1): after that
@@ -128,12 +129,14 @@ def settle(w):
         if key in out:
             raise WaveError("two stretched phases step the same way; the bench runs one each way")
         out[key] = (err, (last - t0) * 1e9, step)
-    if set(out) != {"up", "down"}:
-        raise WaveError(f"found stretched steps {sorted(out)}, need one up and one down")
-    return {"error_pct": max(v[0] for v in out.values()),
-            "t_settle_ns": max(v[1] for v in out.values()),
-            "error_up_pct": out["up"][0], "error_down_pct": out["down"][0],
-            "step_up_v": out["up"][2], "step_down_v": out["down"][2]}
+    if set(out) != set(directions):
+        raise WaveError(f"found stretched steps {sorted(out)}, need one {' and one '.join(directions)}")
+    figs = {"error_pct": max(v[0] for v in out.values()),
+            "t_settle_ns": max(v[1] for v in out.values())}
+    for key in directions:
+        figs.update({f"error_{key}_pct": out[key][0], f"t_settle_{key}_ns": out[key][1],
+                     f"step_{key}_v": out[key][2]})
+    return figs
 
 
 def wakeup(w, late=4, suffix=""):

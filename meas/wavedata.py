@@ -12,8 +12,9 @@ class WaveError(Exception):
     """A waveform file or a measurement request that cannot give a figure."""
 
 
-def read_wrdata(path):
-    """Return {name: [values]} from a wrdata file; 'time' is the first column."""
+def read_wrdata(path, first="time"):
+    """Return {name: [values]} from a wrdata file; `first` is the first column: 'time' for a
+    transient, 'v-sweep' for a DC sweep, 'frequency' for an AC analysis."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
@@ -22,8 +23,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two data rows")
     names = lines[0]
-    if names[0].lower() != "time":
-        raise WaveError(f"{path}: first column is {names[0]!r}, not time (set wr_vecnames?)")
+    if names[0].lower() != first:
+        raise WaveError(f"{path}: first column is {names[0]!r}, not {first} (set wr_vecnames?)")
     cols = {n.lower(): [] for n in names}
     keys = list(cols)
     if len(keys) != len(names):
@@ -39,9 +40,9 @@ def read_wrdata(path):
             raise WaveError(f"{path}: line {i} holds a non-finite value")
         for k, v in zip(keys, vals):
             cols[k].append(v)
-    t = cols["time"]
+    t = cols[first]
     if any(b < a for a, b in zip(t, t[1:])):
-        raise WaveError(f"{path}: time is not monotonic")
+        raise WaveError(f"{path}: {first} is not monotonic")
     return cols
 
 
