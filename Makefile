@@ -70,6 +70,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "== signoff/pending (rows and parts not yet met or built)"; \
+	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 check: build test signoff

@@ -89,28 +89,42 @@ def deviation_pct(t_tr, t_mo):
     return 100 * abs(t_mo - t_tr) / t_tr
 
 
+def fit_here(top, corner, head, bench):
+    """Run benches/ota_fit.sp through the core in top/fit and fit the model there: the fitted
+    parameters and the path of the model card written to top/ota_fit.model."""
+    fitdir = os.path.join(top, "fit")
+    run_ngspice(fitdir, "ota_fit.sp", _deck_text(os.path.join(BENCHES, "ota_fit.sp"),
+                                                 f"ota_fit (bench {bench}) at {corner}", head))
+    p = ota_fit.fit(fitdir)
+    card = os.path.join(top, "ota_fit.model")
+    with open(card, "w") as f:
+        f.write(ota_fit.model_card(p))
+    return p, card
+
+
+def signoff_env(bench):
+    """SIGNOFF_DIR, the corner's name and the header and netlist files, or None (printed why)."""
+    env = {k: os.environ.get(f"SIGNOFF_{k.upper()}")
+           for k in ("dir", "header", "netlist", "corner")}
+    if not all(env[k] for k in ("dir", "header", "netlist")):
+        print(f"{bench} bench: run by signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST unset)")
+        return None
+    return env["dir"], env["corner"] or "?", [env["header"], env["netlist"]]
+
+
 def settle_run(folder, deck_text):
     run_ngspice(folder, "settle.sp", deck_text)
     return figures.settle(read_wrdata(os.path.join(folder, "settle.dat")), ("up",))
 
 
 def main():
-    env = {k: os.environ.get(f"SIGNOFF_{k.upper()}")
-           for k in ("dir", "header", "netlist", "corner")}
-    if not all(env[k] for k in ("dir", "header", "netlist")):
-        print("model bench: run by signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST unset)")
+    env = signoff_env("model")
+    if env is None:
         return 1
-    top, corner = env["dir"], env["corner"] or "?"
-    head = [env["header"], env["netlist"]]
+    top, corner, head = env
     try:
         # 1. the fit, through the core at this corner
-        fitdir = os.path.join(top, "fit")
-        run_ngspice(fitdir, "ota_fit.sp", _deck_text(os.path.join(BENCHES, "ota_fit.sp"),
-                                                     f"ota_fit (bench model) at {corner}", head))
-        p = ota_fit.fit(fitdir)
-        card = os.path.join(top, "ota_fit.model")
-        with open(card, "w") as f:
-            f.write(ota_fit.model_card(p))
+        p, card = fit_here(top, corner, head, "model")
         # 2. the settling phase with the transistors, then with the model in their place
         deck = os.path.join(BENCHES, "model_settle.sp")
         tr = settle_run(os.path.join(top, "transistors"),
