@@ -226,6 +226,16 @@ Each entry: what failed, in which run, its cause and its fix.
    which the two sides' unlike DAC switches (PMOS to VREFP, NMOS to VREFN) turned partly
    differential (not traced further). Fix: cin/2 between inp and inn (model/ota.va): 0.5984 V.
 
+33. **The whole circuit stopped at ff_hot on the flow's netlist** (the whole `signoff run` of
+   5925a61 on a clean clone, bench top, ff_hot: "timestep too small ... trouble with node clk" at
+   550.4 ns, a CLK edge; 42 of 43 items passed). The flow's synthesis ties the synchroniser's
+   input high with sg13g2_tiehi, whose internal node is held only by a gate and a
+   diode-connected NMOS; from the uic start it left the matrix ill-conditioned. With the tie cell
+   replaced by a resistor on a copy of the run the record ran to its end, as it did with 1 Tohm
+   from every node to ground (rshunt), with trap or with a tighter abstol. Fix: top.sp sets
+   rshunt=1e12 (1.3 pA a node at 1.32 V); function at ff_hot 0.1753 % (0.1752 % on the earlier
+   netlist), at tt 0.1245 %. The tie cell stays: it is what is routed.
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
