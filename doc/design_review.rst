@@ -10,14 +10,16 @@ Severity: **high**, a binding row or the circuit's function fails in some part o
 **medium**, an own row, a margin or a test is missing or thin; **low**, the project's records.
 
 Figures are from the whole ``signoff run signoff/integrator.toml`` (and ``signoff run
-signoff/core.toml``) that ``.ci/run`` made on a clean clone of commit c203111 on 2026-12-25 at the
+signoff/core.toml``) that ``.ci/run`` made on a clean clone of commit 2fbebbe on 2026-12-25 at the
 four corners (tt; ss_cold, ss 1.08 V -20 C; ss_hot, ss 1.08 V 85 C; ff_hot, ff 1.32 V 85 C),
 called "the whole run", unless a line names another run. In that run every bench that holds the
 core (OTA, CMFB, vbcm replica) simulates its **extraction** from the drawn layout (capacitance,
-fingers merged); bias, scnet, clkgen and the sequencer are schematics with estimated wire loads;
-ota_op runs the OTA's schematic for its device probes. Figures marked "schematic" come from
+fingers merged); bias, scnet, clkgen and the sequencer (the flow's synthesised netlist) are
+schematics with estimated wire loads; ota_op runs the OTA's schematic for its device probes; the
+model rows run the OTA's Verilog-A model fitted through the extracted core. Both runs end SIGNOFF
+PASS. Figures marked "schematic" come from
 ota_op, or from the earlier whole run on commit 833be22, before the core was drawn. Findings for
-parts not built yet say so.
+parts not built then said so; every part is built now.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,7 @@ parts not built yet say so.
      - medium
      - cm without the sequencer from the precharged state; bursts of 12 cycles; see R17.
      - CI wall time of each landing.
-     - clean-clone .ci/run 24.7 min of wall time on 8 cores with the core extracted; see R17.
+     - clean-clone .ci/run 25.9 min of wall time on 8 cores; see R17.
    * - 2nd review, case 1
      - DAC +-0.6 V drives a real second-order loop's first integrator beyond +-0.3 V (0.8 V).
      - high
@@ -190,9 +192,17 @@ parts not built yet say so.
    * - R16
      - The sequencer is synthesised twice (project script and flow).
      - medium
-     - Not built yet: the sequencer's flow is a later part (signoff/pending: flow, logic).
-     - logic and flow rows on the flow's netlist.
-     - not built yet.
+     - The build runs the flow's own synthesis step alone (make rtl, flow/), and seq and every
+       whole-circuit bench simulate that netlist (rtl/v2spice.py); the project's synthesis script
+       and its netlist edits are gone. READY is a flop's Q; rst is a flop's Q through one inverter
+       (the kit's plain flops reset to 0 only), which cannot glitch.
+     - logic (RTL and the flow's netlist), flow (its own row flow_netlist: simulated cells missing
+       or resized in the routed netlist), seq at four corners, top_tt.
+     - met: flow_netlist 0; logic 0 failures in 11611 checks each on RTL and netlist,
+       unknown_outputs 0; flow violations 0, setup slack 0.52 ns, hold 0.079 ns; seq release
+       3.003-3.004 periods; function_tt 0.18 %. The tie-high cell that the flow's synthesis
+       uses stopped top at ff_hot until the bench shunted every node with 1 Tohm
+       (doc/failures.md).
    * - R17
      - CI will pass its 30 min aim with the extracted core, model and faults.
      - medium
@@ -200,10 +210,11 @@ parts not built yet say so.
        limit; the extracted core's fingers merged into one device each for simulation
        (layout/merge_fingers.py: 186 fingers, 57 devices); CPU per bench and corner recorded.
      - CI wall time and CPU per bench and corner at each landing.
-     - clean-clone .ci/run 24.7 min of wall time on 8 cores with the core extracted (make check
-       23.7 min); ngspice runs 10549 s in all, the cm bench 4428 s (42 %); per bench and corner
-       in README, Results. Finger by finger the same run took 45.8 min (doc/failures.md).
-       Schematic, 833be22: 21.0 min, 9553 s.
+     - clean-clone .ci/run 25.9 min of wall time on 8 cores with the core extracted, the model,
+       thd, logic, flow and four faults; ngspice runs 10998 s and command benches 404 s, the cm
+       bench 4671 s (41 %); per bench and corner in README, Results. Finger by finger the
+       extracted core made the whole run take 45.8 min (doc/failures.md). Schematic, 833be22:
+       21.0 min, 9553 s.
    * - R18
      - meas/wave.py hid the standard library's wave.
      - low
@@ -230,9 +241,12 @@ parts not built yet say so.
    * - R21
      - The model's settling comparison leaves out a tenth of the load.
      - medium
-     - Not built yet: the OTA's Verilog-A model is a later part (signoff/pending: model).
-     - model_settle at three corners.
-     - not built yet.
+     - The model's deck keeps the CMFB's schematic beside the model (model/core_va.spice) and
+       C_out is fitted as the core's output capacitance less that CMFB's; Gm and I_peak are fitted
+       with the outputs held at +-0.3 V, where the steps end (benches/ota_fit.sp).
+     - model (row model_settle) at the four corners; tests/test_ota_fit.py, test_ota_model.py.
+     - met (model against extracted core, rising step): 0.59 / 0.33 / 0.03 / 8.55 % at tt /
+       ss_cold / ss_hot / ff_hot (<= 10); ff_hot thin (doc/failures.md, attempts on limits).
    * - R22
      - The core has no vcmfb pin, so the CM loop can't be broken on the extracted core.
      - medium
@@ -255,13 +269,15 @@ parts not built yet say so.
    * - R24
      - A circuit fault cannot move a gating figure of the model.
      - medium
-     - Not built yet with the model. With the core drawn, a patch to its schematic alone changes
-       nothing simulated and no longer matches the layout: the circuit fault makes the same slip
-       in ip/ota.spice and layout/core.tcl and is built (make build) before its bench.
-     - faults checks: cm_device_on_nca_input against cm_loop_hold (integrator);
-       pair_finger_wrong_side against LVS (core).
-     - both caught in the whole run; two of four planted faults built (signoff/pending:
-       faults).
+     - The fitting bench ota_fit prints the fitted Gm and I_peak with own rows model_gm
+       (>= 0.55 mS) and model_ipeak (>= 49.5 uA), both from the settling budget. With the core
+       drawn, a patch to its schematic alone changes nothing simulated and no longer matches the
+       layout: each circuit fault makes its slip in ip/ota.spice and layout/core.tcl alike and is
+       built (make build) before its bench.
+     - faults checks: tail_half_width (the tail at half width) against model_ipeak;
+       cm_device_on_nca_input against cm_loop_hold; ready_one_edge_early against logic_bench
+       (integrator); pair_finger_wrong_side against LVS (core).
+     - all four caught in the whole run; model_ipeak 55.0-61.4 uA clean (least at ss_hot).
    * - R25
      - The three corners missed the worst case for headroom and speed (ss, 1.08 V, 85 C) and pm
        cold.

@@ -14,7 +14,10 @@ wake-up sequencer in sg13g2_stdcell releases the reset and raises READY.
 Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one block a file in
 `ip/`; the sequencer is SystemVerilog (`rtl/`) synthesised with Yosys. The core (OTA, CMFB and the
 vbcm replica) is drawn (`layout/core.tcl`, Magic Tcl on the kit's device generators) and every
-bench that holds it simulates its extraction; the other blocks carry estimated wire loads.
+bench that holds it simulates its extraction; the other blocks carry estimated wire loads. The
+OTA's Verilog-A model (`model/ota.va`, OpenVAF), fitted at each corner through the extracted core,
+agrees with the transistors on settling and carries the distortion bench. The datasheet is
+`doc/datasheet.md`.
 
 ```
  IBIAS 10uA -> [bias] -vbn,vbcn,vbcp,ibcm-> [core: ota + cmfb + vbcm replica] ---- OUTP/OUTN -> next stage (2 pF)
@@ -36,6 +39,7 @@ bench that holds it simulates its extraction; the other blocks carry estimated w
 | clkgen | ip/clkgen.spice | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating |
 | wake_seq | rtl/wake_seq.sv | 5 flops: rst falls on the 4th CLK rising edge after PD falls, READY on the 5th |
 | integrator | ip/integrator.spice | the top: the blocks and the wire loads between them |
+| ota_va | model/ota.va | the OTA's Verilog-A model (class-AB law, output conductance falling near the swing limits, one non-dominant pole), fitted at each corner through the extracted core (benches/ota_fit.sp, meas/ota_fit.py) |
 
 ## Using it
 
@@ -56,19 +60,21 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 ## Results
 
 All figures below come from the whole `signoff run signoff/integrator.toml` and `signoff run
-signoff/core.toml` that `.ci/run` made on a clean clone of commit c203111 on 2026-12-25
+signoff/core.toml` that `.ci/run` made on a clean clone of commit 2fbebbe on 2026-12-25
 (per-corner values read from values.csv and the run folders under build/signoff/), at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case
 passives), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ff_hot (ff, 1.32 V, 85 C, best-case
 passives). In every bench that holds the core (OTA, CMFB, vbcm replica) it is the **extracted**
 core: signoff's extraction of the drawn layout (capacitance to substrate and between nets), its
-fingers merged; bias, scnet, clkgen and the sequencer are their schematics with estimated wire
-loads. signoff marks such rows "met on the schematic" because not every block is drawn. ota_op
+fingers merged; bias, scnet, clkgen and the sequencer (the OpenROAD flow's own synthesised
+netlist) are their schematics with estimated wire loads; the model rows run the OTA's Verilog-A
+model fitted at the corner through the extracted core. signoff marks such rows "met on the schematic" because not every block is drawn. ota_op
 alone runs the OTA's schematic (its figures are device probes, whose names the extraction does not
 keep). The column "schematic" repeats the worst figure of the same row before the core was drawn
 (the whole run on commit 833be22, the core's schematic with estimated wire loads), to show what the
-layout costs. Rows not yet met or not yet built are in `signoff/pending`, so the integrator's run
-ends SIGNOFF OPEN; the core's ends **SIGNOFF PASS**.
+layout costs. Both runs end **SIGNOFF PASS**: every row of the specification is built and met at
+every corner, `signoff/pending` is empty, and the one row missed is the stretch row slew_fom
+(printed, gating nothing). The datasheet is doc/datasheet.md.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | schematic (833be22) | bench |
 |---|---|---|---|---|---|---|---|
@@ -85,8 +91,10 @@ ends SIGNOFF OPEN; the core's ends **SIGNOFF PASS**.
 | cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.5 deg | 121.3 deg | 120.3 deg | 129.0 deg | 118 deg | cmloop |
 | startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | startup (blocks + sequencer) |
 | slew_fom (stretch) | >= 1 V/us*pF/uW | 0.74 | 0.79 | 0.64 | 0.66 | 0.66 | slew: missed, printed |
-| model_settle, thd (stretch) | | not built | | | | | the Verilog-A model: pending |
-| logic_bench, logic_reset, flow rows | | not built | | | | | the sequencer's bench and flow: pending |
+| model_settle: the model's time to 0.1 % against the transistors' | <= 10 % | 0.59 % | 0.33 % | 0.03 % | 8.55 % | (not built) | model (model against extracted core) |
+| thd (stretch), 0.6 Vpp differential, harmonics 2-5 | <= -60 dB | -98.6 dB | -101.5 dB | -89.7 dB | -86.6 dB | (not built) | thd (model) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | (not built) | logic (RTL and the flow's netlist, no corners) |
+| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.52 ns, 0.079 ns | | | | (not built) | flow (slow and fast corners, 5 % derate) |
 
 The drawn core (layout/core.tcl; doc/core_layout.png): 119.74 x 139.20 um, **16668 um2**; 71
 generated devices placed (186 fingers, merged into 57 devices for simulation); the largest N+ area
@@ -104,46 +112,60 @@ margin pm_p1 54.5-69.0 deg at -20 and 85 C (>= 45, least at ff_hot, -20 C; extra
 switch time constant 1.62 ns at ss_cold (<= 2), switch charge injection 0.03-0.13 mV (<= 0.5),
 non-overlap 2.49-4.36 ns (2-5), plate-phase lag 1.19-2.50 ns (1-3), clock generator 4.5 uA at tt
 (<= 30) and 40 nA in PD at ff_hot (<= 50), no integrator phase during reset, rst released on the
-4th CLK edge after PD falls (3.00 periods from the first) and set 0.5-0.8 ns after PD rises, CM
+4th CLK edge after PD falls (3.00 periods from the first) and set 0.5-0.9 ns after PD rises, CM
 drift over the cm bench's last cycle 0.30-0.44 mV on the nominal sample (<= 0.5; schematic
 0.008-0.145), wake-up step error from READY on 0.043-0.059 % (<= 0.1), overload: steps back
 within 0.0020-0.015 % from the first phase inside +-0.3 V (<= 0.1) and OTA current back within
-0.091 % (<= 10). Printed, not judged: the nominal sample's output CM +2.14 / +2.56 / +2.11 /
+0.091 % (<= 10), the model's fitted Gm 0.89-1.16 mS (model_gm >= 0.55) and I_peak 55.0-61.4 uA a
+side (model_ipeak >= 49.5; both least at ss_hot; through the extracted core), the routed
+sequencer's cells those simulated (flow_netlist 0). Printed, not judged: the nominal sample's output CM +2.14 / +2.56 / +2.11 /
 +1.52 mV (tt / ss_cold / ss_hot / ff_hot, extracted; schematic +0.82 / +1.97 / +1.57 / -1.57);
 the mismatch samples' CM drift over the last cycle, at most 0.46 / 0.68 / 0.45 mV (tt / ss_cold /
 ff_hot; read from their run logs); the NCA transfer's deviation from the Type-II law 21.7-24.2 %
 over 0.2-1.8 I0 and its peak 3.3-3.7x quiescent against the law's 5x (doc/nca_law.png, from
 ota_op at ss_hot and ff_hot, schematic); after the overload the 3rd phase's step is still
-7.1-16.5 % off while the charge integrated beyond the rails unwinds (4-6 phases).
+7.1-16.5 % off while the charge integrated beyond the rails unwinds (4-6 phases); the noise
+estimate, 53 uV rms in 0.5 Hz-1 kHz at the input at tt (50-62 uV over the corners), almost all the
+OTA's 1/f noise (doc/datasheet.md, Noise).
+
+Planted faults, each a patch under tests/faults/ applied to a copy, all four caught by the faults
+checks of the same runs: cm_device_on_nca_input (the CM devices' drains on the NCA inputs, in the
+schematic and the layout script alike; cm_loop_hold), tail_half_width (the input pair's tail at
+half width, both views; model_ipeak), ready_one_edge_early (READY from the rst flop;
+logic_bench) and, in signoff/core.toml, pair_finger_wrong_side (a pair finger drawn on the other
+side; LVS). Single-corner `signoff sim` runs on patched copies read cm_loop_hold 1.20 V (tt,
+against 0.575-0.625) and model_ipeak 32.2-35.5 uA (four corners, against 49.5).
 
 Thinnest margins: pm at ff_hot, 1 pF, -20 C (2.8 deg; the layout took 6.9 deg of it, most from the
 wiring on the NCA's gate nodes gp_p/gp_n, about 80 fF each), the CM drift at ss_cold (0.435 mV
 against 0.5 on the nominal sample; some mismatch samples drift up to 0.68 mV, not judged by the
 row, though 0.7 mV cannot move cm_mismatch's 15.6 mV worst past 25), gain at ss_hot (4.2 dB), the
 clock generator's PD leakage at ff_hot (40 against 50 nA), the shortest non-overlap at ff_hot
-(0.49 ns over 2 ns) and pm_p1 at ff_hot (9.5 deg). slew_fom misses its stretch aim (0.64-0.79
+(0.49 ns over 2 ns), pm_p1 at ff_hot (9.5 deg) and model_settle at ff_hot (8.55 % against 10:
+both the transistors and the model overshoot by about the 0.1 % band there). slew_fom misses its stretch aim (0.64-0.79
 against 1): D's drain sits about 0.2 V from the rail for the gain row, which caps the NCA's peak
 current (doc/failures.md, attempts on limits).
 
-CI time (against the 30 min aim): that `.ci/run` took 24.7 min of wall time on 8 cores, of which
-`make check` 23.7 min (the integrator's spec 23.2 min). The ngspice runs took 10549 s in all (9553 s
-on the schematic at 833be22); per bench and corner below, the sum of each run's elapsed time (one
-thread a run, from the file times of its run folder: run.sp written, run.log last written), which
-stands for its CPU time while no more runs than cores go at once. The cm bench's 94 runs (30
-mismatch samples at three corners and the nominal at four) take 42 % of it. The extracted core
-with each finger a device made the same run take 45.8 min (doc/failures.md); merging the fingers
-and a 2 ns step limit in cm brought it back.
+CI time (against the 30 min aim): that `.ci/run` took 25.9 min of wall time on 8 cores (make
+check 25.9 min, the integrator's spec 25.0 min, its faults 13 s). The ngspice runs took 10998 s
+in all, the command benches 404 s more (model 79-89 s a corner, thd 4-5 s, flow 49 s, logic 1 s);
+9553 s on the schematic at 833be22. Per bench and corner below, the sum of each run's elapsed time
+(one thread a run, from the file times of its run folder: run.sp or command.log.cmd written,
+run.log or command.log last written), which stands for its CPU time while no more runs than cores
+go at once. The cm bench's 94 runs (30 mismatch samples at three corners and the nominal at four)
+take 41 % of it. The extracted core with each finger a device made the whole run take 45.8 min
+(doc/failures.md); merging the fingers and a 2 ns step limit in cm brought it back.
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| cm | 1432 s (31 runs) | 1460 s (31) | 44 s (1) | 1492 s (31) |
-| wakeup | 422 s | 414 s | 379 s | 430 s |
-| startup | 193 s | 186 s | 182 s | 208 s |
-| overload, qinj, settle (each) | 138-144 s | 137-143 s | 129-139 s | 138-143 s |
-| clkgen, top | 116 s, 119 s | 117 s, 115 s | 112 s, 109 s | 132 s, 121 s |
-| top_tt, active, pd | 253 s, 97 s, - | - | - | -, -, 204 s |
-| seq | 61 s | 59 s | 57 s | 57 s |
-| pm (10 runs), slew, gain, ota_op, bias, cmloop (2 runs), ron | 34, 31, 5, 3, 3, 2, 0 s | 36, 28, 5, 3, 3, 2, 0 s | 37, 27, 4, 3, 3, 2, 0 s | 37, 29, 4, 3, 3, 2, 0 s |
+| cm | 1530 s (31 runs) | 1562 s (31) | 43 s (1) | 1536 s (31) |
+| wakeup | 454 s | 453 s | 435 s | 466 s |
+| startup | 221 s | 198 s | 195 s | 209 s |
+| settle, overload, top, qinj | 139, 139, 148, 128 s | 144, 140, 131, 127 s | 138, 131, 121, 125 s | 140, 144, 138, 127 s |
+| clkgen, model | 108 s, 89 s | 104 s, 81 s | 107 s, 79 s | 107 s, 82 s |
+| top_tt, active, pd, flow, logic | 267 s, 104 s, -, 49 s, 1 s | - | - | -, -, 233 s, -, - |
+| seq | 48 s | 48 s | 47 s | 45 s |
+| pm (10 runs), slew, gain, thd, ota_op, bias, ota_fit, cmloop (2 runs), ron | 34, 28, 5, 5, 3, 3, 3, 2, 0 s | 39, 27, 6, 5, 3, 3, 3, 2, 0 s | 38, 26, 5, 4, 3, 3, 3, 2, 0 s | 35, 28, 5, 4, 3, 3, 2, 2, 0 s |
 
 Outside CI, `make crossings` ran each block's shortest bench (gain, cmloop, bias, ron, clkgen,
 qinj and pm) once at four crossings of the specification's ranges that its corners leave out: ff
@@ -162,7 +184,8 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
                     and its SPICE (build/rtl/), the benches' stimulus,
                     the drawn core's GDS (build/layout/core.gds, its figures printed) and the netlist
                     that the benches simulate for it (signoff's extraction with each device's fingers
-                    merged, build/layout/core_merged.spice)
+                    merged, build/layout/core_merged.spice), and the OTA's Verilog-A model compiled by
+                    OpenVAF (build/model/ota.osdi)
     make layout-png the picture of the drawn core, doc/core_layout.png (KLayout's Python module)
     make sim        the whole integrator at the typical corner (bench top_tt), its figures printed
     make check      the test command: build, the measurement code's tests, then `signoff run` whole
@@ -181,7 +204,7 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
                     1.08 V and the noise estimate (benches/noise.sp, no row) at the four corners
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
-ngspice 45, Yosys with read_slang, Magic, Icarus Verilog, the OpenROAD flow under $FLOW_HOME (with
+ngspice 45, OpenVAF, Yosys with read_slang, Magic, Icarus Verilog, the OpenROAD flow under $FLOW_HOME (with
 OpenROAD and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
 one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
 `signoff/pending` (each with its figure and reason), the best it can say is SIGNOFF OPEN.
@@ -189,9 +212,11 @@ one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
 Layout of the project: `ip/` blocks, `layout/` the drawn core's script (and the finger merge of its
 extraction), `rtl/` the sequencer (its logic bench in `rtl/tb/`), `flow/` its OpenROAD settings,
 constraints and script, `benches/` ngspice decks (their
-stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the loop model, `meas/`
+stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the OTA's Verilog-A model (ota.va, with core_va.spice that
+puts it in the core's place) and the second-order loop model (loop2.py), `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/` (their own input
 files in `tests/cases/`, the planted faults' patches in `tests/faults/`), `signoff/` the
 configurations (integrator, core), the copied locked limits and the pending list, `crossings/` the configuration of the
-crossings (no rows of its own: it is no sign-off), `doc/` the review table (doc/design_review.rst), design
-failures (doc/failures.md), the crossings' table (doc/crossings.md) and plots.
+crossings (no rows of its own: it is no sign-off), `doc/` the datasheet (doc/datasheet.md), the
+review table (doc/design_review.rst), design failures (doc/failures.md), the crossings' table
+(doc/crossings.md) and plots.

@@ -1,0 +1,207 @@
+# wispintegrator: first integrator of a switched-capacitor delta-sigma modulator, IHP SG13G2
+
+## The IP
+
+A hard macro for a wearable biosignal chip: the first, fully differential switched-capacitor
+integrator of a delta-sigma modulator, at 1.2 V (1.08-1.32 V), a 4 MHz two-phase clock and -20 to
+85 C. It samples INP - INN on Cs = 1 pF a side and in the integrate phase moves the charge onto
+Ci = 2 pF against a 1-bit DAC chosen by DFB: y[n] = y[n-1] + 0.5 (Vin - Vdac) each clock, into the
+next stage's 2 pF. The amplifier is a Type-II class-AB single-stage OTA after "Class-AB
+Single-Stage OpAmp for Low-Power Switched-Capacitor Circuits" (Sutula, Dei, Teres and
+Serra-Graells, 2015): two complementary non-linear current amplifiers, each a cross-coupled pair
+with split, self-biased crossing devices (A/B/C/D = 4/3/1/2 a cell), steer the class-AB current
+into cascoded output devices, with no compensation. A switched-capacitor CMFB holds the output
+common mode at VCMO. Power-down (PD) stops everything; a five-flop wake-up sequencer on
+sg13g2_stdcell releases the reset and raises READY. The OTA, the CMFB and the vbcm replica (the
+core) are drawn in Magic from the kit's device generators, with a common-centroid input pair, and
+every figure of a bench that holds the core comes from its extraction.
+
+```
+ IBIAS 10uA -> [bias] -vbn,vbcn,vbcp,ibcm-> [core: ota + cmfb + vbcm replica] ---- OUTP/OUTN -> next stage (2 pF)
+ PD ---------+-> (every leg gated)              ^ vinp/vinn  ^ c1,c2, rst  ^
+             |                                  |            |             |
+ INP/INN ----|----------------------------> [scnet: TG switches, Cs, Ci, DAC, DFB latch, reset ties] <- VCMI, VCMO, VREFP/N
+ DFB --------|--------------------------------------^ p1,p1d,p2,p2d (+bar), rst
+ CLK 4 MHz --+-> [wake_seq] -rst-> [clkgen] --------+----> c1,c2 (CMFB phases, also in reset)
+             +-> (pd, clk)  -READY (pin)
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA | supply | 1.08-1.32 V | analog supply: OTA, CMFB, bias, switches |
+| VDDD | supply | 1.08-1.32 V (as VDDA) | clock generator, sequencer, DFB latch |
+| VSS | ground | 0 V | one ground for both supplies |
+| INP, INN | in | 0.6 V common mode, up to +-0.11 V differential peak at the working references | integrator input, sampled in p1 onto Cs |
+| OUTP, OUTN | out | 0.6 V +- 0.15 V a side (+-0.3 V differential) | integrator output; drives the next stage's 2 pF a side |
+| VCMI | in, reference | 0.75 V | the OTA's input common mode (Cs top plates in p1, the summing nodes in reset) |
+| VCMO | in, reference | 0.6 V | the output common mode that the CMFB holds |
+| VREFP, VREFN | in, reference | 0.71 / 0.49 V working (0.9 / 0.3 V for a 0.6 V step) | the DAC's levels |
+| DFB | in, logic (VDDD) | | feedback bit: latched in p1, held through p2 (VREFP on the P side when 1) |
+| IBIAS | in, current | 10 uA into the pin | bias reference (counted as supply current) |
+| CLK | in, logic (VDDD) | 4 MHz, 50 % | p1 (sampling) while CLK is high, p2 (integrate) while low |
+| PD | in, logic (VDDD) | | 1 = power-down, asynchronous |
+| READY | out, logic (VDDD) | | 1 = the integrate phases are valid |
+
+## Electrical characteristics
+
+Corners: tt (tt, 1.2 V, 27 C); ss_cold (ss, 1.08 V, -20 C, worst-case passives); ss_hot (ss,
+1.08 V, 85 C, worst-case passives); ff_hot (ff, 1.32 V, 85 C, best-case passives). Unless a line
+says otherwise every figure is from **the whole run**: `signoff run signoff/integrator.toml` and
+`signoff run signoff/core.toml` made by `.ci/run` on a clean clone of commit 2fbebbe on
+2026-12-25. Source: **extracted** = the drawn core's extraction (capacitance, fingers merged) with
+the other blocks' schematics, which carry estimated wire loads; **schematic** = the OTA's
+schematic (ota_op's device probes) or schematics only; **model** = the OTA's Verilog-A model.
+
+| parameter | condition | limit | typical (tt) | worst (corner) | source, bench |
+|---|---|---|---|---|---|
+| settling error 100 ns into the integrate phase | 0.6 V differential step, both ways | <= 0.1 % | 0.0022 % | 0.0036 % (ff_hot) | extracted, settle |
+| time to settle within 0.1 % | the same, slower of both steps | (figure) | 45.8 ns | 70.7 ns (ss_hot) | extracted, settle |
+| OTA DC gain | over +-0.3 V differential output | >= 50 dB | 58.3 dB | 54.2 dB (ss_hot) | extracted, gain; the same row in core.toml |
+| phase margin | integrator feedback, 1-20 pF a side, both phases, -20 and 85 C | >= 50 deg | 54.8 deg | 52.8 deg (ff_hot, 1 pF, -20 C) | extracted, pm |
+| sampling-phase margin | p1 at its real load, -20 and 85 C | >= 45 deg (own) | 60.9 deg | 54.5 deg (ff_hot, -20 C) | extracted, pm |
+| common-mode loop phase margin | 1 and 20 pF | >= 45 deg | 124.5 deg | 120.3 deg (ss_hot, 20 pF) | extracted, cmloop |
+| wake-up | PD falling to the first integrate phase within 0.1 % | <= 2000 ns | 1100 ns | 1100 ns (all) | extracted, wakeup (two initial states) |
+| error of the phase that ends as READY rises, and later | against the steady-state step | <= 0.1 % (own) | 0.043 % | 0.059 % (ss_hot) | extracted, wakeup |
+| first start-up | every node at 0 V, until the OTA current and the output CM settle | <= 10 us | 0.85 us | 0.85 us (all) | extracted, startup |
+| power-down current | clock stopped low or high | <= 1 uA | | 0.33 uA (ff_hot, the row's corner) | extracted, pd |
+| active current | 4 MHz, VDDA + VDDD + IBIAS | <= 360 uA | 158 uA | (tt only) | extracted, active |
+| output common mode - 0.6 V | untrimmed, mean +- 3 sigma of 30 mismatch samples | +-25 mV | -13.8..+15.3 mV | -15.2..+15.6 mV (ff_hot / ss_cold) | extracted, cm |
+| output common mode, nominal sample | no mismatch | (figure) | +2.1 mV | +2.6 mV (ss_cold) | extracted, cm |
+| function, one burst | worst step error against the ideal integrator, as a share of 0.6 V | <= 2 % | 0.12 % | 0.18 % (ff_hot) | extracted, top |
+| function, two bursts | the same with the sequencer's second wake-up | <= 2 % | 0.18 % | (tt only) | extracted, top_tt |
+| OTA transconductance | at its operating point | >= 0.8 mS (own) | 1.08 mS | 0.90 mS (ss_hot) | schematic, ota_op |
+| OTA quiescent current | VDDA | <= 180 uA (own) | 113 uA | (tt only) | schematic, ota_op |
+| D_p/D_n match | class-A copy balance | <= 1 % (own) | 0.48 % | 0.77 % (ss_cold) | schematic, ota_op |
+| slew figure of merit | SR x 20 pF / (OTA quiescent power) | >= 1 V/us pF/uW (stretch) | 0.74 | 0.64 (ss_hot): missed | extracted, slew |
+| differential slew rate | 20 pF a side | (figure) | 5.0 V/us | 3.9 V/us (ss_hot) | extracted, slew |
+| THD | 0.6 Vpp differential output, 93.75 kHz, harmonics 2-5 | <= -60 dB (stretch) | -98.6 dB | -86.6 dB (ff_hot) | model, thd |
+| model against transistors | time to 0.1 % on the rising step | <= 10 % | 0.59 % | 8.55 % (ff_hot) | model and extracted, model |
+| bias current | with the 10 uA reference | <= 40 uA (own) | 37.2 uA | 38.0 uA (ff_hot) | schematic, bias |
+| bias settling | every line within 1 % after PD falls | <= 500 ns (own) | 88 ns | 100 ns (ss_hot) | schematic, bias |
+| switch time constant | worst switch with its capacitor, over its node's voltage | <= 2 ns (own) | 0.90 ns | 1.62 ns (ss_cold) | schematic, ron |
+| charge injection | differential, output-referred per cycle | <= 0.5 mV (own) | 0.098 mV | 0.13 mV (ff_hot) | schematic, qinj |
+| non-overlap of the phases | | 2-5 ns (own) | 3.0-3.2 ns | 2.49 ns (ff_hot), 4.36 ns (ss_cold) | schematic, clkgen |
+| clock generator current | 4 MHz / in PD | <= 30 uA / <= 50 nA (own) | 4.5 uA / 1.6 nA | 40 nA in PD (ff_hot) | schematic, clkgen |
+| sequencer | rst release, periods from the first CLK edge after PD falls / rst after PD rises | 3-4.05 / <= 5 ns (own) | 3.003 / 0.64 ns | 3.004 (ss_cold) / 0.88 ns (ss_hot) | schematic (flow's netlist), seq |
+| sequencer logic | self-checking bench (11611 checks, RTL and netlist) / unknown outputs after reset | 0 / 0 | 0 / 0 | | RTL and gate netlist, logic |
+| sequencer layout | violations / setup / hold slack, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / 0.52 / 0.079 ns | | OpenROAD flow, flow |
+| overload recovery | after 8 cycles past range with DFB held | <= 0.1 % (own) | 0.0070 % | 0.015 % (ss_cold) | extracted, overload |
+
+The locked limits and the project's own rows (marked own) are in signoff/; every row of the
+specification is met at every corner except the stretch row slew_fom (printed, gating nothing).
+
+## The OTA's model (model/ota.va)
+
+A differential transconductor with an ideal common-mode output at VCMO, written as its equations:
+each output carries i = I_peak x / (1 + |x|^knee)^(1/knee), x = (Gm/2) v_id / I_peak, through one
+non-dominant pole f_nd; an output conductance that gives A0 = Gm r_out at v_od = 0, falling as
+1 / (1 + |v_od / v_sw|^n_sw) toward the swing limits; C_out a side and C_in between the inputs.
+The model bench fits these at each corner through the extracted core (benches/ota_fit.sp, outputs
+held at +-0.3 V where the 0.6 V steps end) and runs the stretched settling phase with the
+transistors and with the model in their place. Fitted parameters (the whole run, bench model):
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gm (mS) | 1.077 | 1.163 | 0.895 | 0.964 |
+| I_peak (uA a side) | 61.4 | 59.0 | 55.0 | 60.9 |
+| knee | 2.60 | 2.16 | 1.76 | 2.48 |
+| A0 (dB) | 58.75 | 59.51 | 56.36 | 53.73 |
+| v_sw (V) | 0.878 | 0.469 | 0.389 | 0.879 |
+| n_sw | 2.75 | 6.05 | 5.45 | 2.90 |
+| f_nd (MHz) | 73.8 | 80.7 | 67.9 | 65.7 |
+| C_out (fF a side) | 123.9 | 124.9 | 125.1 | 121.9 |
+| C_in (fF) | 25.0 | 25.4 | 24.5 | 24.8 |
+| time to 0.1 %, transistors / model (ns) | 44.79 / 44.52 | 60.82 / 61.02 | 69.74 / 69.72 | 37.10 / 40.27 |
+| settle_dev_pct | 0.59 | 0.33 | 0.03 | 8.55 |
+
+The bench compares the rising step. The settle bench's slower step of the transistors is the
+falling one at tt, ss_cold and ss_hot by 0.4-0.7 ns; against it the (symmetric) model's time is
+2.8 / 0.5 / 1.3 / 8.7 % off at tt / ss_cold / ss_hot / ff_hot (two benches of the whole run read
+together, not a row). ff_hot is thin: there both the transistors and the model overshoot by about
+the band's width (0.11 and 0.14 %), so the time is set by when the overshoot falls back.
+
+## Operation
+
+- **Power-down.** PD = 1 sets rst at once (0.5-0.9 ns), holds the integrator's phases low, ties
+  OUTP/OUTN to VCMO and the summing nodes to VCMI, gates every bias leg off and keeps the CMFB's
+  capacitors precharged; the supply current is then 0.33 uA at ff_hot. The clock may stop high or
+  low.
+- **Wake-up and READY.** After PD falls, rst falls on the 4th rising CLK edge (two synchroniser
+  flops and a count), so the first phases are whole; READY rises on the 5th, at the end of the
+  first integrate phase, 1.1 us after PD falls at every corner. Every integrate phase from READY on
+  is within 0.1 % of its steady-state step (0.059 % at worst).
+- **DFB timing.** DFB may change right after the CLK edge that ends an integrate phase (the benches
+  change it 0.3 ns after): the macro latches it while p1 is high and holds it through p2 and the
+  plate-side p2d.
+- **References.** In a second-order 1-bit loop the first integrator swings to 1.36 x (VREFP -
+  VREFN) for an input of half the DAC level (model/loop2.py), so the working references are
+  0.71/0.49 V (0.22 V) with the input up to +-0.11 V differential peak, keeping the output within
+  +-0.3 V. The 0.9/0.3 V references serve the 0.6 V full-scale settling step.
+- **Overload.** Driven past its range for 8 cycles with DFB held, the integrator recovers without
+  latching: the steps are within 0.015 % again from the first phase back inside +-0.3 V, and the
+  OTA current returns to within 0.09 % of quiescent.
+
+## Noise (an estimate)
+
+ngspice has no periodic noise analysis, so this is an estimate: `.noise` on the extracted core in
+its integrate-phase network (benches/noise.sp) for the OTA, plus the switches' kT/C, 4kT/Cs a
+sample, combined over the band with an oversampling ratio of 2000 (run: `signoff sim
+signoff/integrator.toml noise` at the four corners, made by `make plots` at commit 2fbebbe, the
+whole run's; no row judges it).
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| OTA input noise density at 1 Hz / 1 kHz / 1 MHz (nV/rtHz) | 19167 / 600 / 24.1 | 18069 / 572 / 22.3 | 22445 / 712 / 28.8 | 20607 / 627 / 26.3 |
+| kT/C a sample, sqrt(4kT/Cs) (uV) | 128.8 | 118.2 | 140.6 | 140.6 |
+| in-band input noise, 0.5 Hz-1 kHz (uV rms) | 53.1 | 50.1 | 62.1 | 57.1 |
+| SNR for a 0.11 V peak sine (dB) | 63.3 | 63.8 | 62.0 | 62.7 |
+
+The band is dominated by the OTA's 1/f noise (corner near 1 MHz; a one-off reading of the
+devices' contributions at tt gave about 39 % from the input pair and 45 % from the PMOS NCA's
+diode and copy devices): a biosignal front end that needs
+microvolt noise needs chopping around this integrator or larger devices. No noise row exists in
+the specification.
+
+## The drawn core, schematic against extracted
+
+layout/core.tcl (Magic on the kit's generators): 119.74 x 139.20 um, 16668 um2; common-centroid
+input pair (ABBA over BAAB with dummies), mirrored NCA halves with A, A' and D interdigitated, the
+CM devices with the vbcm replica, symmetric Cc and Cr; largest N+-to-tie distance 4.85 um (<= 20),
+narrowest space beside a wide line 0.270 um; 867.8 fF of wiring extracted. `signoff run
+signoff/core.toml`: DRC clean, LVS match (60 devices, 19 ports), gain 54.16 dB at worst (ss_hot).
+
+| figure (worst of four corners) | schematic, estimated wire loads (commit 833be22) | extracted (the whole run) |
+|---|---|---|
+| settling error at 100 ns | 0.0023 % | 0.0036 % |
+| time to 0.1 % | 71 ns | 70.7 ns |
+| DC gain | 54.5 dB | 54.2 dB |
+| phase margin | 59.7 deg | 52.8 deg |
+| sampling-phase margin | 62.9 deg | 54.5 deg |
+| CM loop margin | 118 deg | 120.3 deg |
+| output CM, mean +- 3 sigma | -15.0..+13.0 mV | -15.2..+15.6 mV |
+| CM drift over the cm bench's last cycle (nominal) | 0.145 mV | 0.435 mV |
+| READY step error | 0.0080 % | 0.059 % |
+| slew figure of merit | 0.66 | 0.64 |
+
+The layout's largest cost is phase margin: about 80 fF of wiring on each NCA gate node (gp_p,
+gp_n) lowers the non-dominant pole.
+
+![drawn core](core_layout.png)
+
+## Plots
+
+Settling at each corner (settle.png), gain against output and against temperature at 1.08 V
+(gain.png), loop gain in both phases at the least-margin corner (loop_gain.png), the NCA's
+transfer against the Type-II law (nca_law.png, schematic), the output common mode over the
+mismatch samples (cm.png), wake-up (wakeup.png), the noise estimate (noise.png) and the layout
+(core_layout.png). Each plot's title names the run that made it.
+
+![settling](settle.png)
+![gain](gain.png)
+![loop gain](loop_gain.png)
+![NCA transfer](nca_law.png)
+![common mode](cm.png)
+![wake-up](wakeup.png)
+![noise estimate](noise.png)
