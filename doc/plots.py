@@ -36,16 +36,13 @@ from PIL import Image  # noqa: E402 (comes with matplotlib)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "meas"))
-from wavedata import WaveError, column, crossings, read_wrdata, sample  # noqa: E402
+from figures import SETTLE_AT, stretched_phases  # noqa: E402
+from wavedata import WaveError, column, crossings, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOUR = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 SIZE = (8.0, 5.0)       # inches at DPI: 800 x 500 px
 DPI = 100
-# as meas/figures.py (settle) takes them
-SETTLE_AT = 100e-9      # s after t0, p2d at 50 %
-END_GUARD = 0.5e-9      # s before the CLK edge that ends p2: the settled value
-PRE_GUARD = 10e-9       # s before t0: the value held from the sampling phase
 
 
 class PlotError(Exception):
@@ -133,23 +130,12 @@ def finish(fig, out, caption):
 
 # ---------------------------------------------------------------------------------------------
 def settle_steps(w):
-    """The two stretched integrate phases of the settle bench: [(t0, y0, yend, te)], up first."""
-    t = column(w, "time")
-    y = [a - b for a, b in zip(column(w, "outp"), column(w, "outn"))]
-    p2d, clk = column(w, "p2d"), column(w, "clk")
-    thr = 0.5 * (min(p2d) + max(p2d))
-    rise = crossings(t, clk, 0.5 * (min(clk) + max(clk)), True)
-    downs = crossings(t, p2d, thr, False)
-    out = []
-    for t0 in crossings(t, p2d, thr, True):
-        t1 = min([d for d in downs if d > t0], default=None)
-        if t1 is None or t1 - t0 < 500e-9:
-            continue
-        ends = [r for r in rise if t0 < r < t1]
-        if not ends:
-            raise PlotError(f"no CLK edge ends the stretched phase at {t0 * 1e9:.1f} ns")
-        te = ends[-1] - END_GUARD
-        out.append((t0, sample(t, y, t0 - PRE_GUARD), sample(t, y, te), te))
+    """The two stretched integrate phases of the settle bench: [(t0, y0, yend, te)], up first
+    (found as meas/figures.py's settle finds them)."""
+    try:
+        t, y, out = stretched_phases(w)
+    except WaveError as e:
+        raise PlotError(f"settle: {e}") from None
     if len(out) != 2 or out[0][2] - out[0][1] < 0.3 or out[1][2] - out[1][1] > -0.3:
         raise PlotError("the settle run holds no stretched step up followed by one down")
     return t, y, out

@@ -15,11 +15,10 @@ ovl (the overload bench's hold of DFB).
 """
 import argparse
 import bisect
-import os
 import statistics
 import sys
 
-from wavedata import WaveError, column, crossings, read_wrdata, sample
+from wavedata import WaveError, column, crossings, print_figures, read_wrdata, run_file, sample
 
 FULL_SCALE = 0.6        # V: the function rows' error is a share of 0.6 V
 GAIN = 0.5              # Cs/Ci
@@ -90,6 +89,29 @@ def function_error(w, bursts):
     return {"error_pct": 100 * worst / FULL_SCALE, "steps": steps, "ideal_peak_v": ymax}
 
 
+def stretched_phases(w):
+    """The integrate phases stretched beyond 500 ns, in time order: (t, y, [(t0, y0, yend, te)])
+    with y = OUTP - OUTN, t0 p2d at 50 %, te END_GUARD before the last CLK rising edge before p2d
+    falls, y0 = y PRE_GUARD before t0 and yend = y at te (settle's definitions, below)."""
+    t = column(w, "time")
+    p2d, clk = column(w, "p2d"), column(w, "clk")
+    rise = crossings(t, clk, _thr(clk), True)
+    y = _diff(w, "outp", "outn")
+    ups = crossings(t, p2d, _thr(p2d), True)
+    downs = crossings(t, p2d, _thr(p2d), False)
+    out = []
+    for t0 in ups:
+        t1 = min([d for d in downs if d > t0], default=None)
+        if t1 is None or t1 - t0 < 500e-9:
+            continue
+        ends = [r for r in rise if t0 < r < t1]
+        if not ends:
+            raise WaveError(f"no CLK rising edge ends the stretched phase at {t0*1e9:.1f} ns")
+        te = ends[-1] - END_GUARD
+        out.append((t0, sample(t, y, t0 - PRE_GUARD), sample(t, y, te), te))
+    return t, y, out
+
+
 def settle(w, directions=("up", "down")):
     """Settling of each integrate phase stretched beyond 500 ns: one for each of `directions`
     (a rising step "up", a falling one "down"), no more and no less.
@@ -101,22 +123,9 @@ def settle(w, directions=("up", "down")):
     sampling phase). error_pct is |y(t0 + 100 ns) - y_end| over |step|; t_settle_ns is the last
     time from t0 to y_end's instant at which |y - y_end| exceeds 0.1 % of the step. The worse
     direction is reported."""
-    t = column(w, "time")
-    p2d, clk = column(w, "p2d"), column(w, "clk")
-    rise = crossings(t, clk, _thr(clk), True)
-    y = _diff(w, "outp", "outn")
-    ups = crossings(t, p2d, _thr(p2d), True)
-    downs = crossings(t, p2d, _thr(p2d), False)
+    t, y, phases = stretched_phases(w)
     out = {}
-    for t0 in ups:
-        t1 = min([d for d in downs if d > t0], default=None)
-        if t1 is None or t1 - t0 < 500e-9:
-            continue
-        ends = [r for r in rise if t0 < r < t1]
-        if not ends:
-            raise WaveError(f"no CLK rising edge ends the stretched phase at {t0*1e9:.1f} ns")
-        te = ends[-1] - END_GUARD
-        y0, yend = sample(t, y, t0 - PRE_GUARD), sample(t, y, te)
+    for t0, y0, yend, te in phases:
         step = yend - y0
         if abs(step) < 0.3:
             raise WaveError(f"stretched phase at {t0*1e9:.1f} ns steps only {step:.3f} V")
@@ -356,9 +365,7 @@ def main(argv=None):
     ap.add_argument("--bursts", type=int, default=1)
     ap.add_argument("--duts", default="", help="wakeup: comma-separated suffixes of several circuits; the worst is printed, and each")
     a = ap.parse_args(argv)
-    path = a.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)   # a bench's run folder
+    path = run_file(a.file)
     try:
         w = read_wrdata(path)
         figs = {"function": lambda: function_error(w, a.bursts), "settle": lambda: settle(w),
@@ -367,8 +374,7 @@ def main(argv=None):
     except WaveError as e:
         print(f"measurement failed: {e}")
         return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(figs)
     return 0
 
 

@@ -33,7 +33,7 @@ import math
 import os
 import sys
 
-from wavedata import WaveError, column, read_wrdata
+from wavedata import WaveError, column, print_figures, read_wrdata
 
 BETA = 0.6          # integrate phase's feedback factor (architecture, Settling budget)
 C_LOAD = 3.3e-12    # F a side: next stage, Ci in series, CMFB, wiring (same)
@@ -259,8 +259,7 @@ def main(argv=None):
     except WaveError as e:
         print(f"measurement failed: {e}")
         return 1
-    for k, v in figures(p).items():
-        print(f"{k} = {v:.6g}")
+    print_figures(figures(p))
     if a.model:
         with open(a.model, "w") as f:
             f.write(model_card(p))

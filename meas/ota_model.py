@@ -21,7 +21,7 @@ import sys
 
 import figures
 import ota_fit
-from wavedata import WaveError, read_wrdata
+from wavedata import WaveError, print_figures, read_wrdata
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 BENCHES = os.path.join(ROOT, "benches")
@@ -146,8 +146,7 @@ def main():
         print(f"model bench failed: {e}")
         return 1
     out.update(ota_fit.figures(p))
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(out)
     return 0
 
 

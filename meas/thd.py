@@ -21,7 +21,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wavedata import WaveError, column, crossings, read_wrdata, sample  # noqa: E402
+from wavedata import (WaveError, column, crossings, print_figures, read_wrdata,  # noqa: E402
+                      run_file, sample)
 
 HARMONICS = (2, 3, 4, 5)
 
@@ -96,17 +97,14 @@ def main(argv=None):
     ap.add_argument("--n", type=int, required=True, help="samples judged")
     ap.add_argument("--cycles", type=int, required=True, help="input periods in those samples")
     a = ap.parse_args(argv)
-    path = a.file
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)   # a bench's run folder
+    path = run_file(a.file)
     try:
         x = samples_at_edges(read_wrdata(path), a.out, a.clock, a.skip, a.n)
         figs = thd(x, a.cycles)
     except WaveError as e:
         print(f"measurement failed: {e}")
         return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(figs)
     return 0
 
 

@@ -19,7 +19,7 @@ import sys
 import ota_fit
 import thd
 from ota_model import BENCHES, RunError, _deck_text, fit_here, run_ngspice, signoff_env
-from wavedata import WaveError, read_wrdata
+from wavedata import WaveError, print_figures, read_wrdata
 
 SKIP, N, CYCLES = 3, 128, 3   # p2 falls left out, samples judged, input periods in them
 
@@ -49,8 +49,7 @@ def main():
         return 1
     out["ccmfb_ff"] = ccmfb * 1e15
     out.update(ota_fit.figures(p))
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(out)
     return 0
 
 

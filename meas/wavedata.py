@@ -6,6 +6,7 @@ per time point. Everything here raises WaveError on missing or garbled input: a 
 cannot be made is never a zero.
 """
 import math
+import os
 
 
 class WaveError(Exception):
@@ -44,6 +45,19 @@ def read_wrdata(path, first="time"):
     if any(b < a for a, b in zip(t, t[1:])):
         raise WaveError(f"{path}: {first} is not monotonic")
     return cols
+
+
+def run_file(path):
+    """A bench's file: a relative path is taken in $SIGNOFF_DIR (the run folder) when that is set."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
+def print_figures(figs):
+    """Each figure as the line 'name = number' that signoff reads."""
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
 
 
 def column(wave, name):
