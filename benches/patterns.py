@@ -206,13 +206,9 @@ def main():
           t0=200e-9, rst=True)
     build("startup", [alt[:RST_EDGE + 22]], "start-up: PD falls 1.5 us after the supplies ramp",
           t0=1.5e-6)
+    # slew's record also serves the model bench's settling runs (benches/model_settle.sp)
     build("slew", [st], "0.6 V differential steps up and down in stretched integrate phases",
           stretch=(RST_EDGE + 1, RST_EDGE + 2), rst=True)
-    # the model bench's settling runs (benches/model_settle.sp): settle's rising step alone, on
-    # the blocks (one stretched phase: the bench runs it twice at each corner)
-    build("model", [st[:RST_EDGE + 2] + [(0.0, 1)]],
-          "a 0.6 V differential step up in one stretched integrate phase",
-          stretch=(RST_EDGE + 1,), rst=True)
 
     build("overload", [overload_cycles()], f"overload: reset, {OVL_PRE} cycles under the quantiser, "
           f"{OVL_HELD} past range with DFB held low, {OVL_POST} under the quantiser again",

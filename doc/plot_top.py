@@ -1,11 +1,4 @@
-"""Datasheet plot of the whole integrator through its two bursts (bench top_tt, schematic).
-
-    python3 doc/plot_top.py RUN_DIR      RUN_DIR holds top.dat (benches/top_tt.sp, wrdata)
-
-Writes doc/top_tt.png: CLK, PD, READY and DFB; the differential input and output with the
-ideal integrator's value at the end of each integrate phase (meas/figures.py's reference); and
-the output common mode.
-"""
+import argparse
 import os
 import sys
 
@@ -19,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "meas"))
 from wavedata import column, crossings, read_wrdata, sample  # noqa: E402
 
 
-def main(run_dir):
+def main(run_dir, run):
     w = read_wrdata(os.path.join(run_dir, "top.dat"))
     t = column(w, "time")
     us = [x * 1e6 for x in t]
@@ -56,10 +49,14 @@ def main(run_dir):
     ax[2].set_ylim(-40, 40)
     ax[2].set_ylabel("CM - 0.6 V (mV)")
     ax[2].set_xlabel("time (us)")
-    fig.suptitle("Whole integrator, two bursts at tt (bench top_tt, schematic)", fontsize=9)
+    fig.suptitle(f"Whole integrator, two bursts at tt (bench top_tt, {run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "top_tt.png"), dpi=80)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run_dir", help="a top_tt run folder holding top.dat")
+    parser.add_argument("--run", required=True, help="the run that made it, for the title")
+    a = parser.parse_args()
+    main(a.run_dir, a.run)

@@ -4,13 +4,14 @@
 
 1. Runs benches/ota_fit.sp on the core (its extraction, from $SIGNOFF_NETLIST) and fits the
    model's parameters from it (meas/ota_fit.py), writing the model card.
-2. Runs benches/model_settle.sp (one stretched integrate phase, the 0.6 V rising step) twice:
+2. Runs benches/model_settle.sp (two stretched integrate phases, the 0.6 V steps up and down) twice:
    with the core's transistors, and with blocks.inc's core replaced by core_va
    (model/core_va.spice: the model with that card beside the CMFB's schematic and the vbcm
    replica), the same bias, switches, clock generator, next stage and stimulus otherwise.
-3. Prints t_settle_ns (transistors) and t_settle_model_ns (to 0.1 % of the step, as the settle
-   bench defines it), settle_dev_pct = |model - transistors| over transistors in %, each run's
-   error 100 ns into the phase and its step, and every fitted parameter.
+3. Prints each step's time to 0.1 % of the step (as the settle bench defines it) for the
+   transistors and for the model, each step's deviation |model - transistors| over transistors in
+   %, settle_dev_pct as the worse of the two, each run's error 100 ns into the phase and its
+   steps, and every fitted parameter.
 Each deck runs in its own folder under $SIGNOFF_DIR; nothing is kept between runs. Exits
 non-zero, printing why, when a simulation fails or a figure cannot be made.
 """
@@ -89,6 +90,12 @@ def deviation_pct(t_tr, t_mo):
     return 100 * abs(t_mo - t_tr) / t_tr
 
 
+def step_deviations(tr, mo, directions=("up", "down")):
+    """Each step's settling-time deviation of the model (mo) from the transistors (tr), both
+    figures of meas/figures.py's settle, in %: {direction: deviation}."""
+    return {d: deviation_pct(tr[f"t_settle_{d}_ns"], mo[f"t_settle_{d}_ns"]) for d in directions}
+
+
 def fit_here(top, corner, head, bench):
     """Run benches/ota_fit.sp through the core in top/fit and fit the model there: the fitted
     parameters and the path of the model card written to top/ota_fit.model."""
@@ -114,7 +121,7 @@ def signoff_env(bench):
 
 def settle_run(folder, deck_text):
     run_ngspice(folder, "settle.sp", deck_text)
-    return figures.settle(read_wrdata(os.path.join(folder, "settle.dat")), ("up",))
+    return figures.settle(read_wrdata(os.path.join(folder, "settle.dat")))
 
 
 def main():
@@ -137,11 +144,14 @@ def main():
                                                  ("model", "core_va.spice"))]
         mo = settle_run(mdir, _deck_text(deck, f"model_settle (model) at {corner}",
                                          head + keep + [card], {"blocks.inc": blocks}))
-        t_tr, t_mo = tr["t_settle_ns"], mo["t_settle_ns"]
-        out = {"t_settle_ns": t_tr, "t_settle_model_ns": t_mo,
-               "settle_dev_pct": deviation_pct(t_tr, t_mo),
-               "error_pct": tr["error_pct"], "error_model_pct": mo["error_pct"],
-               "step_v": tr["step_up_v"], "step_model_v": mo["step_up_v"]}
+        dev = step_deviations(tr, mo)
+        out = {"settle_dev_pct": max(dev.values()),
+               "error_pct": tr["error_pct"], "error_model_pct": mo["error_pct"]}
+        for d in ("up", "down"):
+            out.update({f"t_settle_{d}_ns": tr[f"t_settle_{d}_ns"],
+                        f"t_settle_model_{d}_ns": mo[f"t_settle_{d}_ns"],
+                        f"settle_dev_{d}_pct": dev[d],
+                        f"step_{d}_v": tr[f"step_{d}_v"], f"step_model_{d}_v": mo[f"step_{d}_v"]})
     except (RunError, WaveError) as e:
         print(f"model bench failed: {e}")
         return 1

@@ -1,5 +1,5 @@
-"""Tests of meas/ota_model.py (the model bench's command) and of the one-step settling figure it
-takes from meas/figures.py: deck preparation, the deviation, error detection."""
+"""Tests of meas/ota_model.py (the model bench's command) and of the two-step settling figures it
+takes from meas/figures.py: deck preparation, the deviations, error detection."""
 import os
 
 import pytest
@@ -88,46 +88,65 @@ def test_run_outside_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().out
 
 
-def one_step_wave(path, tau, up=True, second=False):
-    """The model bench's record: p2d rises at 200 ns for 1 us; the step is 0.6 V (up or down)
-    with time constant tau from there; the CLK edge that ends the phase at 1190 ns. second adds
-    a second stretched phase stepping back."""
+def two_step_wave(path, tau_up, tau_down, steps=("up", "down")):
+    """The model bench's record: a 0.6 V step in each stretched integrate phase (p2d high for
+    1 us from 200 ns, and from 1400 ns), settling with tau_up and tau_down; the CLK edges that end
+    the phases at 1190 and 2390 ns. steps names the stretched phases' directions in order."""
     import math
-    ts = times(2800e-9 if second else 1500e-9, 0.5e-9)
-    sgn = 1 if up else -1
-    rises, falls = [200e-9], [1200e-9]
-    if second:
-        rises.append(1400e-9)
-        falls.append(2400e-9)
+    ts = times(2800e-9, 0.5e-9)
+    starts = [200e-9, 1400e-9][:len(steps)]
+    y0 = -0.3 if steps[0] == "up" else 0.3
 
     def y(t):
-        v = -0.3 * sgn
-        if t > 200e-9:
-            v = -0.3 * sgn + 0.6 * sgn * (1 - math.exp(-(t - 200e-9) / tau))
-        if second and t > 1400e-9:
-            v = 0.3 * sgn - 0.6 * sgn * (1 - math.exp(-(t - 1400e-9) / tau))
+        v = y0
+        for start, d in zip(starts, steps):
+            if t > start:
+                sgn, tau = (1, tau_up) if d == "up" else (-1, tau_down)
+                v = -0.3 * sgn + 0.6 * sgn * (1 - math.exp(-(t - start) / tau))
         return v
 
-    rows = [[t, logic(t, rises, falls), logic(t, [190e-9, 1190e-9, 2390e-9], [150e-9, 1250e-9]),
+    rows = [[t, logic(t, starts, [s + 1000e-9 for s in starts]),
+             logic(t, [190e-9, 1190e-9, 2390e-9], [150e-9, 1250e-9]),
              0.6 + y(t) / 2, 0.6 - y(t) / 2] for t in ts]
     write(path, ["time", "p2d", "clk", "outp", "outn"], rows)
 
 
-def test_one_rising_step_known_tau(tmp_path):
+@pytest.mark.parametrize("tau_up,tau_down", [(8e-9, 5e-9), (5e-9, 8e-9)])
+def test_both_steps_known_tau(tmp_path, tau_up, tau_down):
     import math
     p = tmp_path / "s.dat"
-    one_step_wave(p, 8e-9)
-    f = figures.settle(read_wrdata(p), ("up",))
-    assert f["t_settle_ns"] == pytest.approx(8 * math.log(1000), rel=0.03)
-    assert f["t_settle_up_ns"] == f["t_settle_ns"]
+    two_step_wave(p, tau_up, tau_down)
+    f = figures.settle(read_wrdata(p))
+    assert f["t_settle_up_ns"] == pytest.approx(tau_up * 1e9 * math.log(1000), rel=0.03)
+    assert f["t_settle_down_ns"] == pytest.approx(tau_down * 1e9 * math.log(1000), rel=0.03)
     assert f["step_up_v"] == pytest.approx(0.6, rel=1e-3)
+    assert f["step_down_v"] == pytest.approx(-0.6, rel=1e-3)
 
 
-@pytest.mark.parametrize("up,second", [(False, False), (True, True)])
-def test_one_rising_step_refuses_others(tmp_path, up, second):
-    # a falling step alone, or a rising step followed by a second stretched phase, is not the
-    # model bench's record
+@pytest.mark.parametrize("worse", ["up", "down"])
+def test_step_deviations_each_step_on_its_own(worse):
+    # the model is 4 % off on one step and 12 % off on the other, in either order; the times
+    # of the other step must not be mixed in (the worse transistor time is 50 ns either way)
+    tr = {"t_settle_up_ns": 50.0, "t_settle_down_ns": 40.0}
+    other = "down" if worse == "up" else "up"
+    mo = {f"t_settle_{worse}_ns": tr[f"t_settle_{worse}_ns"] * 1.12,
+          f"t_settle_{other}_ns": tr[f"t_settle_{other}_ns"] * 0.96}
+    dev = ota_model.step_deviations(tr, mo)
+    assert dev[worse] == pytest.approx(12.0)
+    assert dev[other] == pytest.approx(4.0)
+    assert max(dev.values()) == pytest.approx(12.0)
+
+
+def test_step_deviations_need_both_steps():
+    with pytest.raises(KeyError):
+        ota_model.step_deviations({"t_settle_up_ns": 50.0}, {"t_settle_up_ns": 51.0,
+                                                             "t_settle_down_ns": 40.0})
+
+
+@pytest.mark.parametrize("steps", [("up",), ("down",), ("up", "up")])
+def test_record_without_both_steps_fails(tmp_path, steps):
+    # one step alone, or two the same way, is not the model bench's record
     p = tmp_path / "s.dat"
-    one_step_wave(p, 8e-9, up=up, second=second)
-    with pytest.raises(WaveError, match="need one up"):
-        figures.settle(read_wrdata(p), ("up",))
+    two_step_wave(p, 8e-9, 8e-9, steps)
+    with pytest.raises(WaveError):
+        figures.settle(read_wrdata(p))
