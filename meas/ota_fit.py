@@ -15,14 +15,11 @@ no answer. Definitions (i_p, i_n: current out of the core's outputs; vid, vod di
   a0_db, vsw_v, nsw  the DC gain A = gm_d/g_d against vod (-0.5..+0.5 V), gm_d and g_d the
            partial derivatives of i_p - i_n in vid and -vod, fitted as a0 / (1 + |vod/vsw|^nsw)
            (least squares in dB; gain_rms_db the residual)
-  fnd_mhz  the one pole that gives the transistors' transconductance where the integrate phase's
-           loop settles: a two-pole fit 1/(1 + c1 jf - c2 f^2) of gm(f)/gm up to 3 f_c (least
-           squares on 1/gm(f)), read on the negative real axis at -f_c, where a well-damped
-           loop's slowest closed-loop pole lies, f_c = BETA gm / (2 pi C_LOAD) (the settling
-           budget's feedback factor and load): 1/(1 - f_c/fnd) = 1/(1 - c1 f_c + c2 f_c^2), so
-           fnd = 1/(c1 - c2 f_c). (Matching the phase at f_c alone set the pole 13 % lower and
-           the settling time 10 % short: doc/failures.md, entries 30-31.) fit_dev_pct: the
-           two-pole fit's largest residual over that band
+  tnd_ns, tnd2_ns  the transistors' transconductance up to 3 f_c, f_c = BETA gm / (2 pi
+           C_LOAD) (the settling budget's feedback factor and load): a two-pole fit
+           1/(1 + c1 jf - c2 f^2) of gm(f)/gm (least squares on 1/gm(f)), carried by the model
+           as tnd = c1/(2 pi) and tnd2 = sqrt(c2)/(2 pi), real or complex poles alike.
+           fit_dev_pct: the fit's largest residual over that band
   cout_ff  each output's own capacitance: the core's (AC vod; c_core_ff) less that of the CMFB's
            schematic held alike (its Cc, Cr and switches, which the model bench keeps beside the
            model), at F_CAP; cin_ff: each input's, from the input admittance (AC vid) at F_CAP
@@ -99,11 +96,11 @@ def fit_gm(acs):
     return sum(vals) / len(vals)
 
 
-def fit_fnd(acs, gm):
-    """(fnd, f_c, worst residual): the one pole matching the two-pole fit of gm(f) at -f_c, mean
-    over the end levels (see the module's text)."""
+def fit_poles(acs, gm):
+    """((tnd, tnd2), f_c, worst residual): the two-pole fit of gm(f) as the model's time
+    constants, mean over the end levels (see the module's text)."""
     fc = BETA * gm / (2 * math.pi * C_LOAD)
-    poles, resid = [], 0.0
+    c1s, c2s, resid = [], [], 0.0
     for f, g, _ in acs:
         pts = [(x, g[0].real / y) for x, y in zip(f, g) if x <= FIT_SPAN * fc]
         if len(pts) < 10 or f[-1] < FIT_SPAN * fc:
@@ -111,11 +108,22 @@ def fit_fnd(acs, gm):
         # 1/G = 1 + c1 (jf) + c2 (jf)^2: Im(1/G) = c1 f, 1 - Re(1/G) = c2 f^2 (least squares)
         c1 = sum(r.imag * x for x, r in pts) / sum(x * x for x, _ in pts)
         c2 = sum((1 - r.real) * x * x for x, r in pts) / sum(x ** 4 for x, _ in pts)
-        if c1 <= 0 or c1 - c2 * fc <= 0:
-            raise WaveError(f"gm(f) fits 1 + {c1:.3g} jf - {c2:.3g} f^2: no lagging pole")
-        poles.append(1 / (c1 - c2 * fc))
+        if c1 <= 0 or c2 <= 0:
+            raise WaveError(f"gm(f) fits 1 + {c1:.3g} jf - {c2:.3g} f^2: no lagging poles")
+        c1s.append(c1)
+        c2s.append(c2)
         resid = max(resid, max(abs(1 / complex(1 - c2 * x * x, c1 * x) - 1 / r) for x, r in pts))
-    return sum(poles) / len(poles), fc, resid
+    c1, c2 = sum(c1s) / len(c1s), sum(c2s) / len(c2s)
+    return (c1 / (2 * math.pi), math.sqrt(c2) / (2 * math.pi)), fc, resid
+
+
+def real_poles(tnd, tnd2):
+    """The two poles (Hz) of 1 + tnd s + tnd2^2 s^2, lower first, or None if they are complex."""
+    disc = tnd * tnd - 4 * tnd2 * tnd2
+    if disc < 0:
+        return None
+    root = math.sqrt(disc)
+    return (1 / (math.pi * (tnd + root)), 1 / (math.pi * (tnd - root)) if tnd > root else math.inf)
 
 
 def fit_cap(f, y, sign=1.0):
@@ -208,7 +216,7 @@ def fit(folder):
 
     acs = [ac_transconductance(rd(f"ac_in_{s}.dat", "frequency")) for s in "pn"]
     gm = fit_gm(acs)
-    fnd, fc, fit_dev = fit_fnd(acs, gm)
+    (tnd, tnd2), fc, fit_dev = fit_poles(acs, gm)
     ipeak, knee, law_rms, imax = fit_law(law_points(rd("slew_p.dat", "v-sweep"),
                                                     rd("slew_n.dat", "v-sweep")), gm)
     a0, vsw, nsw, g_rms = fit_gain(gain_points(rd("rout_m.dat", "v-sweep"),
@@ -224,7 +232,7 @@ def fit(folder):
         raise WaveError(f"the core's outputs carry {ccore*1e15:.1f} fF, no more than its CMFB's")
     cin = sum(fit_cap(f, y) for f, _, y in acs) / len(acs)
     return {"gm": gm, "ipeak": ipeak, "knee": knee, "a0": a0, "vsw": vsw, "nsw": nsw,
-            "fnd": fnd, "cout": cout, "cin": cin, "c_core": ccore,
+            "tnd": tnd, "tnd2": tnd2, "cout": cout, "cin": cin, "c_core": ccore,
             "i_max": imax, "law_rms": law_rms, "gain_rms": g_rms, "fc": fc, "fit_dev": fit_dev}
 
 
@@ -232,13 +240,14 @@ def figures(p):
     """The printed figures, in the units their names say."""
     return {"gm_ms": p["gm"] * 1e3, "ipeak_ua": p["ipeak"] * 1e6, "knee": p["knee"],
             "a0_db": 20 * math.log10(p["a0"]), "vsw_v": p["vsw"], "nsw": p["nsw"],
-            "fnd_mhz": p["fnd"] / 1e6, "cout_ff": p["cout"] * 1e15, "cin_ff": p["cin"] * 1e15,
+            "tnd_ns": p["tnd"] * 1e9, "tnd2_ns": p["tnd2"] * 1e9,
+            "cout_ff": p["cout"] * 1e15, "cin_ff": p["cin"] * 1e15,
             "c_core_ff": p["c_core"] * 1e15, "fit_dev_pct": 100 * p["fit_dev"],
             "i_max_ua": p["i_max"] * 1e6, "law_rms_ua": p["law_rms"] * 1e6,
             "gain_rms_db": p["gain_rms"], "fc_mhz": p["fc"] / 1e6}
 
 
-MODEL_PARAMS = ("gm", "ipeak", "knee", "a0", "vsw", "nsw", "fnd", "cout", "cin")
+MODEL_PARAMS = ("gm", "ipeak", "knee", "a0", "vsw", "nsw", "tnd", "tnd2", "cout", "cin")
 
 
 def model_card(p, name="ota_fit"):

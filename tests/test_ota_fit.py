@@ -62,10 +62,6 @@ def write_fit_dir(d, k=KNOWN, icm=3e-6, p3_level=None, p3=400e6, swap_sign=False
     write(os.path.join(d, "ac_out.dat"), ["frequency", "yr", "yi", "y2r", "y2i"], rows)
 
 
-def expected_fnd(k):
-    fc = ota_fit.BETA * k["gm"] / (2 * math.pi * ota_fit.C_LOAD)
-    c1, c2 = 1 / k["p1"] + 1 / k["p2"], 1 / (k["p1"] * k["p2"])
-    return 1 / (c1 - c2 * fc)
 
 
 def test_known_parameters_are_recovered(tmp_path):
@@ -78,24 +74,22 @@ def test_known_parameters_are_recovered(tmp_path):
     assert p["a0"] == pytest.approx(k["a0"], rel=1e-3)
     assert p["vsw"] == pytest.approx(k["vsw"], rel=1e-2)
     assert p["nsw"] == pytest.approx(k["nsw"], abs=0.051)
-    assert p["fnd"] == pytest.approx(expected_fnd(k), rel=1e-3)
+    assert ota_fit.real_poles(p["tnd"], p["tnd2"]) == pytest.approx((k["p1"], k["p2"]), rel=1e-3)
     assert p["cout"] == pytest.approx(k["c_own"], rel=1e-3)
     assert p["c_core"] == pytest.approx(k["c_own"] + k["c_cmfb"], rel=1e-3)
     assert p["cin"] == pytest.approx(k["cin"], rel=1e-3)
     assert p["fit_dev"] < 1e-5
 
 
-def test_pole_lies_between_the_two_poles_and_moves_with_them(tmp_path):
-    # the one pole sits under the lower real pole; halving both poles takes it to a little over
-    # half (the f_c term), as the formula says (a slip of 2 pi between f and omega would not)
-    write_fit_dir(tmp_path)
-    f1 = ota_fit.fit(tmp_path)["fnd"]
-    assert KNOWN["p1"] * 0.5 < f1 < KNOWN["p1"]
+def test_poles_move_with_the_transistors(tmp_path):
+    # halving both poles halves both fitted ones (a slip of 2 pi between f and omega, or the
+    # two poles swapped, would not)
     k2 = dict(KNOWN, p1=KNOWN["p1"] / 2, p2=KNOWN["p2"] / 2)
     write_fit_dir(tmp_path, k2)
-    f2 = ota_fit.fit(tmp_path)["fnd"]
-    assert f2 == pytest.approx(expected_fnd(k2), rel=1e-3)
-    assert 0.5 < f2 / f1 < 0.6
+    p = ota_fit.fit(tmp_path)
+    assert p["tnd"] == pytest.approx((1 / k2["p1"] + 1 / k2["p2"]) / (2 * math.pi), rel=1e-3)
+    assert p["tnd2"] == pytest.approx(1 / (2 * math.pi * math.sqrt(k2["p1"] * k2["p2"])), rel=1e-3)
+    assert ota_fit.real_poles(p["tnd"], p["tnd2"]) == pytest.approx((k2["p1"], k2["p2"]), rel=1e-3)
 
 
 @pytest.mark.parametrize("level", ["p", "n"])
@@ -108,8 +102,8 @@ def test_worst_fit_deviation_whichever_level_has_it(tmp_path, level):
     write_fit_dir(tmp_path, p3_level="n" if level == "p" else "p")
     q = ota_fit.fit(tmp_path)
     assert q["fit_dev"] == pytest.approx(p["fit_dev"], rel=1e-6)
-    assert q["fnd"] == pytest.approx(p["fnd"], rel=1e-6)
-    assert p["fnd"] < expected_fnd(KNOWN)
+    assert q["tnd"] == pytest.approx(p["tnd"], rel=1e-6)
+    assert q["tnd2"] == pytest.approx(p["tnd2"], rel=1e-6)
 
 
 def test_law_is_the_model_s(tmp_path):
@@ -205,9 +199,20 @@ def test_capacitance_that_is_not_one_fails(tmp_path):
         ota_fit.fit(tmp_path)
 
 
+def test_complex_poles_are_carried():
+    # a resonance at 80 MHz with Q = 2: no real poles, and the fit still gives its terms
+    f = [1e5 * 10 ** (n / 20) for n in range(87)]
+    g = [1e-3 / (1 + 1j * x / (2 * 80e6) - (x / 80e6) ** 2) for x in f]
+    (tnd, tnd2), _, resid = ota_fit.fit_poles([(f, g, g)], 1e-3)
+    assert tnd == pytest.approx(1 / (2 * math.pi * 2 * 80e6), rel=1e-3)
+    assert tnd2 == pytest.approx(1 / (2 * math.pi * 80e6), rel=1e-3)
+    assert ota_fit.real_poles(tnd, tnd2) is None
+    assert resid < 1e-5
+
+
 def test_phase_of_a_lead_fails():
     f = [1e5 * 10 ** (n / 20) for n in range(87)]
     g = [1e-3 * (1 + 1j * x / 50e6) for x in f]            # a zero, no pole
-    with pytest.raises(WaveError, match="no lagging pole"):
-        ota_fit.fit_fnd([(f, g, g)], 1e-3)
+    with pytest.raises(WaveError, match="no lagging poles"):
+        ota_fit.fit_poles([(f, g, g)], 1e-3)
     assert cmath.phase(g[-1]) > 0
