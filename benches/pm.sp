@@ -1,42 +1,39 @@
-pm: loop gain of the differential loop in the integrator's feedback, both phases (rows pm, pm_p1; R8, R9, R11)
+pm: loop gain of the differential loop in the integrator's feedback, both phases (rows pm, pm_p1; R8, R9, R11, R37)
 * Three cores (OTA + CMFB + vbcm replica, through their ports only, so that the deck runs the drawn
 * core's extraction as it runs the schematic), each on its own bias (IBIAS from a transistor
 * source): one bias a core as in the integrator, since each core's replica takes its bias's whole
 * ibcm. Each CMFB is held with c1 high (Cr off the outputs, the lighter load), its vcmfb pin
 * joined to vcmg as in the integrator (Cc on the outputs and on the CM devices' gates), and the DC
-* model of the refresh (tb_cmdc, bench) sets that node's DC from the outputs and the core's vbcm:
-*  A (p2, integrate): Ci = 2 pF from each output to the opposite input node, Cs = 1 pF from that
-*    node to AC ground (its plate at a reference), Cp = 0.33 pF input parasitic (switches, wiring,
-*    pair): beta = 2/3.33 = 0.6; {cload} on each output.
-*  B (p1, sampling) and D (p1, real load): the sampling phase as the integrator has it, c1 high
-*    (clkgen: c1 follows phase 1, so Cr is away being refreshed and only Cc senses the outputs);
-*    B with {cload} a side, D without (the row pm_p1). The feedback network and the load are the
-*    blocks' own instances in their p1 state (tb_p1), not estimates:
-*    scnet (p1, p1d high; p2, p2d, rst low): Ci = 2 x cap_cmim from each output to the opposite
-*      summing node; Ci's bottom plate on the output (Cw_bp_op, 200 fF); the sampling-phase load
-*      (scnet_p1load: 1.5 pF through its PMOS to VCMI); the open reset ties' drains on the outputs
-*      (scnet_sw_tout) and on the summing nodes (scnet_sw_tin), the open charge-transfer switches'
-*      drains on the summing nodes (scnet_sw_ota), summing-node wiring (Cw_vinp/n, 5 fF). Cs is off
-*      the summing node in p1 (its top plate at VCMI).
-*    cmfb (c1 high): Cc = 0.118 pF from each output to vcmfb, its bottom-plate estimate (Cw_bpp,
-*      12 fF), the open c2 TGs' drains on the outputs.
-*    ota: its own output drains and output wiring (Cw_outp, 5 fF).
-*    Cw_op/Cw_on (tb_p1): the output wiring between core, scnet and the pins, 15 fF a side, the
-*      estimate of ip/integrator.spice (Cw_outp/Cw_outn there).
-*    tb_next (bench): the next stage, which samples in p2: in p1 its TG is open, its near plate
-*      reset to 0.6 V, so only the TG's drains hang on the output.
-*    The input pair's gates load the summing nodes through the series test sources.
-*    At DC the summing nodes are held by tb_dctie (1 Gohm, as in tb_loop).
-*    Without the sampling-phase load (a probe deck at tt, 85 C): 0.40 pF a side in all, Ci in
-*    series with the summing node included, and a feedback factor of 0.99 before the pair's gates
-*    (~20 fF of switch drains and wiring on the summing node): 13-34 deg of margin there.
-* DC: each input node is tied through 1 Gohm (bench) to 0.75 V -+ vod/2: differential DC
-* feedback only, the input CM held at 0.75 V (as the switches hold it); open at AC above ~1 kHz.
+* model of the refresh (tb_cmdc, bench) sets that node's DC from the outputs and the core's vbcm.
+* The feedback networks are scnet's own instances, held in one phase by static levels:
+*  A (p2, integrate; tb_p2): p2, p2d high; p1, p1d, rst low. Ci = 2 x cap_cmim from each output to
+*    the opposite summing node, Cs's top plate on the summing node through the closed p2 switch,
+*    its plate on a reference through the closed p2d switch (the DFB latch holds), the open
+*    sampling, reset and sampling-phase-load switches' drains, Ci's bottom plate on the output,
+*    the floating sampling-phase-load plate in series with its 1.5 pF; {cload} on each output
+*    stands for the next stage, which samples in p2.
+*  B (p1, sampling) with {cload} a side and D (p1) at the real load (the row pm_p1; tb_p1):
+*    p1, p1d high; p2, p2d, rst low. Ci to the opposite summing node with its bottom plate on the
+*    output, the sampling-phase load (1.5 pF through its PMOS to VCMI), the open switches' drains;
+*    Cs is off the summing node (its top plate at VCMI). tb_next: the next stage, whose TG is
+*    open in p1 with its near plate reset, so only the TG's drains hang on the output.
+*    Without the sampling-phase load (a probe deck at tt, 85 C): 0.40 pF a side in all, a
+*    feedback factor of 0.99, and 13-34 deg of margin.
+*  Each network adds Cw_op/Cw_on, the output wiring between core, scnet and the pins (15 fF a
+*  side, the estimate of ip/integrator.spice). The input pair's gates load the summing nodes
+*  through the series test sources.
+* DC: each summing node is tied through 10 Mohm (tb_dctie) to 0.75 V -+ vod/2: differential DC
+* feedback only, the input CM held at VCMI as the reset ties leave it; open at AC above ~5 kHz.
+* Through 1 Gohm the switches' leakage (the closed p2 switch's gate current, the open switches'
+* junctions) moved the summing nodes by -50 to +100 mV at ff_hot.
+* In p2 the DFB latch holds, so the operating point picks its state, not the DFB pin; the two
+* states are mirror images. A latch left between them would draw VDDD current: the deck stops
+* when case A's scnet draws more than 1 uA from VDDD (i_vddd_p2_ua).
 * Loop broken at the OTA inputs (gates: ~30 fF against the network's ~3 pF) by a series source:
 * T = -(v(fp) - v(fn)) / (v(inp) - v(inn)). PM = 180 + phase(T) where |T| = 1.
 * Printed: pm_deg (worst of A and B), pm_p2_deg, pm_p1_deg, ugf_p1_mhz, ugf_p2_mhz,
-* pm_p1_real_deg and ugf_p1_real_mhz (D), vcm_out (output CM at the operating point, V).
-* Written: pm_loop.dat, |T| (dB) and phase (deg) of A, B and D against frequency.
+* pm_p1_real_deg and ugf_p1_real_mhz (D), vcm_out (output CM of case A at the operating point, V),
+* i_vddd_p2_ua. Written: pm_loop.dat, |T| (dB) and phase (deg) of A, B and D against frequency.
 .param cload=2p
 .include cmdc.inc
 .include front.inc
@@ -50,23 +47,12 @@ Vc1b  c1b 0 0
 Vc2   c2 0 0
 Vc2b  c2b 0 {vdd}
 Vrst  rst 0 0
-.subckt tb_loop op on fp fn vref vss
-Bdn   xdn vss V = 0.75 + (v(op) - v(on))/2
-Rdn   xdn fn 1G
-Bdp   xdp vss V = 0.75 - (v(op) - v(on))/2
-Rdp   xdp fp 1G
-Cip   op fn 2p
-Cin   on fp 2p
-Cpp   fp vss 0.33p
-Cpn   fn vss 0.33p
-.ends tb_loop
-* tb_dctie: the DC part of tb_loop alone (differential DC feedback through 1 Gohm, input CM at
-* 0.75 V), for cases B and D, whose Ci and input parasitics are scnet's own.
+* tb_dctie: differential DC feedback onto the summing nodes, their CM at VCMI
 .subckt tb_dctie op on fp fn vss
 Bdn   xdn vss V = 0.75 + (v(op) - v(on))/2
-Rdn   xdn fn 1G
+Rdn   xdn fn 10Meg
 Bdp   xdp vss V = 0.75 - (v(op) - v(on))/2
-Rdp   xdp fp 1G
+Rdp   xdp fp 10Meg
 .ends tb_dctie
 * tb_p1: around one core, the integrator's sampling-phase network and load (above);
 * scnet's summing nodes vinp/vinn are fp/fn (network side of the test sources), INP/INN at 0.6 V
@@ -81,15 +67,23 @@ Cw_on outn vss 15f
 Xnp   outp p2 p2b p1 p1b vdda vss tb_next
 Xnn   outn p2 p2b p1 p1b vdda vss tb_next
 .ends tb_p1
-* ---- A: p2 ----
+* tb_p2: around one core, the integrate-phase network (above); summing nodes vinp/vinn are fp/fn
+.subckt tb_p2 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst dfb vdda vddd vss
+Xt    outp outn fp fn vss tb_dctie
+Xs    vin vin fp fn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db rst
++     vdda vddd vss scnet
+Xr    vcmi vcmo vrefp vrefn vss tb_refs
+Vin   vin vss 0.6
+Cw_op outp vss 15f
+Cw_on outn vss 15f
+.ends tb_p2
+* ---- A: p2, the integrator's own feedback ----
 XibA  ibiasa vsib tb_ibias
 XbA   ibiasa pd vbna vbcna vbcpa ibcma vdda 0 bias
 XA    inpa inna outpa outna vcmo ibcma vbna vbcna vbcpa pd c1 c1b c2 c2b rst vcmfba vcmfba vdda 0
 +     core
 XdA   outpa outna vcmfba vcmo ibcma tb_cmdc
-XlA   outpa outna fpa fna vcmo 0 tb_loop
-Csp   fpa 0 1p
-Csn   fna 0 1p
+XpA   outpa outna fpa fna p1i p1bi p1di p1dbi p2i p2bi p2di p2dbi rst dfb vdda vdddi 0 tb_p2
 ClpA  outpa 0 {cload}
 ClnA  outna 0 {cload}
 VtpA  inpa fpa dc 0 ac 0.5
@@ -123,11 +117,29 @@ Vp2   p2   0 0
 Vp2b  p2b  0 {vddd}
 Vp2d  p2d  0 0
 Vp2db p2db 0 {vddd}
+* the integrate phase's static levels (VDDD) for case A: p2, p2d high; p1, p1d low; DFB low
+Vp1i   p1i   0 0
+Vp1bi  p1bi  0 {vddd}
+Vp1di  p1di  0 0
+Vp1dbi p1dbi 0 {vddd}
+Vp2i   p2i   0 {vddd}
+Vp2bi  p2bi  0 0
+Vp2di  p2di  0 {vddd}
+Vp2dbi p2dbi 0 0
+Vdfb   dfb   0 0
+* case A's scnet on its own VDDD, for the latch's current
+Vdddi  vdddi 0 {vddd}
 .control
 set num_threads=1
 op
 let vcm_out = (v(outpa) + v(outna))/2
 print vcm_out
+let i_vddd_p2_ua = -i(vdddi)*1e6
+print i_vddd_p2_ua
+if i_vddd_p2_ua > 1
+  echo "pm: case A's DFB latch is between states at the operating point"
+  quit 1
+end
 ac dec 40 1k 20G
 let ta = -(v(fpa) - v(fna))/(v(inpa) - v(inna))
 let tb = -(v(fpb) - v(fnb))/(v(inpb) - v(innb))
