@@ -83,15 +83,15 @@ class Stim:
         self.vin = Wave(0.0)
         self.ns2, self.ns1 = Wave(LO), Wave(LO)      # next stage: samples in p2, dumps in p1
 
-    def burst(self, t_pd, cycles, stretch=()):
+    def burst(self, t_pd, cycles, stretch=(), p2_long=1e-6):
         """PD falls at t_pd; cycles is a list of (vin, dfb) from rising edge 0 on; a cycle whose
-        index is in stretch has a 1 us p2. With the deck's quantiser, dfb is None for a cycle whose
+        index is in stretch has a p2 of p2_long. With the deck's quantiser, dfb is None for a cycle whose
         DFB the quantiser sets, 0 for one it is held low. Returns the time of the last rising
         edge + p1."""
         self.pd.set(t_pd, LO)
         t = t_pd + FIRST
         for k, (vin, dfb) in enumerate(cycles):
-            p2 = 1e-6 if k in stretch else T / 2
+            p2 = p2_long if k in stretch else T / 2
             self.clk.set(t, HI)
             if self.rst and k == RST_EDGE:
                 self.rst.set(t + 0.3e-9, LO)         # as the sequencer's flop does
@@ -172,13 +172,14 @@ def overload_cycles():
     return ([(0.0, None)] * (RST_EDGE + OVL_PRE) + [(0.3, 0)] * OVL_HELD + [(0.0, None)] * OVL_POST)
 
 
-def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=(), rst=False, quantiser=False):
+def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=(), rst=False, quantiser=False,
+          p2_long=1e-6):
     s = Stim(rst, quantiser)
     t = t0
     for cycles in bursts:
         # the input of each cycle is set in the p2 before it; the first one at PD falling
         s.vin.set(t - 50e-9, cycles[0][0])
-        t = s.burst(t, shifted(cycles), stretch) + gap
+        t = s.burst(t, shifted(cycles), stretch, p2_long) + gap
     with open(os.path.join(HERE, "stim", f"{name}.inc"), "w") as f:
         f.write(s.text(title))
         f.write(f"* PD rises last at {s.pd.pts[-1][0]*1e9:.0f} ns; record ends: {t*1e9:.0f} ns\n")
@@ -197,6 +198,11 @@ def main():
     st = [(0.0, 0)] * RST_EDGE + [(0.0, 1), (0.6, 0), (-0.6, 1), (0.6, 1), (0.0, 1)]
     build("settle", [st], "0.6 V differential steps up and down in stretched integrate phases",
           stretch=(RST_EDGE + 1, RST_EDGE + 2))
+    # step: 20 mV output steps up and back (the deck sets the references equal, so DFB adds
+    # nothing) in two integrate phases stretched to 0.6 us
+    sm = [(0.0, 0)] * RST_EDGE + [(0.0, 0), (0.04, 0), (-0.04, 0), (0.0, 0)]
+    build("step", [sm], "20 mV differential steps up and back in stretched integrate phases",
+          stretch=(RST_EDGE + 1, RST_EDGE + 2), p2_long=0.6e-6, gap=0.2e-6)
     # wakeup and active: alternating steps of +-0.15 V from the first integrate phase on
     alt = [(-0.3, 0) if k % 2 == 0 else (0.3, 1) for k in range(RST_EDGE + 20)]
     build("wakeup", [alt], "wake-up from a long power-down, alternating input", t0=300e-9)

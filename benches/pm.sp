@@ -24,8 +24,7 @@ pm: loop gain of the differential loop in the integrator's feedback, both phases
 *  through the series test sources.
 * DC: each summing node is tied through 10 Mohm (tb_dctie) to 0.75 V -+ vod/2: differential DC
 * feedback only, the input CM held at VCMI as the reset ties leave it; open at AC above ~5 kHz.
-* Through 1 Gohm the switches' leakage (the closed p2 switch's gate current, the open switches'
-* junctions) moved the summing nodes by -50 to +100 mV at ff_hot.
+* Through 1 Gohm the switches' leakage moved the summing nodes by -50 to +100 mV at ff_hot.
 * In p2 the DFB latch holds, so the operating point picks its state, not the DFB pin; the two
 * states are mirror images. A latch left between them would draw VDDD current: the deck stops
 * when case A's scnet draws more than 1 uA from VDDD (i_vddd_p2_ua).

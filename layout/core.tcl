@@ -21,7 +21,8 @@
 # drains on Metal2 under it, its gates on the generator's strap above it; every terminal drops
 # on Metal3 into the channel under its row, where each net has one Metal4 track; a net that
 # appears in more than one channel, or is a port, joins its tracks with a Metal3 line at the
-# block's left or right edge, where the port is labelled.
+# block's left or right edge, where the port is labelled. The NCA gate nets join theirs on a
+# Metal5 spine beside the axis instead.
 
 set um 0.005   ;# Magic's internal unit here, in um
 set ::tp 0.7   ;# pitch of the Metal4 tracks and the Metal3 edge lines (0.3 wide, 0.4 apart)
@@ -173,10 +174,14 @@ set ::ports {inp inn outp outn vcmo ibcm vbn vbcn vbcp pd c1 c1b c2 c2b rst vcmf
 array set ::edge {
     inp L outp L vbcp L vbn L pd L c1 L c1b L vcmo L vdda L rst L
     inn R outn R vbcn R ibcm R c2 R c2b R vss R
-    gp_p L gn_p L yp_p L da_p L dc_p L do_p L dna_p L yn_p L dno_p L arp L brp L
-    gp_n R gn_n R yp_n R da_n R dc_n R do_n R dna_n R yn_n R dno_n R arn R brn R
+    yp_p L da_p L dc_p L do_p L dna_p L yn_p L dno_p L arp L brp L
+    yp_n R da_n R dc_n R do_n R dna_n R yn_n R dno_n R arn R brn R
     tail B tailc B pdb L rd B vcmfb B vcmg B
 }
+# The NCA gate nets run no edge line: their tracks end at a Metal5 spine at this x, beside the
+# axis, which joins them. Their capacitance sets the loop's second pole, and edge lines and
+# full-width tracks tripled it. Each spine sits under its net's drops in the rows it joins.
+array set ::spine {gp_p -3.5 gp_n 3.5 gn_n -9.29 gn_p 14.01}
 # B: the nets common to both sides run to both edges, so that the channels stay mirror-symmetric
 # and each side's signals see the same neighbours
 
@@ -411,6 +416,11 @@ foreach n $::nets {
 }
 set edgenets {}
 foreach n $::nets {
+    if {[info exists ::spine($n)]} {
+        if {[llength $::netch($n)] < 2 || $n in $::ports} { puts stderr "core.tcl: spine net $n must be internal, in two channels or more"; exit 1 }
+        set ::ex($n) [list $::spine($n)]
+        continue
+    }
     if {[llength $::netch($n)] > 1 || [lsearch -exact $::ports $n] >= 0} { lappend edgenets $n }
 }
 # innermost first: on the left the p side's order, on the right its mirror (order_nets)
@@ -488,6 +498,13 @@ foreach n $edgenets {
         r metal3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
         foreach y $ys { via via3 $x $y }
     }
+}
+# spines: Metal5 through every track of the net, via4 on each
+foreach n [lsort [array names ::spine]] {
+    set x $::spine($n)
+    set ys [lsort -real [lmap c $::netch($n) {tracky $n $c}]]
+    r metal5 [expr {$x-0.15}] [expr {[lindex $ys 0]-0.15}] [expr {$x+0.15}] [expr {[lindex $ys end]+0.15}]
+    foreach y $ys { via via4 $x $y }
 }
 foreach n $::ports {
     set ys {}

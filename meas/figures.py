@@ -2,6 +2,7 @@
 
     python3 meas/figures.py function FILE --bursts N   worst step error of the whole integrator
     python3 meas/figures.py settle FILE                settling of the stretched integrate phases
+    python3 meas/figures.py step FILE                  overshoot and ringing of small stretched steps
     python3 meas/figures.py wakeup FILE                first settled integrate phase after PD falls
     python3 meas/figures.py startup FILE               start-up from every node at 0 V
     python3 meas/figures.py overload FILE              recovery from 8 cycles past range
@@ -15,6 +16,7 @@ ovl (the overload bench's hold of DFB).
 """
 import argparse
 import bisect
+import math
 import statistics
 import sys
 
@@ -23,6 +25,8 @@ from wavedata import WaveError, column, crossings, print_figures, read_wrdata, r
 FULL_SCALE = 0.6        # V: the function rows' error is a share of 0.6 V
 GAIN = 0.5              # Cs/Ci
 SETTLE_AT = 100e-9      # s after t0 (p2d at 50 %)
+STEP_RANGE = (5e-3, 0.1)  # V: a small step, the OTA linear
+RING_BAND = 1e-3        # excursions counted beyond 0.1 % of the step
 SETTLE_TOL = 1e-3       # 0.1 % of the step
 END_GUARD = 0.5e-9      # s before the CLK edge that ends p2: the integrate phase's settled value
 PRE_GUARD = 10e-9       # s before p2d rises: the value held from the sampling phase
@@ -347,6 +351,68 @@ def overload(w, judge_from=3, keep=2, in_range=0.3):
             "held_phases": len(held), "step_up_v": ref[1], "step_down_v": ref[-1]}
 
 
+def pm_from_overshoot(os):
+    """Phase margin (deg) of the second-order loop whose closed-loop step overshoots by os (a
+    fraction): damping from the overshoot, then the margin of the open loop with that damping.
+    No overshoot gives the critically damped loop's 76.3 deg."""
+    if os < 0 or os >= 1:
+        raise WaveError(f"overshoot {os:.3g} outside 0-1")
+    if os == 0:
+        zeta = 1.0
+    else:
+        lg = math.log(os)
+        zeta = min(1.0, -lg / math.sqrt(math.pi ** 2 + lg ** 2))
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def step(w, directions=("up", "down")):
+    """Small-step response of each integrate phase stretched beyond 500 ns: one each way.
+
+    t0, te, y0 and y_end as in settle. The error e = (y - y_end) / step is followed from the first
+    time y reaches y_end (the feedthrough kick before it, against the step, is no ringing) to te
+    and split into lobes at its zero crossings. overshoot_pct is the first lobe's peak, ring_count
+    the number of lobes whose peak exceeds 0.1 % of the step, ring_ratio the second lobe's peak
+    over the first's (0 with no second lobe), pm_step_deg the phase margin that the overshoot
+    implies for a second-order loop. The worse direction is reported, and each."""
+    t, y, phases = stretched_phases(w)
+    out = {}
+    for t0, y0, yend, te in phases:
+        size = yend - y0
+        if not STEP_RANGE[0] <= abs(size) <= STEP_RANGE[1]:
+            raise WaveError(f"stretched phase at {t0*1e9:.1f} ns steps {size*1e3:.2f} mV, "
+                            f"not a small step ({STEP_RANGE[0]*1e3:.0f}-{STEP_RANGE[1]*1e3:.0f} mV)")
+        err = [(yi - yend) / size for ti, yi in zip(t, y) if t0 <= ti <= te]
+        first = next((i for i, e in enumerate(err) if e >= 0), None)
+        lobes = []
+        if first is not None:
+            peak, sign = 0.0, 1
+            for e in err[first:]:
+                if e * sign < 0:
+                    lobes.append(peak)
+                    peak, sign = 0.0, -sign
+                peak = max(peak, abs(e))
+            lobes.append(peak)
+        overshoot = lobes[0] if lobes else 0.0
+        key = "up" if size > 0 else "down"
+        if key in out:
+            raise WaveError("two stretched phases step the same way; the bench runs one each way")
+        out[key] = {"overshoot_pct": 100 * overshoot,
+                    "ring_count": sum(1 for p in lobes if p > RING_BAND),
+                    "ring_ratio": lobes[1] / lobes[0] if len(lobes) > 1 and lobes[0] > 0 else 0.0,
+                    "pm_step_deg": pm_from_overshoot(overshoot),
+                    "step_mv": 1e3 * size}
+    if set(out) != set(directions):
+        raise WaveError(f"found stretched steps {sorted(out)}, need one {' and one '.join(directions)}")
+    worse = {"overshoot_pct": max, "ring_count": max, "ring_ratio": max, "pm_step_deg": min}
+    figs = {k: pick(out[d][k] for d in directions) for k, pick in worse.items()}
+    for d in directions:
+        o = out[d]
+        figs.update({f"overshoot_{d}_pct": o["overshoot_pct"], f"ring_count_{d}": o["ring_count"],
+                     f"ring_ratio_{d}": o["ring_ratio"], f"pm_step_{d}_deg": o["pm_step_deg"],
+                     f"step_{d}_mv": o["step_mv"]})
+    return figs
+
+
 def _worst_of(w, fn, duts):
     """fn on each circuit named by a suffix; the highest value of each figure, and each circuit's."""
     names = duts.split(",") if duts else [""]
@@ -360,7 +426,7 @@ def _worst_of(w, fn, duts):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=["function", "settle", "wakeup", "startup", "overload"])
+    ap.add_argument("what", choices=["function", "settle", "step", "wakeup", "startup", "overload"])
     ap.add_argument("file")
     ap.add_argument("--bursts", type=int, default=1)
     ap.add_argument("--duts", default="", help="wakeup: comma-separated suffixes of several circuits; the worst is printed, and each")
@@ -369,6 +435,7 @@ def main(argv=None):
     try:
         w = read_wrdata(path)
         figs = {"function": lambda: function_error(w, a.bursts), "settle": lambda: settle(w),
+                "step": lambda: step(w),
                 "wakeup": lambda: _worst_of(w, wakeup, a.duts), "startup": lambda: startup(w),
                 "overload": lambda: overload(w)}[a.what]()
     except WaveError as e:

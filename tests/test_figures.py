@@ -215,6 +215,95 @@ def test_settle_needs_both_directions(tmp_path):
     with pytest.raises(WaveError, match="need one up and one down"):
         figures.settle(read_wrdata(p))
 
+# ---------------------------------------------------------------- step
+
+def second_order(t, zeta, wn=2 * math.pi * 50e6):
+    """Unit step response of a second-order loop with damping zeta."""
+    if t <= 0:
+        return 0.0
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    return 1 - math.exp(-zeta * wn * t) / math.sqrt(1 - zeta ** 2) * math.sin(wd * t + math.acos(zeta))
+
+
+def step_wave(path, zeta_up, zeta_down, size=0.02, up_first=True, kick=0.0):
+    """Two stretched (0.6 us) integrate phases, each a second-order step of `size` (V); kick (a
+    share of the step) is a feedthrough against the step in its first 2 ns."""
+    t_a, t_b = 200e-9, 1000e-9
+    ts = times(1800e-9, 0.1e-9)
+    steps = [(t_a, size, zeta_up), (t_b, -size, zeta_down)] if up_first else \
+            [(t_a, -size, zeta_down), (t_b, size, zeta_up)]
+    rows = []
+    for t in ts:
+        y = 0.0
+        for t0, s, z in steps:
+            y += s * second_order(t - t0, z)
+            if t0 <= t < t0 + 2e-9:
+                y -= s * kick * math.sin(math.pi * (t - t0) / 2e-9)
+        p2d = logic(t, [t_a - 0.5e-9, t_b - 0.5e-9], [t_a + 0.6e-6, t_b + 0.6e-6])
+        clk = logic(t, [t_a + 0.6e-6 - 6e-9, t_b + 0.6e-6 - 6e-9], [t_a - 10e-9, t_b - 10e-9])
+        rows.append([t, p2d, clk, 0.6 + y / 2, 0.6 - y / 2])
+    write(path, ["time", "p2d", "clk", "outp", "outn"], rows)
+
+
+def test_pm_from_overshoot_known_values():
+    assert figures.pm_from_overshoot(math.exp(-math.pi * 0.5 / math.sqrt(0.75))) == pytest.approx(51.83, abs=0.05)
+    assert figures.pm_from_overshoot(0.0) == pytest.approx(76.35, abs=0.05)
+    with pytest.raises(WaveError):
+        figures.pm_from_overshoot(-0.01)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_step_known_overshoot_and_worst_of_both(tmp_path, up_first):
+    # zeta 0.5: overshoot 16.3 %, lobes 16.3, 2.7, 0.43, 0.07 % (3 beyond 0.1 %), 51.8 deg;
+    # zeta 0.7: 4.6 %, 0.21 %, 0.01 % (2), 65.2 deg
+    p = tmp_path / "s.dat"
+    step_wave(p, zeta_up=0.7, zeta_down=0.5, up_first=up_first, kick=0.4)
+    f = figures.step(read_wrdata(p))
+    assert f["overshoot_pct"] == pytest.approx(16.30, rel=0.02)
+    assert f["overshoot_up_pct"] == pytest.approx(4.60, rel=0.03)
+    assert f["pm_step_deg"] == pytest.approx(51.8, abs=0.3)
+    assert f["pm_step_up_deg"] == pytest.approx(65.2, abs=0.3)
+    assert f["ring_count_down"] == 3 and f["ring_count_up"] == 2 and f["ring_count"] == 3
+    assert f["ring_ratio_down"] == pytest.approx(0.163, rel=0.05)
+    assert f["step_up_mv"] == pytest.approx(20, rel=1e-3)
+    assert f["step_down_mv"] == pytest.approx(-20, rel=1e-3)
+
+
+def test_step_without_overshoot(tmp_path):
+    p = tmp_path / "s.dat"
+    step_wave(p, zeta_up=0.999, zeta_down=0.999)
+    f = figures.step(read_wrdata(p))
+    assert f["overshoot_pct"] < 0.01
+    assert f["ring_count"] == 0
+    assert f["pm_step_deg"] > 75
+
+
+def test_step_refuses_a_large_step(tmp_path):
+    p = tmp_path / "s.dat"
+    step_wave(p, zeta_up=0.7, zeta_down=0.7, size=0.6)
+    with pytest.raises(WaveError, match="not a small step"):
+        figures.step(read_wrdata(p))
+
+
+def test_step_needs_both_directions_and_its_vectors(tmp_path):
+    p = tmp_path / "s.dat"
+    ts = times(1000e-9, 0.2e-9)
+    rows = [[t, logic(t, [200e-9], [800e-9]), logic(t, [790e-9], [190e-9]),
+             0.6 + 0.01 * second_order(t - 200e-9, 0.6), 0.6 - 0.01 * second_order(t - 200e-9, 0.6)] for t in ts]
+    write(p, ["time", "p2d", "clk", "outp", "outn"], rows)
+    with pytest.raises(WaveError, match="need one up and one down"):
+        figures.step(read_wrdata(p))
+    write(p, ["time", "p2d", "clk", "outp"], [r[:4] for r in rows])
+    with pytest.raises(WaveError, match="not in waveform"):
+        figures.step(read_wrdata(p))
+
+
+def test_step_cli_fails_on_garbage(tmp_path, capsys):
+    p = tmp_path / "g.dat"
+    p.write_text("time outp\n0 0.6\n1e-9 x\n")
+    assert figures.main(["step", str(p)]) == 1
+    assert "measurement failed" in capsys.readouterr().out
+
 # ---------------------------------------------------------------- wakeup
 
 def wakeup_wave(path, first_good, ready_at=6, suffix="", ready_delay=0.3e-9):

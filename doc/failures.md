@@ -236,6 +236,30 @@ Each entry: what failed, in which run, its cause and its fix.
    rshunt=1e12 (1.3 pA a node at 1.32 V); function at ff_hot 0.1753 % (0.1752 % on the earlier
    netlist), at tt 0.1245 %. The tie cell stays: it is what is routed.
 
+34. **The integrate-phase margin was read on an estimated network** (bench pm, case A, the four
+   corners, extracted core). Case A had ideal Ci, Cs straight to AC ground and 0.33 pF of input
+   parasitic, with no switch in series with Cs, while the sampling-phase cases ran scnet's own
+   instances. The missing series resistance lifts the feedback factor only above the crossover,
+   so the estimate read low: 52.8 deg at ff_hot, 1 pF, -20 C, where 20 mV steps on the whole
+   circuit overshot as a 59-62 deg loop does. Fix: case A runs scnet in its integrate-phase state
+   (p2, p2d high, DFB latch holding), as cases B and D run it in p1: 58.7 deg at the same point
+   on the same extraction, and the worst of the row moved to the sampling phase (58.1 deg).
+
+35. **The summing nodes of the pm bench sat up to 100 mV off VCMI** (bench pm, ff_hot, the
+   operating point). Each summing node was tied at DC through 1 Gohm, and the switches' leakage
+   through that tie moved it by 1 mV a pA: -50 mV in case A at -20 C, +100 mV in case B at 85 C.
+   Fix: 10 Mohm ties (within 2 mV of 0.75 V at ff_hot at both temperatures, still open above
+   ~5 kHz against the network's ~3 pF). pm_p1 at ff_hot, 85 C fell from 54.9 to 53.8 deg
+   with the summing nodes where the integrator holds them.
+
+36. **The layout took 6.9 deg of phase margin on the NCA gate nodes** (bench pm, ff_hot, 1 pF,
+   -20 C, extracted core against schematic). The fixed wiring scheme gave gp_p/gp_n (and gn_p/gn_n)
+   a Metal4 track across the full width of every channel they appear in, out to a Metal3 line at
+   the block's edge: 75/85 fF of wiring on gp_p/gp_n and 38/39 fF on gn_p/gn_n (extraction), a
+   third of each node. Fix: those four nets run no edge line; their tracks end at a Metal5 spine
+   beside the axis, under their own drops (layout/core.tcl, array spine): 44/51 fF and 24/26 fF,
+   and the core 5.6 um narrower.
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
@@ -264,3 +288,12 @@ Each entry: what failed, in which run, its cause and its fix.
   step (0.080 % on the falling one, which the settle bench also runs: 31.2 ns against 37.1), the
   model by 0.135 %, so both times are set by when an overshoot of about the band's width falls
   back into it.
+- pm (binding row, at least 50 deg; aim 55 deg on the extracted core), worst over 1-20 pF, both
+  phases, -20 and 85 C (bench pm; the row sets the temperature, so ss_cold and ss_hot run the
+  same cases): first cut 54.8 / 56.1 / 56.1 / 52.8 deg at tt / ss_cold / ss_hot / ff_hot, on the
+  estimated integrate-phase network; with case A on scnet's own network (entry 34) and the 10 Mohm
+  ties (entry 35) 63.0 / 66.8 / 66.8 / 58.1 deg (still the first layout); attempt 1, the NCA gate
+  nets on Metal5 spines (entry 36): 66.5 / 70.4 / 70.4 / 61.9 deg, met. Every worst case is at 1 pF
+  and -20 C, in the integrate phase at tt and in the sampling phase elsewhere (the integrate
+  phase alone: 66.5 / 70.8 / 70.8 / 62.2 deg).
+  pm_p1 at its real load rose from 53.8 to 58.0 deg at worst (ff_hot, 85 C).
