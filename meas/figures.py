@@ -372,7 +372,7 @@ def step(w, directions=("up", "down")):
     time y reaches y_end (the feedthrough kick before it, against the step, is no ringing) to te
     and split into lobes at its zero crossings. overshoot_pct is the first lobe's peak, ring_count
     the number of lobes whose peak exceeds 0.1 % of the step, ring_ratio the second lobe's peak
-    over the first's (0 with no second lobe), pm_step_deg the phase margin that the overshoot
+    over the first's (0 with no second lobe or a first within 0.1 %), pm_step_deg the phase margin that the overshoot
     implies for a second-order loop. The worse direction is reported, and each."""
     t, y, phases = stretched_phases(w)
     out = {}
@@ -398,7 +398,7 @@ def step(w, directions=("up", "down")):
             raise WaveError("two stretched phases step the same way; the bench runs one each way")
         out[key] = {"overshoot_pct": 100 * overshoot,
                     "ring_count": sum(1 for p in lobes if p > RING_BAND),
-                    "ring_ratio": lobes[1] / lobes[0] if len(lobes) > 1 and lobes[0] > 0 else 0.0,
+                    "ring_ratio": lobes[1] / lobes[0] if len(lobes) > 1 and lobes[0] > RING_BAND else 0.0,
                     "pm_step_deg": pm_from_overshoot(overshoot),
                     "step_mv": 1e3 * size}
     if set(out) != set(directions):

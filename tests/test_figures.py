@@ -274,7 +274,7 @@ def test_step_without_overshoot(tmp_path):
     step_wave(p, zeta_up=0.999, zeta_down=0.999)
     f = figures.step(read_wrdata(p))
     assert f["overshoot_pct"] < 0.01
-    assert f["ring_count"] == 0
+    assert f["ring_count"] == 0 and f["ring_ratio"] == 0
     assert f["pm_step_deg"] > 75
 
 
