@@ -178,12 +178,14 @@ array set ::edge {
     yp_n R da_n R dc_n R do_n R dna_n R yn_n R dno_n R arn R brn R
     tail B tailc B pdb L rd B vcmfb B vcmg B
 }
-# The NCA gate nets run no edge line: their tracks end at a Metal5 spine at this x, beside the
-# axis, which joins them. Their capacitance sets the loop's second pole, and edge lines and
-# full-width tracks tripled it. Each spine sits under its net's drops in the rows it joins.
-array set ::spine {gp_p -3.5 gp_n 3.5 gn_n -9.29 gn_p 14.01}
 # B: the nets common to both sides run to both edges, so that the channels stay mirror-symmetric
 # and each side's signals see the same neighbours
+
+# The NCA gate nets run no edge line: their tracks end at a Metal5 spine at this x, beside the
+# axis, which joins them. Their capacitance sets the loop's second pole, and the edge lines and
+# full-width tracks had given gp_p/gp_n about 80 fF each. Each spine lies among its net's drops,
+# so that its tracks hardly reach beyond them.
+array set ::spine {gp_p -3.5 gp_n 3.5 gn_n -9.29 gn_p 14.01}
 
 # Track order in a channel (and edge lines on a side), so that the coupling between lines is
 # symmetric and away from the clocks: the p side's signals, then the signals common to both sides,
