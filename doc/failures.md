@@ -260,6 +260,19 @@ Each entry: what failed, in which run, its cause and its fix.
    beside the axis, under their own drops (layout/core.tcl, array spine): 44/51 fF and 24/26 fF,
    and the core 5.6 um narrower.
 
+37. **The model missed its row by 29 % on the falling step** (bench model, ff_hot, extracted core,
+   both steps judged, the one-pole model). The transistors settled the rising step in 37.1 ns and
+   the falling one in 31.2 ns, the model both in 40.3 ns. Two causes. The first core layout had
+   ~14 fF more wiring to vss on inn than on inp and ~12 fF more on gp_n than on gp_p, which left a
+   step-independent tail of about +0.1 mV at 35-50 ns in both steps: it raised one step's
+   overshoot past the 0.1 % band and kept the other's inside (with the extracted capacitances
+   made symmetric by hand, on a scratch copy, both steps read 35.4 ns). And the one pole read at
+   -f_c overshot by 0.141 % against the transistors' 0.100 %. Fix: the model carries the two-pole
+   fit of gm(f) itself, as tnd = c1/(2 pi) and tnd2 = sqrt(c2)/(2 pi) (meas/ota_fit.py,
+   model/ota.va): 7.5 % on that scratch copy; and the NCA gate nets on spines (entry 36) took
+   both overshoots out of the band: 1.2 / 1.7 % (rising / falling) at ff_hot. The inputs' wiring
+   still differs by ~10 fF (26.2 against 15.6 fF), and gp_n carries ~7 fF more than gp_p.
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
@@ -287,7 +300,10 @@ Each entry: what failed, in which run, its cause and its fix.
   corner is ff_hot: there the transistors overshoot the settled value by 0.113 % on the rising
   step (0.080 % on the falling one, which the settle bench also runs: 31.2 ns against 37.1), the
   model by 0.135 %, so both times are set by when an overshoot of about the band's width falls
-  back into it.
+  back into it. Judged on both steps (bench model, both steps), that attempt read 29.1 % at
+  ff_hot (entry 37). Attempt 4, the model carrying both poles of the gm(f) fit, on the core with
+  its NCA gate nets on spines: 1.45 / 0.55 / 1.28 / 1.65 % at tt / ss_cold / ss_hot / ff_hot
+  (ss_cold on the first layout), met.
 - pm (binding row, at least 50 deg; aim 55 deg on the extracted core), worst over 1-20 pF, both
   phases, -20 and 85 C (bench pm; the row sets the temperature, so ss_cold and ss_hot run the
   same cases): first cut 54.8 / 56.1 / 56.1 / 52.8 deg at tt / ss_cold / ss_hot / ff_hot, on the
