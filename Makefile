@@ -30,7 +30,7 @@ build/model/ota.osdi: model/ota.va
 # The drawn core: Magic runs layout/core.tcl on the kit's device generators and writes the GDS
 # (never committed); its figures (area, tie distance, wide-line space) go to build/layout/core.log.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/scnet.gds
 build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
@@ -38,14 +38,26 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@ || { cat build/layout/core.log; echo "layout: no GDS written"; exit 1; }
 	@grep -E '^[a-z0-9_]+ = ' build/layout/core.log
 
+# The drawn switch network, the same way (layout/scnet.tcl, its primitives in layout/draw.tcl)
+build/layout/scnet.gds: layout/scnet.tcl layout/draw.tcl
+	mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scnet.tcl > build/layout/scnet.log 2>&1 \
+	  || { cat build/layout/scnet.log; exit 1; }
+	@test -s $@ || { cat build/layout/scnet.log; echo "layout: no GDS written"; exit 1; }
+	@grep -E '^[a-z0-9_]+ = ' build/layout/scnet.log
+
 # The simulated netlist of the drawn core: signoff extracts the layout (Magic, capacitance, the
 # schematic's net names; with core_extracted empty it extracts the layout alone), then each
 # device's fingers are merged into one instance with m (a third of the instances, the same
 # figures: layout/merge_fingers.py).
-extract: build/layout/core_merged.spice
+extract: build/layout/core_merged.spice build/layout/scnet_merged.spice
 build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py $(wildcard ip/*.spice)
 	signoff extract signoff/core.toml core -D core_extracted= --out build/layout/extract --to build/layout/extract
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/core.spice -o $@
+
+build/layout/scnet_merged.spice: build/layout/scnet.gds layout/merge_fingers.py ip/scnet.spice
+	signoff extract signoff/scnet.toml scnet -D scnet_extracted= --out build/layout/extract_scnet --to build/layout/extract_scnet
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_scnet/scnet.spice -o $@
 
 # The picture of the drawn core in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
 layout-png: layout

@@ -26,23 +26,14 @@
 * ---- capacitors: Cs = 1 pF, Ci = 2 pF a side (cap_cmim PLUS = top, MINUS = bottom plate) ----
 * 25.77 um square = 1.000 pF at tt (1.5 fF/um2 + 40 aF/um). Ci is two Cs units in parallel, so
 * Cs/Ci = 0.5 holds whatever the area/perimeter split; separate instances for mismatch.
+* Top plates on the summing-node side, bottom plates (Metal5, the larger parasitic) on the driven
+* node; the extraction of layout/scnet.tcl carries the plates' and wires' parasitics.
 XCs_p   tpp  spp  cap_cmim w=25.77u l=25.77u
 XCs_n   tpn  spn  cap_cmim w=25.77u l=25.77u
 XCi_p1  vinn outp cap_cmim w=25.77u l=25.77u
 XCi_p2  vinn outp cap_cmim w=25.77u l=25.77u
 XCi_n1  vinp outn cap_cmim w=25.77u l=25.77u
 XCi_n2  vinp outn cap_cmim w=25.77u l=25.77u
-* Bottom-plate parasitics (the cap_cmim model has none): 10% of C, on the low-impedance side.
-* Wire-load estimates: they go once the block is drawn and extracted.
-Cw_bp_sp  spp  vss 100f
-Cw_bp_sn  spn  vss 100f
-Cw_bp_op  outp vss 200f
-Cw_bp_on  outn vss 200f
-* top plates and summing-node wiring, ~50 um of metal at ~0.1 fF/um
-Cw_tpp    tpp  vss 5f
-Cw_tpn    tpn  vss 5f
-Cw_vinp   vinp vss 5f
-Cw_vinn   vinn vss 5f
 
 * ---- sampling (p1, p1d) ----
 Xsin_p  inp  spp  p1d p1db vdda vss scnet_sw_in
@@ -57,9 +48,18 @@ Xsrp_p  vrefp spp vss   grp_p vdda vss scnet_sw_rp
 Xsrn_p  vrefn spp grn_p vddd  vdda vss scnet_sw_rn
 Xsrp_n  vrefp spn vss   grp_n vdda vss scnet_sw_rp
 Xsrn_n  vrefn spn grn_n vddd  vdda vss scnet_sw_rn
-* ---- sampling-phase load (p1, and rst): see scnet_p1load ----
-Xlp_p   outp vcmi p1b rstbi vdda vss scnet_p1load
-Xlp_n   outn vcmi p1b rstbi vdda vss scnet_p1load
+* ---- sampling-phase load (p1, and rst) ----
+* Cx = 1.5 pF from each output to a plate (lxp, lxn) that a PMOS ties to VCMI in p1 and in rst.
+* The generator draws a cap_cmim up to 30 um a side, so Cx is two 19.35 x 25.77 um units in
+* parallel (1.503 pF at tt, as the 31.6 um square it replaces).
+XCx_p1  outp lxp cap_cmim w=19.35u l=25.77u
+XCx_p2  outp lxp cap_cmim w=19.35u l=25.77u
+XP1_p   lxp p1b   vcmi vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XPr_p   lxp rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
+XCx_n1  outn lxn cap_cmim w=19.35u l=25.77u
+XCx_n2  outn lxn cap_cmim w=19.35u l=25.77u
+XP1_n   lxn p1b   vcmi vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XPr_n   lxn rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
 * ---- reset ties ----
 Xtout_p vcmo outp rsti rstbi vdda vss scnet_sw_tout
 Xtout_n vcmo outn rsti rstbi vdda vss scnet_sw_tout
@@ -91,28 +91,20 @@ Xrb1  rst   rstbi vddd vss scnet_inv wn=1u wp=2u
 Xrb2  rstbi rsti  vddd vss scnet_inv wn=1u wp=2u
 .ends scnet
 
-* Sampling-phase load. In p1 the outputs drive only Ci's bottom plate, Cc and wiring (0.40 pF a
-* side) at feedback factor 0.99, and the loop's unity-gain frequency (~170-250 MHz) reached the
-* NCA gate poles (~250 MHz): 13-34 deg of margin (pm bench, case D, without this load). Cx = 1.5 pF
-* from the output to a plate that a PMOS ties to VCMI in p1 (and in rst, so the plate is
-* precharged before the first p1) brings the p1 loop to ~100-130 MHz, and the switch's ~0.5-1.4
-* kohm in series puts a zero near 1/(2 pi Ron Cx) (~75-200 MHz) that adds phase there. Measured on
-* the pm bench (pm_p1, both temperatures): 1 pF with 6 um gave 51.0-59.9 deg, with 4 um 51.2-51.9,
-* with 3 um 43.3-49.2 (Ron too high at ss_cold); 1.5 pF with 6 um 64.1-69.5 deg, the margin kept
-* for the drawn core's gate capacitance. In p2 the plate floats and follows the output, so the
-* integrate phase sees only the plate's parasitic (~0.15 pF) in series with Cx.
+* Sampling-phase load (Cx, XP1, XPr above). In p1 the outputs drive only Ci's bottom plate, Cc and
+* wiring (0.40 pF a side) at feedback factor 0.99, and the loop's unity-gain frequency (~170-250
+* MHz) reached the NCA gate poles (~250 MHz): 13-34 deg of margin (pm bench, case D, without this
+* load). Cx = 1.5 pF from the output to a plate that a PMOS ties to VCMI in p1 (and in rst, so the
+* plate is precharged before the first p1) brings the p1 loop to ~100-130 MHz, and the switch's
+* ~0.5-1.4 kohm in series puts a zero near 1/(2 pi Ron Cx) (~75-200 MHz) that adds phase there.
+* Measured on the pm bench (pm_p1, both temperatures): 1 pF with 6 um gave 51.0-59.9 deg, with 4
+* um 51.2-51.9, with 3 um 43.3-49.2 (Ron too high at ss_cold); 1.5 pF with 6 um 64.1-69.5 deg,
+* the margin kept for the drawn core's gate capacitance. In p2 the plate floats and follows the
+* output, so the integrate phase sees only the plate's parasitic in series with Cx.
 * The plate sits at VCMI 0.75 V -+ the output's step (0.45-1.05 V for +-0.3 V a side): inside
 * the rails, and a PMOS with its source at 0.75 V has gate drive at every corner (8.6 kohm x um
 * at ss_cold, L = 0.13 um: 6 um gives 1.4 kohm). Each p1 the output supplies Cx times its last
 * step (0.45 pC at most), settled within the phase; differential steps cancel at VCMI.
-.subckt scnet_p1load out vcmi p1b rstbi vdda vss
-* Cx: 31.6 um square, 1.5 pF; top plate on the output, bottom plate (parasitic ~10%) on the plate
-XCx  out lx cap_cmim w=31.6u l=31.6u
-Cw_bp lx vss 150f
-XP1  lx p1b   vcmi vdda sg13_lv_pmos w=6u l=0.13u ng=2
-* rst tie: small, the plate only has to follow rst's microseconds
-XPr  lx rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
-.ends scnet_p1load
 
 * ======== switch cells (ports a b g gb vdda vss: g = 1 closes, gb its complement) ========
 * Input sampling, node 0.45-0.75 V (0.6 V +- 0.15 V): mid-rail, so L = 0.3 um (Vth 0.45/0.47 V at

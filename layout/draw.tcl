@@ -1,0 +1,139 @@
+# Drawing primitives shared by the layout scripts (Magic Tcl, IHP SG13G2 generators)
+
+set um 0.005   ;# Magic's internal unit here, in um
+
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc box_um {x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+}
+# every shape painted by the script, by layer (for the wide-line figure)
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+    lappend ::shapes($layer) [list [q $x1] [q $y1] [q $x2] [q $y2]]
+}
+# a via (0.3 um square, Magic cuts it to the kit's size) centred on x, y
+proc via {type x y {h 0.15}} { r $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+
+# generated device at col0 / db (first finger column's centre, bottom of the diffusion)
+proc place_mos {type name w l nf col0 db} {
+    # the generator's cell: bounding box 0.15 um left of the first column for NMOS (0.46 with
+    # the nwell of a PMOS), 0.18 um under the diffusion (0.31 with the nwell)
+    if {$type eq "nmos"} { set ox 0.15; set oy 0.18 } else { set ox 0.46; set oy 0.31 }
+    box_um [expr {$col0 - $ox}] [expr {$db - $oy}] [expr {$col0 - $ox}] [expr {$db - $oy}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 full_metal 1 \
+        conn_gates 1 botc 0 topc 1 viagate 0
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    if {abs($bx1 - ($col0 - $ox)) > 0.003 || abs($by1 - ($db - $oy)) > 0.003} {
+        puts stderr "draw.tcl: $name placed at $bx1 $by1, expected [expr {$col0-$ox}] [expr {$db-$oy}]"
+        exit 1
+    }
+    select clear
+}
+
+# Footprint of a device around its fingers: left 1.45 um (the source rail's via pair), right
+# 0.85 um (the drain rail's via), 0.4 um between devices.
+set ::fl 1.45; set ::fr 0.85; set ::fg 0.4
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc mos_width {l nf} { return [expr {$::fl + $nf * [pitch $l] + $::fr}] }
+
+# A generated device with its rails: sources (even columns) strapped on Metal1 to a rail under
+# the fingers, drains (odd columns) on Metal2 to a second rail, gates on the generator's strap
+# above. Returns the via2 of each terminal: {source x y} {drain x y} {gate x y}.
+proc mos_wired {type name w l nf col0 db} {
+    set p [pitch $l]
+    set coln [expr {$col0 + $nf * $p}]
+    set dt [expr {$db + $w}]
+    place_mos $type $name $w $l $nf $col0 $db
+    # sources: Metal1 down to the source rail
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        set cx [expr {$col0 + $i * $p}]
+        r metal1 [expr {$cx-0.13}] [expr {$db-0.6}] [expr {$cx+0.13}] [expr {$db+0.1}]
+        # the generator's Metal2 on the column, lengthened to the minimum area
+        r metal2 [expr {$cx-0.1}] [expr {$db - ($w < 0.5 ? 0.6 : 0.28)}] [expr {$cx+0.1}] [expr {$db+0.2}]
+    }
+    r metal1 [expr {$col0-1.3}] [expr {$db-0.6}] [expr {$col0+0.13}] [expr {$db-0.3}]
+    if {$nf > 1} { r metal1 $col0 [expr {$db-0.6}] [expr {$coln - ($nf % 2) * $p + 0.13}] [expr {$db-0.3}] }
+    r metal2 [expr {$col0-1.3}] [expr {$db-0.6}] [expr {$col0-0.6}] [expr {$db-0.3}]
+    via via1 [expr {$col0-1.15}] [expr {$db-0.45}]
+    via via2 [expr {$col0-0.75}] [expr {$db-0.45}]
+    # drains: Metal2 down to the drain rail, via2 right of the fingers
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        set cx [expr {$col0 + $i * $p}]
+        r metal2 [expr {$cx-0.1}] [expr {$db-1.15}] [expr {$cx+0.1}] [expr {$db+0.2}]
+        # a narrow finger's drain Metal1 is under its minimum area: widened over the diffusion
+        if {$w < 0.5} { r metal1 [expr {$cx-0.15}] [expr {$db-0.12}] [expr {$cx+0.15}] [expr {$dt-0.105}] }
+    }
+    set dx0 [expr {$col0 + $p - 0.13}]
+    r metal2 $dx0 [expr {$db-1.15}] [expr {$coln+0.7}] [expr {$db-0.85}]
+    via via2 [expr {$coln+0.5}] [expr {$db-1.0}]
+    # gates: the generator's Metal1 strap, widened upwards for a via1, Metal2 and a via2 in its
+    # middle (the generator's own gate vias sit too close to its column Metal2). On a finger
+    # under 0.5 um the column Metal1 overhangs the diffusion: the strap starts 0.02 um higher.
+    set gx [expr {($col0 + $coln) / 2.0}]
+    set gb [expr {$dt + ($w < 0.5 ? 0.135 : 0.115)}]
+    r metal1 [expr {min($col0, $gx-0.45)}] $gb [expr {max($coln, $gx+0.45)}] [expr {$dt+0.6}]
+    r metal2 [expr {$gx-0.4}] [expr {$dt+0.27}] [expr {$gx+0.4}] [expr {$dt+0.57}]
+    via via1 [expr {$gx+0.25}] [expr {$dt+0.42}]
+    via via2 [expr {$gx-0.25}] [expr {$dt+0.42}]
+    if {$type eq "nmos"} {
+        lappend ::ndiff [list [expr {$col0-0.15}] $db [expr {$coln+0.15}] $dt]
+    }
+    return [list [list [expr {$col0-0.75}] [expr {$db-0.45}]] [list [expr {$coln+0.5}] [expr {$db-1.0}]] \
+        [list [expr {$gx-0.25}] [expr {$dt+0.42}]]]
+}
+
+# Largest distance from an NMOS diffusion (N+ outside a well) to the nearest p-tap strip
+proc tie_distance_max {ndiffs ptaps} {
+    set worst 0.0
+    foreach nd $ndiffs {
+        lassign $nd x1 y1 x2 y2
+        set best 1e9
+        foreach t $ptaps {
+            lassign $t tx1 ty1 tx2 ty2
+            # farthest point of the diffusion from the strip: corners
+            set far 0.0
+            foreach px [list $x1 $x2] {
+                foreach py [list $y1 $y2] {
+                    set dx [expr {$px < $tx1 ? $tx1 - $px : ($px > $tx2 ? $px - $tx2 : 0)}]
+                    set dy [expr {$py < $ty1 ? $ty1 - $py : ($py > $ty2 ? $py - $ty2 : 0)}]
+                    set far [expr {max($far, hypot($dx, $dy))}]
+                }
+            }
+            set best [expr {min($best, $far)}]
+        }
+        set worst [expr {max($worst, $best)}]
+    }
+    return $worst
+}
+
+# Narrowest space beside a wide line among the shapes recorded by layer: {space space10}, the
+# first beside lines wider than the kit's wide-line width (Metal1 0.3 um, Metal2-5 0.39 um,
+# TopMetal2 5 um), the second beside Metal2-5 lines both wider and longer than 10 um. 1e9 where
+# no such line is drawn.
+proc wide_line_space {} {
+    set narrow 1e9; set narrow10 1e9
+    foreach {layer wmin} {metal1 0.3 metal2 0.39 metal3 0.39 metal4 0.39 metal5 0.39 metal7 5.0} {
+        if {![info exists ::shapes($layer)]} { continue }
+        foreach a $::shapes($layer) {
+            lassign $a ax1 ay1 ax2 ay2
+            set wa [expr {min($ax2-$ax1, $ay2-$ay1)}]
+            set la [expr {max($ax2-$ax1, $ay2-$ay1)}]
+            if {$wa <= $wmin} { continue }
+            set huge [expr {$layer in {metal2 metal3 metal4 metal5} && $wa > 10 && $la > 10}]
+            foreach b $::shapes($layer) {
+                lassign $b bx1 by1 bx2 by2
+                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {$dx <= 0 && $dy <= 0} { continue }
+                set d [expr {($dx > 0 && $dy > 0) ? hypot($dx, $dy) : max($dx, $dy)}]
+                set narrow [expr {min($narrow, $d)}]
+                if {$huge} { set narrow10 [expr {min($narrow10, $d)}] }
+            }
+        }
+    }
+    return [list $narrow $narrow10]
+}
