@@ -219,6 +219,7 @@ def main():
           rst=True, quantiser=True)
 
     build_pd()
+    build_ron()
 
 
 def build_pd(t_pd=100e-9, t_up=2.1e-6, stop=22.2e-6):
@@ -243,6 +244,137 @@ def build_pd(t_pd=100e-9, t_up=2.1e-6, stop=22.2e-6):
     with open(os.path.join(HERE, "stim", "pd.inc"), "w") as f:
         f.write("\n".join(lines) + "\n")
         f.write(f"* PD rises at {t_up*1e9:.0f} ns; clocks stop at {lo_stop*1e9:.0f} ns; record ends: {stop*1e9:.0f} ns\n")
+
+
+# ---- The switch bench (benches/ron.sp): scnet through its ports, one port stepped at a time ----
+RON_TW = 60e-9          # window: levels set at its start, the step at RON_TS, measured to its end
+RON_TS = 35e-9
+RON_DV = 5e-3           # the step
+RON_T0 = 40e-9          # first window
+ANALOG = ("inp", "inn", "vinp", "vinn", "outp", "outn", "vcmi", "vcmo", "vrefp", "vrefn")
+PHASES = ("p1", "p1d", "p2", "p2d")
+
+
+RON_MEASURED = {"tout_p": ("tout_p",), "tout_n": ("tout_n",), "tin_n": ("tin_n",),
+                "tin_p": ("tin_p",), "in_p": ("in_p", "cm_p"), "in_n": ("in_n", "cm_n"),
+                "cm_p": ("in_p", "cm_p"), "cm_n": ("in_n", "cm_n"), "lx_p": ("lx_p",),
+                "lx_n": ("lx_n",), "rp_p": ("rp_p",), "rn_n": ("rn_n",), "rn_p": ("rn_p",),
+                "rp_n": ("rp_n",), "sum_p": ("rp_p", "rn_p"), "sum_n": ("rn_n", "rp_n"),
+                "cap_p": ("cap_p",), "cap_n": ("cap_n",), "cin_p": ("cin_p",),
+                "cin_n": ("cin_n",), "cout_p": ("cout_p",), "cout_n": ("cout_n",)}
+
+
+def ron_plan():
+    """The windows of the switch bench: (role, stepped port, levels, phases) in time order; role
+    None for a settling window. Phases: 'rst', 'p1' (p1 and p1d closed) or 'p2' (p2 and p2d);
+    DFB is latched while p1 (or rst) is high."""
+    base = dict(inp=0.6, inn=0.6, vinp=0.75, vinn=0.75, outp=0.6, outn=0.6, vcmi=0.75,
+                vcmo=0.6, vrefp=0.9, vrefn=0.3)
+    w = []
+
+    def add(role, port, phase, dfb, **lv):
+        w.append((role, port, dict(base, **lv), phase, dfb))
+
+    # reset: output ties (outputs at VCMO), summing-node ties (summing nodes at VCMI); VCMI's
+    # moves settle Cx's plate through the 0.5 um tie for four windows
+    for v in (0.50, 0.55, 0.60, 0.65, 0.70):
+        for side in "pn":
+            add("tout_" + side, "out" + side, "rst", 1, outp=v, outn=v, vcmo=v)
+    for v in (0.70, 0.75, 0.80):
+        for _ in range(3):
+            add(None, None, "rst", 1, vinp=v, vinn=v, vcmi=v)
+        add("tin_n", "vinn", "rst", 1, vinp=v, vinn=v, vcmi=v)
+        add("tin_p", "vinp", "rst", 1, vinp=v, vinn=v, vcmi=v)
+    # sampling with DFB = 1: inputs 0.45-0.75 V (top plates at VCMI 0.70 V), VCMI 0.70-0.80 V,
+    # and the Cx plates stepped from the outputs
+    add(None, None, "p1", 1, vcmi=0.70)
+    # one side's input moves while the other's stays: VCMI carries both sides' top-plate currents
+    for side in "pn":
+        for v in (0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75):
+            add("in_" + side, "in" + side, "p1", 1, vcmi=0.70, **{"in" + side: v})
+    for v in (0.75, 0.80):
+        for side in "pn":
+            add("cm_" + side, "in" + side, "p1", 1, vcmi=v)
+    for v in (0.70, 0.75, 0.80):
+        for side in "pn":
+            add("lx_" + side, "out" + side, "p1", 1, vcmi=v)
+    # the summing nodes' capacitance that the ties charge (Ci and the node's parasitic), with
+    # every switch on them open
+    add("cin_n", "vinn", "p1", 1)
+    add("cin_p", "vinp", "p1", 1)
+    # integrate with DFB = 1 latched: p side to VREFP, n side to VREFN; then the summing nodes
+    # stepped for Cs, Ci and the summing node's parasitic
+    add(None, None, "p2", 1)
+    for vp in (0.66, 0.75, 0.85, 0.95):
+        add("rp_p", "vrefp", "p2", 1, vrefp=vp)
+    for vn in (0.25, 0.35, 0.45, 0.54):
+        add("rn_n", "vrefn", "p2", 1, vrefn=vn)
+    add("cap_p", "vinn", "p2", 1)
+    add("cap_n", "vinp", "p2", 1)
+    # the outputs' capacitance that the output ties charge (Ci and the output's parasitic; Cx's
+    # plate floats in p2)
+    add("cout_p", "outp", "p2", 1)
+    add("cout_n", "outn", "p2", 1)
+    # DFB = 0 latched in a sampling phase, then the other reference switch a side
+    add(None, None, "p1", 0)
+    add(None, None, "p2", 0)
+    for vn in (0.25, 0.35, 0.45, 0.54):
+        add("rn_p", "vrefn", "p2", 0, vrefn=vn)
+    for vp in (0.66, 0.75, 0.85, 0.95):
+        add("rp_n", "vrefp", "p2", 0, vrefp=vp)
+    return w
+
+
+def build_ron():
+    plan = ron_plan()
+    waves = {n: Wave(plan[0][2][n]) for n in ANALOG}
+    ph = {n: Wave(LO) for n in PHASES}
+    rst, dfb = Wave(HI), Wave(HI)
+    state = "rst"
+    for k, (role, port, lv, phase, d) in enumerate(plan):
+        t = RON_T0 + k * RON_TW
+        # phase changes as the clock generator makes them: a phase opens before its delayed
+        # phase, 3 ns apart, and the next one closes 3 ns later; rst falls with all open
+        if phase != state:
+            if state == "rst":
+                rst.set(t, LO)
+            for n in (("p1", "p1d") if state == "p1" else ("p2", "p2d") if state == "p2" else ()):
+                ph[n].set(t, LO)
+                t += 3e-9
+            t += 3e-9
+            for n in (("p1", "p1d") if phase == "p1" else ("p2", "p2d")):
+                ph[n].set(t, HI)
+                t += 3e-9
+            state = phase
+        dfb.set(RON_T0 + k * RON_TW + 1e-9, HI if d else LO)
+        t = RON_T0 + k * RON_TW
+        for n in ANALOG:
+            waves[n].set(t, lv[n])
+        if port:
+            waves[port].set(t + RON_TS, lv[port] + RON_DV)
+    stop = RON_T0 + len(plan) * RON_TW
+    lines = ["* the switch bench's stimulus: scnet's ports, one stepped at a time (benches/ron.sp)",
+             "* Generated by benches/patterns.py; do not edit."]
+    for n in ANALOG:
+        lines.append(f"V{n:<6} {n} 0 {waves[n].pwl()}")
+    for n in PHASES:
+        lines.append(f"V{n:<6} {n} 0 {ph[n].pwl()}")
+        # the complement from the same edges
+        inv = Wave(HI)
+        for t, v in ph[n].pts[1:]:
+            inv.pts.append((t, HI if v == LO else LO))
+        lines.append(f"V{n + 'b':<6} {n}b 0 {inv.pwl()}")
+    lines.append(f"Vrst    rst 0 {rst.pwl()}")
+    lines.append(f"Vdfb    dfb 0 {dfb.pwl()}")
+    lines.append(f".csparam t_first={RON_T0 + RON_TS:.4g} t_window={RON_TW:.4g} "
+                 f"t_meas={RON_TW - RON_TS - 1e-9:.4g} dv={RON_DV:.4g} t_stop={stop:.4g}")
+    # each switch's windows: NAME_n and NAME_k0... (a step of its own port, or of the loop's)
+    for m, roles in RON_MEASURED.items():
+        ks = [k for k, w in enumerate(plan) if w[0] in roles]
+        lines.append(f".csparam {m}_n={len(ks)} " + " ".join(f"{m}_k{i}={k}" for i, k in enumerate(ks)))
+    with open(os.path.join(HERE, "stim", "ron.inc"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return plan
 
 
 if __name__ == "__main__":

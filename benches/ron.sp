@@ -1,92 +1,191 @@
-ron: switch on-resistance time constants of scnet at their nodes' voltages
-* Each switch cell of ip/scnet.spice (the very cells scnet instantiates), closed by VDDD-level
-* gates, with 1 mV across it, swept 0..vdd (DC). For each switch the worst R x C over the node
-* range it sees in operation, with its capacitor as measured at this corner (AC, 1 MHz):
-*   in   input sampling, INP -> plate          0.45-0.75 V  Cs + plate parasitic (100 fF)
-*   cm   top plate -> VCMI (p1)                0.70-0.80 V  Cs + top wiring (5 fF)
-*   sum  top plate -> virtual ground (p2)      0.70-0.80 V  Cs + top wiring (5 fF)
-*   rp   plate -> VREFP (p2d), PMOS            0.66-0.95 V  Cs + plate parasitic
-*   rn   plate -> VREFN (p2d), NMOS            0.25-0.54 V  Cs + plate parasitic
-* (the references are 0.9/0.3 V for the 0.6 V settling step and 0.71/0.49 V in the second-order
-* loop, model/loop2.py: each reference +-50 mV)
-*   tout output -> VCMO (rst)                  0.50-0.70 V  Ci (2 Cs) + bottom plates (200 fF)
-*   tin  summing node -> VCMI (rst)            0.70-0.80 V  Ci + wiring (5 fF)
-* The reference switches meet the plate at the input level (0.45-0.75 V) when p2d rises, but
-* then their source sits on the reference (|Vgs| = VREFP for the PMOS, VDDD - VREFN for the NMOS)
-* from the start, so it is the settled end, ref +-50 mV, that sets their tail.
-* The charge injection is benches/qinj.sp (a transient of scnet with clkgen): in one deck with
-* this sweep, the DC solution of the clocked circuit fails at ss_cold (doc/failures.md).
+ron: switch time constants of scnet through its ports, with their capacitors
+* scnet alone, every port held by a source and the phases, rst and DFB driven as the clock
+* generator and the quantiser drive them (benches/stim/ron.inc, written by benches/patterns.py).
+* In each 60 ns window the levels are set, then one port steps by 5 mV; the window's record is
+* integrated over the 24 ns after the step, less the value just before it. A switch whose current
+* is a port's own current (the other end of its loop held) has
+*   R = integral of the voltage across it / integral of its current, C = charge / 5 mV,
+* the voltage taken between a port and a plate probed by name. Node voltages (settled ends):
+*   in    INP -> spp (p1d)                0.45-0.75 V   C = Cs + spp's parasitic
+*   cm    tpp -> VCMI (p1)                0.70-0.80 V   C = Cs in series (its charge)
+*   lx    Cx plate -> VCMI (p1)           0.70-0.80 V   C = Cx in series (its charge)
+*   rp    VREFP -> spp (p2d), PMOS        0.66-0.95 V   C = Cs + spp's parasitic
+*   rn    VREFN -> spp (p2d), NMOS        0.25-0.54 V   C = Cs + spp's parasitic
+*   sum   tpp -> summing node (p2)        0.75 V        C = Cs in series (its charge)
+*   tout  output -> VCMO (rst)            0.50-0.70 V   C = Ci + the output's parasitic
+*   tin   summing node -> VCMI (rst)      0.70-0.80 V   C = Ci + the summing node's parasitic
+* (the references are 0.9/0.3 V for the settling step and 0.71/0.49 V in the second-order loop,
+* each +-50 mV; the reference switches run with DFB = 1 and 0, so both sides use both). tout
+* and tin hold a current after the step, so their C is the charge that the step put on the node
+* (the port's charge less that of the tie and of Cx's branch). In p1 and p2 the two switches of
+* a loop are in series: tau_p1_loop_ns and tau_p2_loop_ns print their sum, not judged.
+* In p2 the summing node itself steps: Cs and Ci from the charges at the reference and the output
+* and the summing node's parasitic (vinn or vinp with the top plate, against everything but Cs
+* and Ci) from the rest, and the integrate phase's feedback factor Ci / (Ci + Cs + Cp) without the
+* OTA's input.
 .include ../ip/scnet.spice
+.include stim/ron.inc
 Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
-
-Vx    x 0 0.6
-Von   gon 0 {vddd}
-Voff  goff 0 0
-Vb_in   x y_in   1m
-Vb_cm   x y_cm   1m
-Vb_sum  x y_sum  1m
-Vb_rp   x y_rp   1m
-Vb_rn   x y_rn   1m
-Vb_tout x y_tout 1m
-Vb_tin  x y_tin  1m
-Xr_in   x y_in   gon goff vdda 0 scnet_sw_in
-Xr_cm   x y_cm   gon goff vdda 0 scnet_sw_ota
-Xr_sum  x y_sum  gon goff vdda 0 scnet_sw_ota
-Xr_rp   x y_rp   gon goff vdda 0 scnet_sw_rp
-Xr_rn   x y_rn   gon goff vdda 0 scnet_sw_rn
-Xr_tout x y_tout gon goff vdda 0 scnet_sw_tout
-Xr_tin  x y_tin  gon goff vdda 0 scnet_sw_tin
-
-* a replica of Cs gives the capacitance at this corner (1 MHz)
-XCx   cx 0 cap_cmim w=25.77u l=25.77u
-Vcx   cx 0 dc 0 ac 1
-.csparam vmax={vdd}
+Xdut  inp inn vinp vinn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db rst
++     vdda vddd 0 scnet
 .control
 set num_threads=1
-ac lin 1 1meg 1meg
-let cs = abs(imag(i(Vcx))) / (2 * pi * 1e6)
-set csv = "$&cs"
-let cs_pf = cs * 1e12
-echo "cs_pf = $&cs_pf"
-dc Vx 0 $&vmax 0.005
-let cs = $csv
-let ci = 2 * cs
-let vx = v(x)
-let r_in   = 1m / abs(i(Vb_in))
-let r_cm   = 1m / abs(i(Vb_cm))
-let r_sum  = 1m / abs(i(Vb_sum))
-let r_rp   = 1m / abs(i(Vb_rp))
-let r_rn   = 1m / abs(i(Vb_rn))
-let r_tout = 1m / abs(i(Vb_tout))
-let r_tin  = 1m / abs(i(Vb_tin))
-let m_in  = (vx ge 0.449) * (vx le 0.751)
-let m_ota = (vx ge 0.699) * (vx le 0.801)
-let m_rp  = (vx ge 0.659) * (vx le 0.951)
-let m_rn  = (vx ge 0.249) * (vx le 0.541)
-let m_out = (vx ge 0.499) * (vx le 0.701)
-let tau_in_ns   = vecmax(r_in * m_in)    * (cs + 100f) * 1e9
-let tau_cm_ns   = vecmax(r_cm * m_ota)   * (cs + 5f) * 1e9
-let tau_sum_ns  = vecmax(r_sum * m_ota)  * (cs + 5f) * 1e9
-let tau_rp_ns   = vecmax(r_rp * m_rp)    * (cs + 100f) * 1e9
-let tau_rn_ns   = vecmax(r_rn * m_rn)    * (cs + 100f) * 1e9
-let tau_tout_ns = vecmax(r_tout * m_out) * (ci + 200f) * 1e9
-let tau_tin_ns  = vecmax(r_tin * m_ota)  * (ci + 5f) * 1e9
-let tau_max_ns = tau_in_ns
-let tau_max_ns = tau_max_ns gt tau_cm_ns ? tau_max_ns : tau_cm_ns
-let tau_max_ns = tau_max_ns gt tau_sum_ns ? tau_max_ns : tau_sum_ns
-let tau_max_ns = tau_max_ns gt tau_rp_ns ? tau_max_ns : tau_rp_ns
-let tau_max_ns = tau_max_ns gt tau_rn_ns ? tau_max_ns : tau_rn_ns
-let tau_max_ns = tau_max_ns gt tau_tout_ns ? tau_max_ns : tau_tout_ns
-let tau_max_ns = tau_max_ns gt tau_tin_ns ? tau_max_ns : tau_tin_ns
-echo "tau_in_ns = $&tau_in_ns"
-echo "tau_cm_ns = $&tau_cm_ns"
-echo "tau_sum_ns = $&tau_sum_ns"
-echo "tau_rp_ns = $&tau_rp_ns"
-echo "tau_rn_ns = $&tau_rn_ns"
-echo "tau_tout_ns = $&tau_tout_ns"
-echo "tau_tin_ns = $&tau_tin_ns"
-echo "tau_max_ns = $&tau_max_ns"
-wrdata ron_curves.txt r_in r_cm r_rp r_rn r_tout r_tin
+save v(inp) v(inn) v(vinp) v(vinn) v(outp) v(outn) v(vcmi) v(vcmo) v(vrefp) v(vrefn)
++ v(xdut.spp) v(xdut.spn) v(xdut.tpp) v(xdut.tpn) v(xdut.lxp) v(xdut.lxn)
++ i(Vinp) i(Vinn) i(Vvinp) i(Vvinn) i(Voutp) i(Voutn) i(Vvcmi) i(Vvcmo) i(Vvrefp) i(Vvrefn)
+tran 0.1n $&t_stop 0 0.2n
+
+* VOLTAGE ACROSS, SWITCH CURRENT, CHARGE OF ITS CAPACITOR
+let va_tout_p = v(outp) - v(vcmo)
+let ia_tout_p = i(Vvcmo)
+let va_tout_n = v(outn) - v(vcmo)
+let ia_tout_n = i(Vvcmo)
+let va_tin_n = v(vinn) - v(vcmi)
+let ia_tin_n = i(Vvcmi)
+let va_tin_p = v(vinp) - v(vcmi)
+let ia_tin_p = i(Vvcmi)
+let va_in_p = v(inp) - v(xdut.spp)
+let ia_in_p = -i(Vinp)
+let va_in_n = v(inn) - v(xdut.spn)
+let ia_in_n = -i(Vinn)
+let va_cm_p = v(xdut.tpp) - v(vcmi)
+let ia_cm_p = i(Vvcmi)
+let va_cm_n = v(xdut.tpn) - v(vcmi)
+let ia_cm_n = i(Vvcmi)
+let va_lx_p = v(xdut.lxp) - v(vcmi)
+let ia_lx_p = i(Vvcmi)
+let va_lx_n = v(xdut.lxn) - v(vcmi)
+let ia_lx_n = i(Vvcmi)
+let va_rp_p = v(vrefp) - v(xdut.spp)
+let ia_rp_p = -i(Vvrefp)
+let va_rn_n = v(vrefn) - v(xdut.spn)
+let ia_rn_n = -i(Vvrefn)
+let va_rn_p = v(vrefn) - v(xdut.spp)
+let ia_rn_p = -i(Vvrefn)
+let va_rp_n = v(vrefp) - v(xdut.spn)
+let ia_rp_n = -i(Vvrefp)
+let va_sum_p = v(xdut.tpp) - v(vinn)
+let ia_sum_p = i(Vvinn)
+let va_sum_n = v(xdut.tpn) - v(vinp)
+let ia_sum_n = i(Vvinp)
+foreach m tout_p tout_n tin_n tin_p in_p in_n cm_p cm_n lx_p lx_n rp_p rn_n rn_p rp_n sum_p sum_n
+  let ic_{$m} = ia_{$m}
+  let cfix_{$m} = 0
+end
+* the ties' nodes, stepped with every switch on them open
+let ic_cout_p = -i(Voutp)
+let ic_cout_n = -i(Voutn)
+let ic_cin_n = -i(Vvinn)
+let ic_cin_p = -i(Vvinp)
+let dv = const.dv
+let tm = const.t_meas
+foreach m cout_p cout_n cin_n cin_p
+  let ts = const.t_first + const.{$m}_k0 * const.t_window
+  let tb = ts - 0.5n
+  let te = ts + tm
+  meas tran ic0 find ic_{$m} at=$&tb
+  meas tran qc integ ic_{$m} from=$&ts to=$&te
+  let c_{$m} = (qc - ic0 * tm) / dv
+end
+let cfix_tout_p = c_cout_p
+let cfix_tout_n = c_cout_n
+let cfix_tin_n = c_cin_n
+let cfix_tin_p = c_cin_p
+
+* EACH SWITCH, WORST WINDOW
+* a resistance or capacitance that is not positive leaves tau_max_ns unprinted
+let bad = 0
+foreach m tout_p tout_n tin_n tin_p in_p in_n cm_p cm_n lx_p lx_n rp_p rn_n rn_p rp_n sum_p sum_n
+  let tau_{$m} = 0
+  let r_{$m} = 0
+  let c_{$m} = 0
+  let tk_{$m} = vector(100) * 0
+  let n = const.{$m}_n
+  let i = 0
+  while i lt n
+    set ii = "$&i"
+    let k = const.{$m}_k{$ii}
+    let ts = const.t_first + k * const.t_window
+    let tb = ts - 0.5n
+    let te = ts + tm
+    meas tran va0 find va_{$m} at=$&tb
+    meas tran ia0 find ia_{$m} at=$&tb
+    meas tran ic0 find ic_{$m} at=$&tb
+    meas tran vint integ va_{$m} from=$&ts to=$&te
+    meas tran qa integ ia_{$m} from=$&ts to=$&te
+    meas tran qc integ ic_{$m} from=$&ts to=$&te
+    let r = (vint - va0 * tm) / (qa - ia0 * tm)
+    let c = cfix_{$m} gt 0 ? cfix_{$m} : (qc - ic0 * tm) / dv
+    let bad = bad + (r le 0) + (c le 0)
+    let tau = r * c
+    let tk_{$m}[$&k] = tau
+    let worse = tau gt tau_{$m}
+    let tau_{$m} = worse ? tau : tau_{$m}
+    let r_{$m} = worse ? r : r_{$m}
+    let c_{$m} = worse ? c : c_{$m}
+    let i = i + 1
+  end
+end
+
+* FIGURES: each kind of switch, the worse side. tau_max_ns is the row's: every switch that
+* samples, transfers or resets charge; the Cx plate's switch (lx) is printed beside it.
+foreach m in cm lx rp rn sum tout tin
+  let tau_{$m}_ns = 1e9 * (tau_{$m}_p gt tau_{$m}_n ? tau_{$m}_p : tau_{$m}_n)
+  let r_{$m}_ohm = tau_{$m}_p gt tau_{$m}_n ? r_{$m}_p : r_{$m}_n
+  let c_{$m}_pf = 1e12 * (tau_{$m}_p gt tau_{$m}_n ? c_{$m}_p : c_{$m}_n)
+  let x = tau_{$m}_ns
+  echo "tau_{$m}_ns = $&x"
+  let x = r_{$m}_ohm
+  echo "r_{$m}_ohm = $&x"
+  let x = c_{$m}_pf
+  echo "c_{$m}_pf = $&x"
+end
+let tau_max_ns = 0
+foreach m in cm rp rn sum tout tin
+  let tau_max_ns = tau_max_ns gt tau_{$m}_ns ? tau_max_ns : tau_{$m}_ns
+end
+* the loops: both switches of a phase in series, window by window
+let lp1 = vecmax(tk_in_p + tk_cm_p) gt vecmax(tk_in_n + tk_cm_n) ? vecmax(tk_in_p + tk_cm_p) : vecmax(tk_in_n + tk_cm_n)
+let l2p = vecmax(tk_rp_p + tk_rn_p + tk_sum_p)
+let l2n = vecmax(tk_rp_n + tk_rn_n + tk_sum_n)
+let tau_p1_loop_ns = 1e9 * lp1
+let tau_p2_loop_ns = 1e9 * (l2p gt l2n ? l2p : l2n)
+echo "tau_p1_loop_ns = $&tau_p1_loop_ns"
+echo "tau_p2_loop_ns = $&tau_p2_loop_ns"
+
+* SUMMING NODE: Cs, Ci and its parasitic, the feedback factor
+let qs_p = i(Vvrefp)
+let qi_p = i(Voutp)
+let qt_p = -i(Vvinn)
+let qs_n = i(Vvrefn)
+let qi_n = i(Voutn)
+let qt_n = -i(Vvinp)
+foreach sd p n
+  let ts = const.t_first + const.cap_{$sd}_k0 * const.t_window
+  let tb = ts - 0.5n
+  let te = ts + tm
+  foreach q qs qi qt
+    meas tran x0 find {$q}_{$sd} at=$&tb
+    meas tran xi integ {$q}_{$sd} from=$&ts to=$&te
+    let {$q}_{$sd}_c = (xi - x0 * tm) / dv
+  end
+  let cs_{$sd}_pf = 1e12 * qs_{$sd}_c
+  let ci_{$sd}_pf = 1e12 * qi_{$sd}_c
+  let cp_{$sd}_ff = 1e15 * (qt_{$sd}_c - qs_{$sd}_c - qi_{$sd}_c)
+  let cs_ci_{$sd} = qs_{$sd}_c / qi_{$sd}_c
+  let beta_{$sd} = qi_{$sd}_c / qt_{$sd}_c
+  let bad = bad + (qs_{$sd}_c le 0) + (qi_{$sd}_c le 0) + (cp_{$sd}_ff le 0)
+end
+foreach f cs_p_pf cs_n_pf ci_p_pf ci_n_pf cs_ci_p cs_ci_n cp_p_ff cp_n_ff beta_p beta_n
+  let x = {$f}
+  echo "$f = $&x"
+end
+
+if bad eq 0
+  echo "tau_max_ns = $&tau_max_ns"
+else
+  echo "ron: $&bad resistances or capacitances not positive: no tau_max_ns"
+end
 .endc
 .end
