@@ -59,9 +59,10 @@ build/layout/scnet_merged.spice: build/layout/scnet.gds layout/merge_fingers.py 
 	signoff extract signoff/scnet.toml scnet -D scnet_extracted= --out build/layout/extract_scnet --to build/layout/extract_scnet
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_scnet/scnet.spice -o $@
 
-# The picture of the drawn core in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
+# The pictures of the drawn core and scnet in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
 layout-png: layout
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/core.gds doc/core_layout.png
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/scnet.gds doc/scnet_layout.png 1400 360
 
 include rtl/rtl.mk
 

@@ -12,12 +12,12 @@ pm: loop gain of the differential loop in the integrator's feedback, both phases
 *    (clkgen: c1 follows phase 1, so Cr is away being refreshed and only Cc senses the outputs);
 *    B with {cload} a side, D without (the row pm_p1). The feedback network and the load are the
 *    blocks' own instances in their p1 state (tb_p1), not estimates:
-*    scnet (p1, p1d high; p2, p2d, rst low): Ci = 2 x cap_cmim from each output to the opposite
-*      summing node; Ci's bottom plate on the output (Cw_bp_op, 200 fF); the sampling-phase load
-*      (scnet_p1load: 1.5 pF through its PMOS to VCMI); the open reset ties' drains on the outputs
-*      (scnet_sw_tout) and on the summing nodes (scnet_sw_tin), the open charge-transfer switches'
-*      drains on the summing nodes (scnet_sw_ota), summing-node wiring (Cw_vinp/n, 5 fF). Cs is off
-*      the summing node in p1 (its top plate at VCMI).
+*    scnet (p1, p1d high; p2, p2d, rst low), its extraction: Ci = 2 x cap_cmim from each output
+*      to the opposite summing node with its bottom plate and wiring on the output; the
+*      sampling-phase load (Cx, 1.5 pF through its PMOS to VCMI); the open reset ties' drains on
+*      the outputs and on the summing nodes, the open charge-transfer switches' drains on the
+*      summing nodes, the summing nodes' wiring. Cs is off the summing node in p1 (its top plate
+*      at VCMI).
 *    cmfb (c1 high): Cc = 0.118 pF from each output to vcmfb, its bottom-plate estimate (Cw_bpp,
 *      12 fF), the open c2 TGs' drains on the outputs.
 *    ota: its own output drains and output wiring (Cw_outp, 5 fF).

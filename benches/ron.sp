@@ -22,7 +22,8 @@ ron: switch time constants of scnet through its ports, with their capacitors
 * In p2 the summing node itself steps: Cs and Ci from the charges at the reference and the output
 * and the summing node's parasitic (vinn or vinp with the top plate, against everything but Cs
 * and Ci) from the rest, and the integrate phase's feedback factor Ci / (Ci + Cs + Cp) without the
-* OTA's input.
+* OTA's input. Each window's switch, node voltage (V), R (ohm) and C (F) are echoed on a line that
+* starts with "window" (doc/plot_sw.py).
 .include ../ip/scnet.spice
 .include stim/ron.inc
 Vdda  vdda 0 {vdd}
@@ -73,6 +74,20 @@ foreach m tout_p tout_n tin_n tin_p in_p in_n cm_p cm_n lx_p lx_n rp_p rn_n rn_p
   let ic_{$m} = ia_{$m}
   let cfix_{$m} = 0
 end
+* the voltage of each switch's node, for the table of windows
+let lv_tout_p = v(vcmo)
+let lv_tout_n = v(vcmo)
+let lv_in_p = v(inp)
+let lv_in_n = v(inn)
+let lv_rp_p = v(vrefp)
+let lv_rp_n = v(vrefp)
+let lv_rn_p = v(vrefn)
+let lv_rn_n = v(vrefn)
+let lv_sum_p = v(vinn)
+let lv_sum_n = v(vinp)
+foreach m tin_n tin_p cm_p cm_n lx_p lx_n
+  let lv_{$m} = v(vcmi)
+end
 * the ties' nodes, stepped with every switch on them open
 let ic_cout_p = -i(Voutp)
 let ic_cout_n = -i(Voutn)
@@ -109,6 +124,7 @@ foreach m tout_p tout_n tin_n tin_p in_p in_n cm_p cm_n lx_p lx_n rp_p rn_n rn_p
     let ts = const.t_first + k * const.t_window
     let tb = ts - 0.5n
     let te = ts + tm
+    meas tran lv find lv_{$m} at=$&tb
     meas tran va0 find va_{$m} at=$&tb
     meas tran ia0 find ia_{$m} at=$&tb
     meas tran ic0 find ic_{$m} at=$&tb
@@ -119,6 +135,7 @@ foreach m tout_p tout_n tin_n tin_p in_p in_n cm_p cm_n lx_p lx_n rp_p rn_n rn_p
     let c = cfix_{$m} gt 0 ? cfix_{$m} : (qc - ic0 * tm) / dv
     let bad = bad + (r le 0) + (c le 0)
     let tau = r * c
+    echo "window {$m} $&lv $&r $&c"
     let tk_{$m}[$&k] = tau
     let worse = tau gt tau_{$m}
     let tau_{$m} = worse ? tau : tau_{$m}

@@ -2,9 +2,9 @@
 
     python3 doc/plot_sw.py RON_RUN_DIR CLKGEN_RUN_DIR
 
-RON_RUN_DIR holds ron_curves.txt (benches/ron.sp, DC sweep), CLKGEN_RUN_DIR clkgen_phases.txt
-(benches/clkgen.sp); both are ngspice wrdata tables (x, y pairs). Writes doc/ron_ss_cold.png and
-doc/clkgen_phases_tt.png.
+RON_RUN_DIR holds run.log of benches/ron.sp (its "window" lines: switch, node voltage, R, C),
+CLKGEN_RUN_DIR clkgen_phases.txt (benches/clkgen.sp, an ngspice wrdata table of x, y pairs).
+Writes doc/ron_ss_cold.png and doc/clkgen_phases_tt.png.
 """
 import sys
 
@@ -22,21 +22,40 @@ def table(path, ncols):
     return data[:, 0], data[:, 1::2]
 
 
+def windows(path):
+    """The switch bench's windows from its run log: {switch: [(node V, R ohm, C F), ...]}."""
+    out = {}
+    with open(path) as fh:
+        for line in fh:
+            f = line.split()
+            if len(f) == 5 and f[0] == "window":
+                out.setdefault(f[1], []).append(tuple(float(x) for x in f[2:]))
+    if not out:
+        raise SystemExit(f"{path}: no window lines (benches/ron.sp)")
+    return out
+
+
 def ron_plot(run_dir, out):
-    names = ["in (TG, L 0.3)", "cm/sum (PMOS)", "rp (PMOS)", "rn (NMOS)", "tout (TG, L 0.3)", "tin (PMOS)"]
-    ranges = [(0.45, 0.75), (0.70, 0.80), (0.85, 0.95), (0.25, 0.35), (0.50, 0.70), (0.70, 0.80)]
-    v, r = table(f"{run_dir}/ron_curves.txt", len(names))
+    names = {"in": "in (TG, L 0.3)", "cm": "cm (PMOS)", "sum": "sum (PMOS)", "rp": "rp (PMOS)",
+             "rn": "rn (NMOS)", "tout": "tout (TG, L 0.3)", "tin": "tin (PMOS)", "lx": "Cx plate (PMOS)"}
+    w = windows(f"{run_dir}/run.log")
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    for k, (name, (lo, hi)) in enumerate(zip(names, ranges)):
-        line, = ax.semilogy(v, r[:, k], lw=0.8, alpha=0.45)
-        m = (v >= lo - 1e-9) & (v <= hi + 1e-9)
-        ax.semilogy(v[m], r[m, k], lw=2.2, color=line.get_color(), label=name)
-    ax.set_ylim(100, 1e5)
+    for kind, label in names.items():
+        for side, style in (("p", "o-"), ("n", "s--")):
+            pts = sorted(w.get(f"{kind}_{side}", []))
+            if not pts:
+                continue
+            v = np.array([p[0] for p in pts])
+            tau = np.array([p[1] * p[2] for p in pts]) * 1e9
+            line, = ax.plot(v, tau, style, ms=3, lw=1.0, label=label if side == "p" else None,
+                            color=None if side == "p" else last)
+            last = line.get_color()
+    ax.axhline(2.0, color="k", lw=0.8, ls=":")
     ax.set_xlabel("node voltage (V)")
-    ax.set_ylabel("Ron (ohm)")
-    ax.set_title("scnet switches at ss_cold (1.08 V, -20 C); bold: node range in use")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="upper left")
+    ax.set_ylabel("R x C (ns)")
+    ax.set_title("scnet switches at ss_cold (1.08 V, -20 C), extracted; p solid, n dashed", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper left", ncol=2)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

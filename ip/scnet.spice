@@ -12,7 +12,8 @@
 * Reset (rst = 1, PD too): outp/outn tie to VCMO and vinp/vinn to VCMI, so Ci holds zero. The
 * clock generator holds the p phases low then.
 * Switch sizes: at ss_cold (ss, 1.08 V, -20 C), at the voltage each node sees, time constant
-* <= 2 ns with its capacitor (benches/ron.sp prints each). Measured there, ohm x um of width:
+* <= 2 ns with its capacitor (benches/ron.sp prints each, stepped through scnet's ports on its
+* extraction). Measured on the transistors alone by a DC sweep, ohm x um of width:
 *   NMOS L=0.3 : 5.9k @0.45 V, 19k @0.55, 59k @0.6, 316k @0.65   (L=0.13: dead above 0.5 V)
 *   PMOS L=0.3 : 99k @0.55, 43k @0.6, 25k @0.65, 12.5k @0.75
 *   PMOS L=0.13: 13.2k @0.70, 8.6k @0.75, 4.85k @0.85, 4.0k @0.9;  NMOS L=0.13: 3.1k @0.3, 4.6k @0.35

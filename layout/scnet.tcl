@@ -116,7 +116,8 @@ pair L1 [ucenter 2] {
     {XsinP_p pmos vdda 2.5 0.3  8 spp p1db  inp}
     {Xsrp_p  pmos vdda 4   0.13 4 spp grp_p vrefp}
 }
-# ---- LG: the VDDD logic, L = 0.13 um: reference gates a side, latch and rst buffers between
+# ---- LG: the VDDD logic, L = 0.13 um: reference gates a side, latch and rst buffers between.
+# 0.6 um right of the axis, where its drops miss L1's gate drops in G_L (checked below).
 cluster LG 0.6 {
     {XgrpN1_p nmos vss  0.6 0.13 1 grp_p    p2d   grp_p.n1}
     {XgrpN2_p nmos vss  0.6 0.13 1 grp_p.n1 q     vss}
@@ -368,7 +369,6 @@ foreach rw {U L1 LG} {
     }
 }
 
-proc gencap {name w l} { magic::gencell sg13g2::cap_cmim $name w $w l $l }
 # A unit w wide and 25.77 um tall, centred at x, yc; the top plate's tab (TopMetal1, via5 to a
 # Metal5 pad off the bottom plate, via4, via3) and the bottom plate's (Metal5, via4, via3) out of
 # the top edge (dir 1) or the bottom edge (dir -1).
@@ -376,8 +376,7 @@ proc mim {name w x yc top bot xt xb tdir bdir} {
     set sx [expr {$w + 1.2}]; set s $::su
     set ll [list [expr {$x - $sx/2.0}] [expr {$yc - $s/2.0}]]
     box_um {*}$ll {*}$ll
-    # the generator sets variables of its caller's scope (x among them): a proc of its own
-    gencap $name $w $::wu
+    magic::gencell sg13g2::cap_cmim $name w $w l $::wu
     select cell $name
     lassign [box values] bx1 by1
     if {abs($bx1 - [lindex $ll 0]) > 0.003 || abs($by1 - [lindex $ll 1]) > 0.003} {

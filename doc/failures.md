@@ -236,6 +236,35 @@ Each entry: what failed, in which run, its cause and its fix.
    rshunt=1e12 (1.3 pA a node at 1.32 V); function at ff_hot 0.1753 % (0.1752 % on the earlier
    netlist), at tt 0.1245 %. The tie cell stays: it is what is routed.
 
+34. **Cx could not be drawn as one unit** (layout/scnet.tcl, first build). The kit's generator
+   draws a cap_cmim up to 30 um a side and refused the schematic's 31.6 um square. Fix: Cx is two
+   19.35 x 25.77 um units in parallel (1.503 pF at tt, as the square), and the sampling-phase
+   load's devices moved from scnet_p1load into scnet so that the plates are nets of scnet.
+
+35. **Two units drawn under one name** (layout/scnet.tcl, first build: its placement check
+   stopped the script). The n side's cells are named by mirroring the p side's, which renamed
+   only names ending in _p, so XCi_p2's mirror kept its name and the check found the first unit.
+   Fix: names ending in _p1 and _p2 mirror too.
+
+36. **DRC on the logic's 0.3 um NMOS and on two drops of spn** (scnet's first `signoff run
+   --only drc`: M2.d 7, M1.b 14, M3.b and V3.b 1). On a finger under 0.5 um the generator's
+   column Metal1 overhangs the diffusion, 0.16 um from the widened gate strap, and the source
+   column's Metal2 stays under its minimum area; Cs_n's bottom-plate tab dropped 0.39 um from a
+   switch's drop of the same net. Fix (layout/draw.tcl): on such fingers the strap starts 0.02
+   um higher, the source Metal2 runs down to the rail and the drain Metal1 is widened; the tab
+   moved to Cs's centre, and the script now refuses two drops of one net closer than 0.6 um.
+
+37. **The switch bench read Cs 0.93-1.38 pF through the top-plate switch** (bench ron, first cut,
+   ss_cold, extracted). Both sides' inputs moved at each window while VCMI carries both sides'
+   top-plate currents, and 19 ns after a 0.15 V move left the other side's tail in the window.
+   Fix: one side's input moves at a time, 35 ns of settling before each step; every window then
+   reads 1.101-1.102 pF.
+
+38. **The output tie's capacitance read 4.25 pF** (bench ron, first cut, tt, extracted). Both
+   ends of a tie are held, so its current stays after the step, and the node's charge was the
+   difference of two integrals about 90 times larger. Fix: the ties' C comes from a window in
+   which the node steps with every switch on it open (2.11 pF at tt).
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
