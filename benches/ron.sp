@@ -1,29 +1,20 @@
 ron: switch time constants of scnet through its ports, with their capacitors
-* scnet alone, every port held by a source and the phases, rst and DFB driven as the clock
-* generator and the quantiser drive them (benches/stim/ron.inc, written by benches/patterns.py).
-* In each 60 ns window the levels are set, then one port steps by 5 mV; the window's record is
-* integrated over the 24 ns after the step, less the value just before it. A switch whose current
-* is a port's own current (the other end of its loop held) has
-*   R = integral of the voltage across it / integral of its current, C = charge / 5 mV,
-* the voltage taken between a port and a plate probed by name. Node voltages (settled ends):
+* Every port held by a source; phases, rst and DFB as the clock generator and the quantiser drive
+* them (stim/ron.inc). In each 60 ns window one port steps by 5 mV after 35 ns; integrals over
+* the next 24 ns, less the value before the step. Per switch, from a port current that is its own:
+* R = integral of the voltage across / integral of the current, C = charge / 5 mV, tau = R C.
 *   in    INP -> spp (p1d)                0.45-0.75 V   C = Cs + spp's parasitic
 *   cm    tpp -> VCMI (p1)                0.70-0.80 V   C = Cs in series (its charge)
-*   lx    Cx plate -> VCMI (p1)           0.70-0.80 V   C = Cx in series (its charge)
+*   lx    Cx plate -> VCMI (p1)           0.70-0.80 V   C = Cx in series (its charge), not in tau_max
 *   rp    VREFP -> spp (p2d), PMOS        0.66-0.95 V   C = Cs + spp's parasitic
 *   rn    VREFN -> spp (p2d), NMOS        0.25-0.54 V   C = Cs + spp's parasitic
 *   sum   tpp -> summing node (p2)        0.75 V        C = Cs in series (its charge)
-*   tout  output -> VCMO (rst)            0.50-0.70 V   C = Ci + the output's parasitic
-*   tin   summing node -> VCMI (rst)      0.70-0.80 V   C = Ci + the summing node's parasitic
-* (the references are 0.9/0.3 V for the settling step and 0.71/0.49 V in the second-order loop,
-* each +-50 mV; the reference switches run with DFB = 1 and 0, so both sides use both). tout
-* and tin hold a current after the step, so their C is the charge that the step put on the node
-* (the port's charge less that of the tie and of Cx's branch). In p1 and p2 the two switches of
-* a loop are in series: tau_p1_loop_ns and tau_p2_loop_ns print their sum, not judged.
-* In p2 the summing node itself steps: Cs and Ci from the charges at the reference and the output
-* and the summing node's parasitic (vinn or vinp with the top plate, against everything but Cs
-* and Ci) from the rest, and the integrate phase's feedback factor Ci / (Ci + Cs + Cp) without the
-* OTA's input. Each window's switch, node voltage (V), R (ohm) and C (F) are echoed on a line that
-* starts with "window" (doc/plot_sw.py).
+*   tout  output -> VCMO (rst)            0.50-0.70 V   C = the output stepped with its switches open
+*   tin   summing node -> VCMI (rst)      0.70-0.80 V   C = the summing node stepped likewise
+* Reference switches with DFB = 1 and 0. Not judged: tau_p1_loop_ns and tau_p2_loop_ns (the two
+* switches of a phase in series), and from the summing node stepped in p2: Cs, Ci, the node's
+* parasitic Cp and beta = Ci / (Ci + Cs + Cp) without the OTA. Lines starting "window" give each
+* window's switch, node voltage (V), R (ohm) and C (F).
 .include ../ip/scnet.spice
 .include stim/ron.inc
 Vdda  vdda 0 {vdd}

@@ -1,5 +1,3 @@
-# Drawing primitives shared by the layout scripts (Magic Tcl, IHP SG13G2 generators)
-
 set um 0.005   ;# Magic's internal unit here, in um
 
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }

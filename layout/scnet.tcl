@@ -1,20 +1,3 @@
-# scnet drawn on the kit's generators: the switch network, Cs, Ci and the sampling-phase load
-# (ip/scnet.spice). Built by `make layout`; writes build/layout/scnet.gds and prints its figures.
-#
-# Bands, top to bottom, the p side left of the axis x = 0 and the n side mirrored:
-#   G_U  gate channel of the top-plate switches (p1b, p2b, rstbi)
-#   U    PMOS row: the top-plate switches scm, ssm and the summing-node ties tin, over Cs
-#   C_U  top-plate channel: tpp/tpn, vinn/vinp (the summing nodes), vcmi, vdda, vss
-#   caps Cx_p D Ci_p1 Cs_p Ci_p2 | Ci_n2 Cs_n Ci_n1 D Cx_n, top plates up, bottom plates down
-#   C_L  bottom-plate channel: spp/spn, outp/outn, lxp/lxn, inputs, references, VCMO, VCMI
-#   L1   mixed row: the bottom-plate switches sin, srp, srn under Cs, the output ties tout under
-#        Ci_p1, the sampling-phase load's switches under Cx
-#   G_L  gate channel of L1 and every net of the logic
-#   LG   mixed row: the DFB latch, the reference gates and the rst buffers (VDDD)
-# Each row's source/drain and gate terminals drop on Metal3 into the channel named for them,
-# where each net has one Metal4 track (a p net and its n partner share a track height when their
-# spans do not meet); ports and the nets of more than one channel run on Metal3 edge lines.
-
 source [file join [file dirname [info script]] draw.tcl]
 set ::tp 0.7   ;# pitch of the Metal4 tracks and the Metal3 edge lines (0.3 wide, 0.4 apart)
 
@@ -164,7 +147,9 @@ cluster LG 0.6 {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Channels: track order from the top, a p net and its partner on one entry
+# Channels: track order from the top, a p net and its partner on one entry. A p net and its
+# partner share a track height where their spans do not meet; ports and the nets of more than
+# one channel run on Metal3 edge lines.
 # ---------------------------------------------------------------------------------------------
 set ::chorder(G_U) {p1b p2b rstbi}
 set ::chorder(C_U) {vcmi vdda {tpp tpn} {vinn vinp} vss}
