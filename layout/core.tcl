@@ -24,23 +24,8 @@
 # block's left or right edge, where the port is labelled. The NCA gate nets join theirs on a
 # Metal5 spine beside the axis instead.
 
-set um 0.005   ;# Magic's internal unit here, in um
+source [file join [file dirname [info script]] draw.tcl]
 set ::tp 0.7   ;# pitch of the Metal4 tracks and the Metal3 edge lines (0.3 wide, 0.4 apart)
-
-proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc box_um {x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-}
-# every shape painted by this script, by layer (for the wide-line figure)
-proc r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-    lappend ::shapes($layer) [list [q $x1] [q $y1] [q $x2] [q $y2]]
-}
-# a via (0.3 um square, Magic cuts it to the kit's size) centred on x, y
-proc via {type x y {h 0.15}} { r $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 
 # ---------------------------------------------------------------------------------------------
 # Devices. dev ROW NAME TYPE W L NF D G S: W is the width of one finger; the fingers of a
@@ -54,14 +39,11 @@ proc dev {row name w l nf d g s} {
 }
 proc gap {row g} { lappend ::rowdevs($row) [list _gap $g] }
 
-# Footprint of a device around its fingers: left 1.45 um (the source rail's via pair), right
-# 0.85 um (the drain rail's via), 0.4 um between devices.
-set ::fl 1.45; set ::fr 0.85; set ::fg 0.4
-proc pitch {l} { return [expr {$l + 0.38}] }
+# a device's footprint (draw.tcl's mos_width) and the space to the next
 proc fpw {d} {
     if {[lindex $d 0] eq "_gap"} { return [lindex $d 1] }
     lassign $d name w l nf
-    return [expr {$::fl + $nf * [pitch $l] + $::fr + $::fg}]
+    return [expr {[mos_width $l $nf] + $::fg}]
 }
 
 # ---- R1: PMOS cascodes on vbcp, 4 um fingers, L 0.4 (ota: KA 32u, KA2 16u, KD 32u a side)
@@ -239,23 +221,6 @@ set ::ptaps {}
 set ::xmin 0; set ::xmax 0
 set ::ndev 0
 
-# generated device at col0 / db (first finger column's centre, bottom of the diffusion)
-proc place_mos {type name w l nf col0 db} {
-    # the generator's cell: bounding box 0.15 um left of the first column for NMOS (0.46 with
-    # the nwell of a PMOS), 0.18 um under the diffusion (0.31 with the nwell)
-    if {$type eq "nmos"} { set ox 0.15; set oy 0.18 } else { set ox 0.46; set oy 0.31 }
-    box_um [expr {$col0 - $ox}] [expr {$db - $oy}] [expr {$col0 - $ox}] [expr {$db - $oy}]
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 full_metal 1 \
-        conn_gates 1 botc 0 topc 1 viagate 0
-    select cell $name
-    lassign [box values] bx1 by1 bx2 by2
-    if {abs($bx1 - ($col0 - $ox)) > 0.003 || abs($by1 - ($db - $oy)) > 0.003} {
-        puts stderr "core.tcl: $name placed at $bx1 $by1, expected [expr {$col0-$ox}] [expr {$db-$oy}]"
-        exit 1
-    }
-    select clear
-}
-
 set y_top 0.0
 set chan 0
 foreach rw $::rowlist {
@@ -277,46 +242,10 @@ foreach rw $::rowlist {
     foreach d $devs {
         if {[lindex $d 0] eq "_gap"} { set x [expr {$x + [lindex $d 1]}]; continue }
         lassign $d name w l nf dn gn sn
-        set p [pitch $l]
         set col0 [expr {$x + $::fl}]
-        set coln [expr {$col0 + $nf * $p}]
-        set dt [expr {$db + $w}]
-        place_mos $type $name $w $l $nf $col0 $db
+        lassign [mos_wired $type $name $w $l $nf $col0 $db] sv dv gv
         incr ::ndev
-        # sources (even columns): Metal1 down to the source rail
-        for {set i 0} {$i <= $nf} {incr i 2} {
-            set cx [expr {$col0 + $i * $p}]
-            r metal1 [expr {$cx-0.13}] [expr {$db-0.6}] [expr {$cx+0.13}] [expr {$db+0.1}]
-            # the generator's Metal2 on the column, lengthened to the minimum area
-            r metal2 [expr {$cx-0.1}] [expr {$db-0.28}] [expr {$cx+0.1}] [expr {$db+0.2}]
-        }
-        r metal1 [expr {$col0-1.3}] [expr {$db-0.6}] [expr {$col0+0.13}] [expr {$db-0.3}]
-        if {$nf > 1} { r metal1 $col0 [expr {$db-0.6}] [expr {$coln - ($nf % 2) * $p + 0.13}] [expr {$db-0.3}] }
-        # source rail's via pair, left of the fingers: via1, Metal2, via2
-        r metal2 [expr {$col0-1.3}] [expr {$db-0.6}] [expr {$col0-0.6}] [expr {$db-0.3}]
-        via via1 [expr {$col0-1.15}] [expr {$db-0.45}]
-        via via2 [expr {$col0-0.75}] [expr {$db-0.45}]
-        lappend ::drops [list $sn $chan [expr {$col0-0.75}] [expr {$db-0.45}]]
-        # drains (odd columns): Metal2 down to the drain rail, via2 right of the fingers
-        for {set i 1} {$i <= $nf} {incr i 2} {
-            set cx [expr {$col0 + $i * $p}]
-            r metal2 [expr {$cx-0.1}] [expr {$db-1.15}] [expr {$cx+0.1}] [expr {$db+0.2}]
-        }
-        set dx0 [expr {$col0 + $p - 0.13}]
-        r metal2 $dx0 [expr {$db-1.15}] [expr {$coln+0.7}] [expr {$db-0.85}]
-        via via2 [expr {$coln+0.5}] [expr {$db-1.0}]
-        lappend ::drops [list $dn $chan [expr {$coln+0.5}] [expr {$db-1.0}]]
-        # gates: the generator's Metal1 strap, widened upwards for a via1, Metal2 and a via2 in
-        # its middle (the generator's own gate vias sit too close to its column Metal2)
-        set gx [expr {($col0 + $coln) / 2.0}]
-        r metal1 [expr {min($col0, $gx-0.45)}] [expr {$dt+0.115}] [expr {max($coln, $gx+0.45)}] [expr {$dt+0.6}]
-        r metal2 [expr {$gx-0.4}] [expr {$dt+0.27}] [expr {$gx+0.4}] [expr {$dt+0.57}]
-        via via1 [expr {$gx+0.25}] [expr {$dt+0.42}]
-        via via2 [expr {$gx-0.25}] [expr {$dt+0.42}]
-        lappend ::drops [list $gn $chan [expr {$gx-0.25}] [expr {$dt+0.42}]]
-        if {$type eq "nmos"} {
-            lappend ::ndiff [list [expr {$col0-0.15}] $db [expr {$coln+0.15}] $dt]
-        }
+        lappend ::drops [list $sn $chan {*}$sv] [list $dn $chan {*}$dv] [list $gn $chan {*}$gv]
         set x [expr {$x + [fpw $d]}]
     }
     # well and tap strip: n-tap in the nwell for PMOS rows (vdda), p-tap for NMOS rows (vss)
@@ -525,50 +454,15 @@ foreach n $::ports {
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
 set area [expr {($cx2 - $cx1) * ($cy2 - $cy1)}]
-# largest distance from an NMOS diffusion (N+ outside a well) to the nearest p-tap strip
-set worst 0.0
-foreach nd $::ndiff {
-    lassign $nd x1 y1 x2 y2
-    set best 1e9
-    foreach t $::ptaps {
-        lassign $t tx1 ty1 tx2 ty2
-        # farthest point of the diffusion from the strip: corners
-        foreach px [list $x1 $x2] {
-            foreach py [list $y1 $y2] {
-                set dx [expr {$px < $tx1 ? $tx1 - $px : ($px > $tx2 ? $px - $tx2 : 0)}]
-                set dy [expr {$py < $ty1 ? $ty1 - $py : ($py > $ty2 ? $py - $ty2 : 0)}]
-                set dd [expr {hypot($dx, $dy)}]
-                if {![info exists far] || $dd > $far} { set far $dd }
-            }
-        }
-        if {$far < $best} { set best $far }
-        unset far
-    }
-    if {$best > $worst} { set worst $best }
-}
-# narrowest space beside a wide line drawn here (Metal1 wider than 0.3 um, Metal2-5 than 0.39 um)
-set narrow 1e9
-foreach {layer wmin} {metal1 0.3 metal2 0.39 metal3 0.39 metal4 0.39 metal5 0.39} {
-    if {![info exists ::shapes($layer)]} { continue }
-    foreach a $::shapes($layer) {
-        lassign $a ax1 ay1 ax2 ay2
-        if {min($ax2-$ax1, $ay2-$ay1) <= $wmin} { continue }
-        foreach b $::shapes($layer) {
-            lassign $b bx1 by1 bx2 by2
-            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-            if {$dx <= 0 && $dy <= 0} { continue }
-            set d [expr {($dx > 0 && $dy > 0) ? hypot($dx, $dy) : max($dx, $dy)}]
-            if {$d < $narrow} { set narrow $d }
-        }
-    }
-}
+set worst [tie_distance_max $::ndiff $::ptaps]
+lassign [wide_line_space] narrow narrow10
 puts [format "core_width_um = %.2f" [expr {$cx2 - $cx1}]]
 puts [format "core_height_um = %.2f" [expr {$cy2 - $cy1}]]
 puts [format "core_area_um2 = %.1f" $area]
 puts [format "tie_distance_max_um = %.2f" $worst]
 if {$narrow < 1e9} { puts [format "wide_line_space_min_um = %.3f" $narrow] } \
 else { puts "wide_line_space_min_um = none (no wide line drawn)" }
+if {$narrow10 < 1e9} { puts [format "wide10_line_space_min_um = %.3f" $narrow10] }
 puts "devices_placed = $::ndev"
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]
