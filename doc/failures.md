@@ -302,7 +302,7 @@ Each entry: what failed, in which run, its cause and its fix.
    difference of two integrals about 90 times larger. Fix: the ties' C comes from a window in
    which the node steps with every switch on it open (2.11 pF at tt).
 
-39. **The READY phase's step missed 0.1 % on the extracted scnet** (bench wakeup, tt and ff_hot,
+43. **The READY phase's step missed 0.1 % on the extracted scnet** (bench wakeup, tt and ff_hot,
    extracted core and scnet: 0.105 % and 0.116 %; ss_cold 0.037 %, ss_hot 0.067 %). The first
    integrate phase after reset is about 0.15 mV short of the steady step, where with scnet's
    schematic it was 0.067 mV long (0.043 % at tt); without the schematic's wire-load estimates
