@@ -1,8 +1,9 @@
 cm: output common mode after the switched-capacitor CMFB has settled, untrimmed
 * The analog blocks without the sequencer (blocks.inc: clock generator, bias, core, switches),
-* rst from the bench: PD falls at 200 ns, rst falls on the 4th CLK rising edge after (the CMFB
-* precharged by the rst tie), then 10 cycles of alternating steps (+-0.15 V), the next stage
-* loading each output. Mismatch acts in the samples that signoff runs.
+* rst from the bench: PD falls at 20 ns as the supplies reach their level, rst falls on the 2nd
+* CLK rising edge after (the bias settled, the CMFB precharged by the rst tie through one cycle of
+* its phases), then 10 cycles of alternating steps (+-0.15 V), the next stage loading each output.
+* Mismatch acts in the samples that signoff runs.
 * vcm_err_mv: output common mode minus 0.6 V at the end of the last integrate phase.
 * vcm_drift_mv: how far it moved over the last cycle (end of the last integrate phase against the
 * one before): the CMFB has settled only where this is small (the refresh leaves Cc/(Cc+Cr) of an
@@ -10,11 +11,11 @@ cm: output common mode after the switched-capacitor CMFB has settled, untrimmed
 .include blocks.inc
 .include front.inc
 .include stim/cm.inc
-* Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
+* Supplies ramp from 0 V in 20 ns with PD high, and the transient starts from there (uic): at
 * ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
-Vdda  vdda 0 PWL(0 0 100n {vdd})
-Vddd  vddd 0 PWL(0 0 100n {vddd})
-Vsib  vsib 0 PWL(0 0 100n {vdd})
+Vdda  vdda 0 PWL(0 0 20n {vdd})
+Vddd  vddd 0 PWL(0 0 20n {vddd})
+Vsib  vsib 0 PWL(0 0 20n {vdd})
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Xib   ibias_s vsib tb_ibias
 Vib   ibias_s ibias 0
@@ -27,7 +28,7 @@ save v(clk) v(outp) v(outn) v(xdut.vcmfb) v(xdut.ibcm)
 * Steps of at most 2 ns (the default is the 0.5 ns print step): the common mode moves slowly
 * between the clock edges, and the tolerance sets the steps at the edges; on the extracted core at
 * tt it reads within 0.01 mV of the 0.5 ns run in 80 % of the time (doc/failures.md, CI time).
-tran 0.5n 3.59u 0 2n uic
+tran 0.5n 2.91u 0 10n uic
 * the last CLK rising edge before PD rises ends the last integrate phase
 meas tran t_end when v(clk)=0.5 rise=last
 let t_a = t_end - 0.5n

@@ -5,7 +5,8 @@
 Each file holds the bench's time-dependent sources: CLK, PD and DFB from 50 ohm with 1 ns edges,
 INP/INN through 200 ohm (architecture, section Benches), and the phases of the next stage's
 sampling switch (the overload bench takes DFB from the deck's quantiser: its file holds ovl,
-high for the cycles whose DFB is held low, in place of DFB). Logic levels are {vddd}. A cycle is
+high for the cycles whose DFB is held low, in place of DFB), and the step pacer (below). Logic
+levels are {vddd}. A cycle is
 one CLK period of 250 ns: CLK high is p1 (sampling), CLK low is p2 (integrate). The clock is
 stopped low while PD is high.
 
@@ -13,6 +14,16 @@ Wake-up (architecture, rtl/wake_seq.sv): rst falls on the CLK rising edge RST_ED
 0 after PD falls), READY rises on the next one; the first integrate phase is cycle RST_EDGE.
 The patterns keep the ideal output y[n] = y[n-1] + 0.5 (Vin - Vdac) within +-0.3 V by choosing
 each DFB so that |y| stays least (the benches' measurement computes the ideal from the pins).
+
+Step pacer: ngspice sizes each time step on the stretch before it, so the first step into a
+latch's switching (the sequencer's flops in the CLK ramp, the clock generator's enable latches and
+delayed phases, scnet's DFB latch, up to 15 ns after an edge) could be 0.2-2 ns long. Newton then
+ran the latch node out by volts (the kit's PSP model, compiled through OSDI, has no iteration
+limiting), sometimes to overflow, and every shorter retry started from that NaN: "timestep too
+small", naming the first node of the matrix, clk. Two 1 pF capacitors driven by quadrature sines
+of PACE_PERIOD, switched on for PACE_WINDOW after every logic edge and over the supply ramp, hold
+the step there to about PACE_PERIOD / 25 through their truncation error; elsewhere the deck's
+own step limit holds. They touch no node of the circuit.
 """
 import math
 import os
@@ -28,6 +39,11 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import loop2  # noqa: E402  the ideal second-order loop: DFB as a real modulator sets it
 
 VD_WORK = 0.22          # V: working DAC level VREFP - VREFN (0.71 / 0.49 V), model/loop2.py
+PACE_PERIOD = 3.5e-9    # step pacer: steps of about 0.14 ns
+PACE_WINDOW = 16e-9     # after each logic edge: the clock generator's phases settle within 15 ns
+RAMP = 100e-9           # the decks' supply ramp from 0 V
+SHORT_RAMP = 20e-9      # the supply ramp of the cm, wakeup and startup decks
+CM_RST_EDGE = 1         # the cm bench's rst (from the bench) falls on this rising edge
 
 
 class Wave:
@@ -43,6 +59,10 @@ class Wave:
         if t < t0:
             raise ValueError(f"time goes back: {t} < {t0}")
         self.pts += [(t, v0), (t + EDGE, v)]
+
+    def edges(self):
+        """Start times of the wave's ramps."""
+        return [t for (t, v), (_, w) in zip(self.pts, self.pts[1:]) if v != w]
 
     def pwl(self):
         def fmt(v):
@@ -66,6 +86,28 @@ def plan_dfb(vins, y0=0.0):
     return dfbs, ys
 
 
+def pacer(waves, ramp=RAMP):
+    """The step pacer's lines: its gate (a PWL, 1 over the supply ramp and for PACE_WINDOW after
+    every edge of the waves, windows merged) and the two paced capacitors."""
+    spans = [(0.0, ramp + 10e-9)] + [(t, t + PACE_WINDOW) for w in waves for t in w.edges()]
+    merged = []
+    for a, b in sorted(spans):
+        if merged and a <= merged[-1][1] + 2 * EDGE:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    gate = Wave(1)
+    for k, (a, b) in enumerate(merged):
+        if k:
+            gate.set(a, 1)
+        gate.set(b, 0)
+    w = 2 * math.pi / PACE_PERIOD
+    return [f"Vpace pace 0 {gate.pwl()}",
+            f"Bpcs  pace_s 0 V=0.05*v(pace)*sin({w:.9g}*time)",
+            f"Bpcc  pace_c 0 V=0.05*v(pace)*cos({w:.9g}*time)",
+            "Cpcs  pace_s 0 1p", "Cpcc  pace_c 0 1p"]
+
+
 def driver(tag, node, wave):
     """A logic input from the bench: 50 ohm with the wave's edges into 0.2 pF of line (without
     the line, a node of a few fF behind 50 ohm stalls ngspice at CLK edges: doc/failures.md)."""
@@ -75,8 +117,9 @@ def driver(tag, node, wave):
 class Stim:
     """The sources of one bench, built burst by burst."""
 
-    def __init__(self, rst=False, quantiser=False):
+    def __init__(self, rst=False, quantiser=False, rst_edge=RST_EDGE, ramp=RAMP):
         self.clk, self.pd, self.dfb = Wave(LO), Wave(HI), Wave(LO)
+        self.rst_edge, self.ramp = rst_edge, ramp
         self.rst = Wave(HI) if rst else None   # benches without the sequencer drive rst
         # with the deck's quantiser, DFB comes from it; ovl high holds DFB low for a cycle
         self.ovl = Wave(LO) if quantiser else None
@@ -93,7 +136,7 @@ class Stim:
         for k, (vin, dfb) in enumerate(cycles):
             p2 = 1e-6 if k in stretch else T / 2
             self.clk.set(t, HI)
-            if self.rst and k == RST_EDGE:
+            if self.rst and k == self.rst_edge:
                 self.rst.set(t + 0.3e-9, LO)         # as the sequencer's flop does
             # the next stage's phases come from a clock generator like this one: its switches
             # open ~2 ns after the CLK edge and close 3 ns later
@@ -130,6 +173,7 @@ class Stim:
         logic += [("rst", self.rst)] if self.rst else []
         for tag, wave in logic:
             lines += driver(tag, tag, wave)
+        lines += pacer([wave for _, wave in logic], self.ramp)
         lines += [f"Vvin  vin_s  0 {self.vin.pwl()}",
                  f"Binp  inp_s  0 V={VCM_IN}+0.5*v(vin_s)", f"Binn  inn_s  0 V={VCM_IN}-0.5*v(vin_s)",
                  "Rinp  inp_s  inp 200", "Rinn  inn_s  inn 200",
@@ -172,12 +216,13 @@ def overload_cycles():
     return ([(0.0, None)] * (RST_EDGE + OVL_PRE) + [(0.3, 0)] * OVL_HELD + [(0.0, None)] * OVL_POST)
 
 
-def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=(), rst=False, quantiser=False):
-    s = Stim(rst, quantiser)
+def build(name, bursts, title, t0=200e-9, gap=1e-6, stretch=(), rst=False, quantiser=False,
+          rst_edge=RST_EDGE, ramp=RAMP):
+    s = Stim(rst, quantiser, rst_edge, ramp)
     t = t0
     for cycles in bursts:
         # the input of each cycle is set in the p2 before it; the first one at PD falling
-        s.vin.set(t - 50e-9, cycles[0][0])
+        s.vin.set(max(t - 50e-9, EDGE), cycles[0][0])
         t = s.burst(t, shifted(cycles), stretch) + gap
     with open(os.path.join(HERE, "stim", f"{name}.inc"), "w") as f:
         f.write(s.text(title))
@@ -199,13 +244,18 @@ def main():
           stretch=(RST_EDGE + 1, RST_EDGE + 2))
     # wakeup and active: alternating steps of +-0.15 V from the first integrate phase on
     alt = [(-0.3, 0) if k % 2 == 0 else (0.3, 1) for k in range(RST_EDGE + 20)]
-    build("wakeup", [alt], "wake-up from a long power-down, alternating input", t0=300e-9)
+    # wakeup: 13 cycles after the reset cycles, the steady-state steps from the last 8
+    build("wakeup", [alt[:RST_EDGE + 13]], "wake-up from a long power-down, alternating input",
+          t0=SHORT_RAMP + 80e-9, ramp=SHORT_RAMP)
     build("active", [function_cycles(12, 2)], "one burst for the active current")
     # benches of the blocks without the sequencer (benches/blocks.inc): rst from the bench
-    build("cm", [alt[:RST_EDGE + 10]], "common mode: reset, then 10 cycles of alternating steps",
-          t0=200e-9, rst=True)
-    build("startup", [alt[:RST_EDGE + 22]], "start-up: PD falls 1.5 us after the supplies ramp",
-          t0=1.5e-6)
+    # cm: PD falls as the supplies reach their level and rst after one reset cycle, once the bias
+    # has settled and the CMFB phases have refreshed Cr from the rst tie; the last cycle keeps
+    # the parity of the old four-edge reset (the output CM alternates with the steps)
+    build("cm", [alt[:CM_RST_EDGE + 10]], "common mode: one reset cycle, then 10 cycles of alternating steps",
+          t0=SHORT_RAMP, rst=True, rst_edge=CM_RST_EDGE, ramp=SHORT_RAMP)
+    build("startup", [alt[:RST_EDGE + 11]], "start-up: PD falls 100 ns after the supplies ramp",
+          t0=SHORT_RAMP + 100e-9, ramp=SHORT_RAMP)
     build("slew", [st], "0.6 V differential steps up and down in stretched integrate phases",
           stretch=(RST_EDGE + 1, RST_EDGE + 2), rst=True)
     # the model bench's settling runs (benches/model_settle.sp): settle's rising step alone, on
@@ -240,6 +290,7 @@ def build_pd(t_pd=100e-9, t_up=2.1e-6, stop=22.2e-6):
              "* Generated by benches/patterns.py; do not edit.",
              "* logic drivers: 50 ohm with 1 ns edges into 0.2 pF of line"]
     lines += driver("clkl", "clk_lo", lo) + driver("clkh", "clk_hi", hi) + driver("pd", "pd", pd)
+    lines += pacer([lo, hi, pd])
     with open(os.path.join(HERE, "stim", "pd.inc"), "w") as f:
         f.write("\n".join(lines) + "\n")
         f.write(f"* PD rises at {t_up*1e9:.0f} ns; clocks stop at {lo_stop*1e9:.0f} ns; record ends: {stop*1e9:.0f} ns\n")
