@@ -8,11 +8,6 @@ top: whole integrator, one burst at the working references (0.71/0.49 V) with th
 .include stim/top.inc
 * Supplies ramp from 0 V in 100 ns with PD high, and the transient starts from there (uic): at
 * ss_cold the circuit's operating point is ill-conditioned (doc/failures.md).
-* 1 Tohm from every node to ground (rshunt): the sequencer's tie-high cell (sg13g2_tiehi, from the
-* flow's synthesis) has an internal node held only by a gate and a diode-connected NMOS, which
-* from the uic start stopped the run at ff_hot with "timestep too small" at a CLK edge
-* (doc/failures.md). 1 Tohm draws 1.3 pA a node at 1.32 V; no figure of this bench moves by it.
-.option rshunt=1e12
 Vdda  vdda 0 PWL(0 0 100n {vdd})
 Vddd  vddd 0 PWL(0 0 100n {vddd})
 Vsib  vsib 0 PWL(0 0 100n {vdd})

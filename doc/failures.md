@@ -236,6 +236,30 @@ Each entry: what failed, in which run, its cause and its fix.
    rshunt=1e12 (1.3 pA a node at 1.32 V); function at ff_hot 0.1753 % (0.1752 % on the earlier
    netlist), at tt 0.1245 %. The tie cell stays: it is what is routed.
 
+34. **"Trouble with node clk" had one cause: a long first step into a latch's switching** (bench
+   settle with 1 pF a side in place of the next stage, the references equal and 20 mV steps,
+   ff_hot: "timestep too small ... trouble with node clk" at 800.42 ns, 0.42 ns into a CLK edge;
+   the same message as entries 1, 12, 25 and 33 and a cm mismatch sample at ss_cold). With
+   ngspice's debug output every node of the solution was NaN, and clk was named only because it is
+   the first node of the matrix (it is the first node of every stimulus file; with the references'
+   source moved ahead of it the same stall named vcmi). A copy of the kit's PSP model compiled with
+   a check on every evaluation showed the history: the step had grown to 200 ps along the CLK
+   ramp, whose straight line the truncation error cannot see, and the attempt to cross the
+   sequencer flops' switching in that one step sent the cnt_q flop's output to 8.7 V in the first
+   Newton iteration and the rst flop's nodes to 455 V and then NaN. The model, compiled through
+   OSDI, has no iteration limiting, and ngspice starts every shorter retry from the last iterate
+   rather than from the accepted point, so the NaN never left: all retries down to 2.5e-22 s
+   failed. The cm bench at ss_cold (nominal sample, no sequencer) showed 13 such excursions of
+   5-11 V in one run, in the clock generator's enable latches and NAND stacks and in scnet's DFB
+   latch, 8-15 ns after a CLK edge where the step had grown to 1-2 ns over the RC delays; all 13
+   recovered, and one that does not ends the run. The 0.2 pF CLK line, the tie cell, rshunt and
+   trap had only moved the step sequence. Fix: the benches' stimulus (benches/patterns.py) holds
+   the step to about 0.14 ns for 16 ns after every logic edge and over the supply ramp, through
+   the truncation error of two 1 pF capacitors driven by quadrature sines of 3.5 ns that touch no
+   circuit node; the deck's own limit holds between edges. The same copy of the settle deck then
+   ran to its end with no excursion above 3 V, as did the cm bench (none above 3 V, against 13
+   above 5 V).
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
