@@ -9,8 +9,8 @@
 *   Vin = INP - INN, Vdac = VREFP - VREFN = +0.6 V for DFB = 1, -0.6 V for DFB = 0.
 * DFB is latched here (transparent while p1 is high, held through p2 and p2d): a quantiser changes
 * DFB just after the CLK edge that ends p2, while p2/p2d are still high.
-* Reset (rst = 1, PD too): outp/outn tie to VCMO and vinp/vinn to VCMI, so Ci holds zero. The
-* clock generator holds the p phases low then.
+* Reset (rst = 1, PD too): outp/outn tie to VCMO and vinp/vinn to VCMI, so Ci holds zero, and the
+* Cs top plates tie to VCMI. The clock generator holds the p phases low then.
 * Switch sizes: at ss_cold (ss, 1.08 V, -20 C), at the voltage each node sees, time constant
 * <= 2 ns with its capacitor (benches/ron.sp prints each, stepped through scnet's ports on its
 * extraction). Measured on the transistors alone by a DC sweep, ohm x um of width:
@@ -41,6 +41,11 @@ Xsin_p  inp  spp  p1d p1db vdda vss scnet_sw_in
 Xsin_n  inn  spn  p1d p1db vdda vss scnet_sw_in
 Xscm_p  vcmi tpp  p1  p1b  vdda vss scnet_sw_ota
 Xscm_n  vcmi tpn  p1  p1b  vdda vss scnet_sw_ota
+* Top plates tied to VCMI in rst, when no p phase runs: left floating they leak to ~1 V, and the
+* first p1 pulls them down while the summing nodes already float, through the top-plate track
+* beside the summing-node track. Same device as the Cx plate's tie.
+XPt_p   tpp rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
+XPt_n   tpn rstbi vcmi vdda sg13_lv_pmos w=0.5u l=0.13u
 * ---- charge transfer (p2, p2d) ----
 Xssm_p  vinn tpp  p2  p2b  vdda vss scnet_sw_ota
 Xssm_n  vinp tpn  p2  p2b  vdda vss scnet_sw_ota

@@ -76,11 +76,15 @@ proc pair {rw xc items} {
     cluster $rw [expr {-$xc}] $m
 }
 
-# ---- U: over Cs, PMOS (ssm 10u, scm 10u, tin 18u)
+# ---- U: over Cs, PMOS (ssm 10u, scm 10u, tin 18u, top-plate tie 0.5u)
+# the leading gap matches the tie's width, so the switches keep their place over Cs
 pair U [ucenter 2] {
+    {gap 4.21}
     {Xtin_n  pmos vdda 3   0.13 6 vinn rstbi vcmi}
     {Xssm_p  pmos vdda 2.5 0.13 4 vinn p2b   tpp}
     {Xscm_p  pmos vdda 2.5 0.13 4 tpp  p1b   vcmi}
+    {gap 1}
+    {XPt_p   pmos vdda 0.5 0.13 1 tpp  rstbi vcmi}
 }
 # ---- L1: sampling-phase load under Cx, output ties under Ci_p1, plate switches under Cs
 pair L1 $xcx {

@@ -304,10 +304,20 @@ Each entry: what failed, in which run, its cause and its fix.
 
 43. **The READY phase's step missed 0.1 % on the extracted scnet** (bench wakeup, tt and ff_hot,
    extracted core and scnet: 0.105 % and 0.116 %; ss_cold 0.037 %, ss_hot 0.067 %). The first
-   integrate phase after reset is about 0.15 mV short of the steady step, where with scnet's
+   integrate phase after reset was about 0.15 mV short of the steady step, where with scnet's
    schematic it was 0.067 mV long (0.043 % at tt); without the schematic's wire-load estimates
-   it read 0.066 %. The same extraction doubles the differential charge per cycle (qinj at tt,
-   0.098 to 0.225 mV). Cause not traced; the row stands in signoff/pending.
+   it read 0.066 %. Cause: in reset no p phase runs, so the Cs top plates tpp and tpn had no
+   switch closed on them and leaked towards VDDA through the PMOS switches' junctions (1.029 and
+   1.002 V at ff_hot at the end of reset, 27 mV apart because the floating bottom plates follow
+   the input through the input switches' off capacitance). The first p1 pulled them to VCMI
+   6 ns after rst had released the summing nodes, and the top-plate track runs beside the
+   summing-node track in the top channel (tpp to vinn 6.99 fF, tpn to vinp 6.30 fF). A probe
+   copy of the wakeup deck (ff_hot, extracted, the _lo circuit alone) read the output moving
+   +0.282 mV in the first p1 against +0.034 mV in a late p1 from the same level, and the
+   first p2 0.066 mV long, together 0.182 mV short, as the bench reads. In a late cycle the
+   plates move only a few mV at the start of p1, since they leave p2 at the summing node's
+   level. Fix: a 0.5 um PMOS a side ties each top plate to VCMI in reset, as the Cx plates are
+   tied (scnet, drawn in the top-plate switch row).
 
 44. **"Trouble with node clk" had one cause: a long first step into a latch's switching** (bench
    settle with 1 pF a side in place of the next stage, the references equal and 20 mV steps,

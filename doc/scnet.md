@@ -17,7 +17,7 @@ The block is mirrored about x = 0, the p side left. From the top:
 | band | contents |
 |---|---|
 | G_U | gate tracks of the top-plate switches: p1b, p2b, rstbi |
-| U | PMOS row over Cs: the top-plate switches scm and ssm and the summing-node tie tin |
+| U | PMOS row over Cs: the top-plate switches scm and ssm, the summing-node tie tin and the top-plate tie XPt |
 | C_U | top-plate channel: tpp/tpn, vinn/vinp, with VCMI and VDDA above them and VSS below |
 | array | Cx_p1 Cx_p2 D Ci_p1 Cs_p Ci_p2 \| Ci_n2 Cs_n Ci_n1 D Cx_n2 Cx_n1 |
 | C_L | bottom-plate channel: spp/spn, outp/outn, lxp/lxn, inputs, references, VCMO, VCMI |
@@ -45,11 +45,11 @@ The block is mirrored about x = 0, the p side left. From the top:
 - The labels tpp, tpn, spp, spn, lxp and lxn name the plates in the top cell; vinp and vinn are
   labelled on their tracks, every other port on its edge line.
 
-Figures printed by the script (build/layout/scnet.log): 348.46 x 81.72 um, 28476 um2; 60
-generated devices (160 fingers, merged into 60 devices for simulation); the largest N+ area to
+Figures printed by the script (build/layout/scnet.log): 348.46 x 81.72 um, 28476 um2; 62
+generated devices (162 fingers, merged into 62 devices for simulation); the largest N+ area to
 substrate tie distance 4.85 um (LU.b, at most 20); the narrowest space beside a wide line 0.230
 um (Metal1, at least 0.22), beside a Metal2-5 line wider and longer than 10 um 1.400 um (at least
-0.6). The extraction holds 1352 fF of wiring capacitance.
+0.6). The extraction holds 1357 fF of wiring capacitance.
 
 ## Switch bench
 
