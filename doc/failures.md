@@ -317,7 +317,9 @@ Each entry: what failed, in which run, its cause and its fix.
    first p2 0.066 mV long, together 0.182 mV short, as the bench reads. In a late cycle the
    plates move only a few mV at the start of p1, since they leave p2 at the summing node's
    level. Fix: a 0.5 um PMOS a side ties each top plate to VCMI in reset, as the Cx plates are
-   tied (scnet, drawn in the top-plate switch row).
+   tied (scnet, drawn in the top-plate switch row). With it the bench reads 0.022 % at tt and
+   0.019 % at ff_hot (extracted core and scnet, both initial states alike), and the first step
+   is the first within 0.1 % (t_ns 1100, was 1350 at ff_hot); ss_cold and ss_hot not rerun yet.
 
 44. **"Trouble with node clk" had one cause: a long first step into a latch's switching** (bench
    settle with 1 pF a side in place of the next stage, the references equal and 20 mV steps,
