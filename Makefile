@@ -121,6 +121,7 @@ plots: build
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/integrator.toml gain --corner ss_hot --at temp=-20,0,27,50,85 -j 2 --out build/plots/gain_temp
 	signoff sim signoff/integrator.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/plots/noise
+	$(PYTHON) doc/plot_top.py $(SPEC)/top_tt/tt --run "$(RUN)"
 	$(PYTHON) doc/plots.py $(SPEC) --run "$(RUN)" --pm $(PM_SPEC) --pm-run "$(PM_RUN)" \
 	  --gain-temp build/plots/gain_temp/spec --noise build/plots/noise/spec --sweep-run "signoff sim at $(HEAD_ID)"
 
