@@ -31,7 +31,7 @@ build/model/ota.osdi: model/ota.va
 # (never committed); its figures (area, tie distance, wide-line space) go to build/layout/core.log.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/core.gds build/layout/scnet.gds
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/draw.tcl
 	mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
 	  || { cat build/layout/core.log; exit 1; }
