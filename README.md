@@ -13,10 +13,12 @@ wake-up sequencer in sg13g2_stdcell releases the reset and raises READY.
 
 Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one block a file in
 `ip/`; the sequencer is SystemVerilog (`rtl/`) synthesised with Yosys. The core (OTA, CMFB and the
-vbcm replica) is drawn (`layout/core.tcl`, Magic Tcl on the kit's device generators) and every
-bench that holds it simulates its extraction; the other blocks carry estimated wire loads. The
-OTA's Verilog-A model (`model/ota.va`, OpenVAF), fitted at each corner through the extracted core,
-agrees with the transistors on settling and carries the distortion bench. The datasheet is
+vbcm replica) and the switch network scnet (Cs, Ci, the switches, the DFB latch, the
+sampling-phase load) are drawn (`layout/core.tcl`, `layout/scnet.tcl`, Magic Tcl on the kit's
+device generators, sharing `layout/draw.tcl`), and every bench that holds them simulates their
+extractions; bias, clkgen and the top carry estimated wire loads. The OTA's Verilog-A model
+(`model/ota.va`, OpenVAF), fitted at each corner through the extracted core, agrees with the
+transistors on settling and carries the distortion bench. The datasheet is
 `doc/datasheet.md`.
 
 ```
@@ -35,11 +37,11 @@ agrees with the transistors on settling and carries the distortion bench. The da
 | cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), rst tie of vcmfb to vbcm |
 | core | ip/core.spice, layout/core.tcl | ota + cmfb + the vbcm replica, drawn: the leaf that signoff simulates as its extraction (the schematic includes ota.spice and cmfb.spice); pins vcmfb (CMFB output) and vcmg (CM devices' gates), joined in the integrator, let the gain, pm and cmloop benches run it through its ports |
 | bias | ip/bias.spice | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD |
-| scnet | ip/scnet.spice | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties, the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin) |
+| scnet | ip/scnet.spice, layout/scnet.tcl | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties (outputs, summing nodes, Cs top plates), the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin), drawn: Cs and Ci as equal 1 pF units in one row with dummies (doc/scnet.md) |
 | clkgen | ip/clkgen.spice | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating |
 | wake_seq | rtl/wake_seq.sv | 5 flops: rst falls on the 4th CLK rising edge after PD falls, READY on the 5th |
 | integrator | ip/integrator.spice | the top: the blocks and the wire loads between them |
-| ota_va | model/ota.va | the OTA's Verilog-A model (class-AB law, output conductance falling near the swing limits, one non-dominant pole), fitted at each corner through the extracted core (benches/ota_fit.sp, meas/ota_fit.py) |
+| ota_va | model/ota.va | the OTA's Verilog-A model (class-AB law, output conductance falling near the swing limits, the NCA's delay as the two-pole fit of the transistors' gm(f)), fitted at each corner through the extracted core (benches/ota_fit.sp, meas/ota_fit.py) |
 
 ## Using it
 
