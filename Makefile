@@ -27,24 +27,17 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# The drawn core: Magic runs layout/core.tcl on the kit's device generators and writes the GDS
-# (never committed); its figures (area, tie distance, wide-line space) go to build/layout/core.log.
+# The drawn core and switch network: Magic runs layout/core.tcl and layout/scnet.tcl on the kit's
+# device generators and writes the GDS (never committed); each script's figures (area, tie
+# distance, wide-line space) go to build/layout/NAME.log.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/core.gds build/layout/scnet.gds
-build/layout/core.gds: layout/core.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
-	  || { cat build/layout/core.log; exit 1; }
-	@test -s $@ || { cat build/layout/core.log; echo "layout: no GDS written"; exit 1; }
-	@grep -E '^[a-z0-9_]+ = ' build/layout/core.log
-
-# The drawn switch network, the same way (layout/scnet.tcl, its primitives in layout/draw.tcl)
-build/layout/scnet.gds: layout/scnet.tcl layout/draw.tcl
-	mkdir -p build/layout && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scnet.tcl > build/layout/scnet.log 2>&1 \
-	  || { cat build/layout/scnet.log; exit 1; }
-	@test -s $@ || { cat build/layout/scnet.log; echo "layout: no GDS written"; exit 1; }
-	@grep -E '^[a-z0-9_]+ = ' build/layout/scnet.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: no GDS written"; exit 1; }
+	@grep -E '^[a-z0-9_]+ = ' build/layout/$*.log
 
 # The simulated netlist of the drawn core: signoff extracts the layout (Magic, capacitance, the
 # schematic's net names; with core_extracted empty it extracts the layout alone), then each

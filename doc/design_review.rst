@@ -286,3 +286,132 @@ parts not built then said so; every part is built now.
      - every row at ss_hot; pm at both temperatures.
      - met (extracted core): settle at ss_hot 0.0035 % (71 ns to 0.1 %); gain 54.16 dB; pm
        56.1 deg at ss_hot, 52.8 at ff_hot (both at -20 C).
+   * - R26
+     - The layout took most of the phase margin's headroom: pm 52.8 deg at ff_hot, 1 pF, -20 C
+       on the extracted core against 59.7 on the schematic, ~80 fF of wiring on each NCA gate
+       node (gp_p, gp_n) on full-width Metal4 tracks.
+     - medium
+     - The NCA gate nets (gp and gn) run no edge line: their tracks end on a Metal5 spine beside
+       the axis (layout/core.tcl). gp_p/gp_n wiring 75/85 fF to 44/51 fF, gn_p/gn_n 38/39 fF to
+       24/26 fF, the core 5.6 um narrower.
+     - pm at four corners, 1-20 pF, both phases, -20 and 85 C, on the extracted core and scnet;
+       aim 55 deg.
+     - @R26@
+   * - R27
+     - The model row compared the rising step alone, while the settle row judges both.
+     - medium
+     - The model bench runs both stretched steps and judges the worse step's deviation, each step
+       against the transistors' own; printed for both. On both steps the one-pole model read
+       29.1 % at ff_hot (doc/failures.md): the model now carries the two-pole fit of gm(f) itself
+       (tnd, tnd2), and the core's spines took both overshoots out of the 0.1 % band.
+     - model at four corners (model_settle, both steps printed).
+     - @R27@
+   * - R28
+     - A sampled bench aborted for another draw of the samples: 1 of 30 cm runs at ss_cold with
+       another seed stopped with "timestep too small ... trouble with node clk".
+     - high
+     - The one cause (doc/failures.md): a first step of 0.2-2 ns into a latch's switching after a
+       logic edge sent the PSP model's Newton iterate to volts and then NaN, and every shorter
+       retry started from it. The benches' stimulus holds the step to ~0.14 ns for 16 ns after
+       each logic edge and over the supply ramp (benches/patterns.py, step pacer); default seeds
+       and samples unchanged.
+     - cm at tt, ss_cold and ff_hot with three further seeds (6, 7, 8), 31 runs each
+       (doc/robustness.md).
+     - @R28@
+   * - R29
+     - CI will not fit a 2-core machine: 198 CPU-min, ~100 min on 2 cores against CI's 120,
+       before the rest of the macro.
+     - medium
+     - Shorter records from better starting states: cm's rst after one reset cycle from a 20 ns
+       supply ramp, wakeup 13 and startup 11 cycles after reset, a 10 ns step limit between
+       edges in cm; merged fingers for scnet too. No samples, corners or rows fewer.
+     - CPU per bench and corner, and the whole run's CPU and wall time (README, CI time).
+     - @R29@
+   * - R30
+     - Only the core was drawn: Cs/Ci, beta's Cp, the MIM bottom plates and the switches' drains
+       were estimates; no macro GDS or LEF.
+     - medium
+     - scnet drawn (layout/scnet.tcl: Cs and Ci as equal units, one Cs between its two Ci a
+       side, dummies at the row's ends, gradient sensitivity 0 in x and y), signed off alone
+       (signoff/scnet.toml) and extracted in every bench. bias, clkgen, the sequencer's die and
+       the top come with the rest of the macro.
+     - scnet.toml (DRC, LVS, switch_tau at four corners, layout fault ci_unit_other_side); the
+       macro configuration with the rest of the macro.
+     - @R30@
+   * - R31
+     - The sequencer's die (100 x 100 um with power rings for 11 cells) does not fit a macro.
+     - low
+     - A die sized to its cells, no rings, pins facing the top's wires.
+     - the flow rows and the macro's LVS, with the rest of the macro.
+     - open: comes with the rest of the macro.
+   * - R32
+     - The macro's LVS schematic would hold the wire loads (ip/integrator.spice has 19 estimated
+       capacitors), which LVS refuses.
+     - high
+     - ip/integrator.spice devices only; the wire loads in a second netlist generated from the
+       macro's extraction.
+     - the macro's LVS; a test that the two netlists differ by capacitors alone.
+     - open: comes with the rest of the macro. scnet's own schematic already holds devices only.
+   * - R33
+     - The drawn sequencer is not the simulated one: the routed netlist adds buffers and decaps.
+     - medium
+     - The build runs the flow through routing and the decks simulate the routed netlist.
+     - the macro's LVS; flow_netlist with no buffer allowed.
+     - open: comes with the rest of the macro.
+   * - R34
+     - Steps 5-7 do not fit 150 CPU-min (LP rows, the macro's settle, offset samples, the
+       modulator).
+     - medium
+     - Specification configurations at most 150 CPU-min, the whole ``.ci/run`` at most 200; LP
+       rows in CI at the corner that bounds each; each new bench timed at ss_cold first.
+     - CPU per bench and corner at each landing.
+     - @R34@
+   * - R35
+     - The modulator's record cannot resolve its band (2^14 cycles give 244 Hz bins).
+     - medium
+     - A short ngspice reference record compared cycle by cycle with a discrete-time loop; long
+       records on the discrete-time loop in a make target.
+     - the reference bench's state error; a known-answer test of the spectrum code.
+     - open: comes with the modulator.
+   * - R36
+     - Two block configurations could not run their rows: ron instantiated the switch cells,
+       never scnet; bias.sp instantiates core.
+     - high
+     - The switch bench runs scnet through its ports (one port stepped at a time, the plates
+       probed by name; R from the voltage across each switch over its own port current, C from
+       the charge moved: doc/scnet.md). bias's bench with the core's schematic comes with bias's
+       layout.
+     - scnet.toml's switch_tau at four corners on the extracted block; the same row in
+       integrator.toml.
+     - @R36@
+   * - R37
+     - The pm row's integrate-phase case measured an estimated network (ideal Ci, Cs to AC
+       ground, Cp 0.33 pF, no switch resistance).
+     - medium
+     - Case A runs scnet's own instance in its integrate-phase state (p2, p2d high, DFB latch
+       holding), as case B runs it in p1; summing nodes tied at DC through 10 Mohm (through
+       1 Gohm the switches' leakage moved them 50-100 mV). A small-step bench on the whole circuit
+       (benches/step.sp, 20 mV steps, overshoot and the margin it implies) as a cross-check,
+       outside CI (85 s a run at ss_cold against pm's 37 s).
+     - pm at four corners on the extracted blocks; step at tt and ff_hot.
+     - @R37@
+   * - R38
+     - The whole-circuit decks aborted for other loads (the settle deck with 1 pF a side at
+       ff_hot, 85 C), as R28.
+     - high
+     - The same cause and fix as R28; top's 1 Tohm node shunt removed.
+     - the settle deck with 1 and 20 pF a side at ff_hot (-20 and 85 C) and ss_cold, also with
+       equal references and 20 mV steps (doc/robustness.md); top at ff_hot without the shunt.
+     - @R38@
+   * - R39
+     - The model's THD overstates the transistors' linearity by ~25 dB.
+     - medium
+     - Find the third-order mechanism and carry it in the model or the thd bench's switch models.
+     - the thd row and a transistor reference.
+     - open: comes with the integrator in its loop.
+   * - R40
+     - The THD measure reads a drift as distortion and samples inside a transient.
+     - medium
+     - A ramp removed with the mean; samples at a settled instant.
+     - the measure's tests; the transistor reference.
+     - open: comes with the integrator in its loop.

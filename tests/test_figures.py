@@ -298,12 +298,6 @@ def test_step_needs_both_directions_and_its_vectors(tmp_path):
         figures.step(read_wrdata(p))
 
 
-def test_step_cli_fails_on_garbage(tmp_path, capsys):
-    p = tmp_path / "g.dat"
-    p.write_text("time outp\n0 0.6\n1e-9 x\n")
-    assert figures.main(["step", str(p)]) == 1
-    assert "measurement failed" in capsys.readouterr().out
-
 # ---------------------------------------------------------------- wakeup
 
 def wakeup_wave(path, first_good, ready_at=6, suffix="", ready_delay=0.3e-9):
@@ -486,10 +480,11 @@ def test_startup_dead_or_negative_current_fails(tmp_path, level):
         figures.startup(read_wrdata(p))
 
 
-def test_cli_prints_figures_and_fails_on_garbage(tmp_path, capsys):
+@pytest.mark.parametrize("bench", ["settle", "step"])
+def test_cli_prints_figures_and_fails_on_garbage(tmp_path, capsys, bench):
     p = tmp_path / "g.dat"
     p.write_text("time a\n0 1\n1 nope\n2 2\n")
-    assert figures.main(["settle", str(p)]) == 1
+    assert figures.main([bench, str(p)]) == 1
     assert "measurement failed" in capsys.readouterr().out
 
 # ---------------------------------------------------------------- overload
