@@ -257,8 +257,11 @@ Each entry: what failed, in which run, its cause and its fix.
    the step to about 0.14 ns for 16 ns after every logic edge and over the supply ramp, through
    the truncation error of two 1 pF capacitors driven by quadrature sines of 3.5 ns that touch no
    circuit node; the deck's own limit holds between edges. The same copy of the settle deck then
-   ran to its end with no excursion above 3 V, as did the cm bench (none above 3 V, against 13
-   above 5 V).
+   ran to its end with no Newton excursion above 3 V, as did the cm bench at ss_cold (13 above
+   5 V before), and top at ff_hot without its node shunt, which without the pacer still stopped at
+   550.42 ns (function 0.1751 %, 0.1753 % with the shunt; the shunt is gone). The pacer costs
+   about 25 % more time points in a record; the loads and draws run since are in the note
+   "Robustness of the benches to load and mismatch draws".
 
 ## Attempts on limits
 
