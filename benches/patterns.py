@@ -30,7 +30,8 @@ import os
 import sys
 
 T = 250e-9              # 4 MHz
-EDGE = 1e-9             # logic and input edges
+EDGE = 1e-9             # logic edges
+VIN_EDGE = 20e-9        # input edges
 FIRST = 100e-9          # first CLK rising edge after PD falls
 RST_EDGE = 3            # rst falls on this rising edge after PD falls (from 0), READY on the next
 VCM_IN = 0.6            # input common mode (0.6 V +- 0.15 V a side)
@@ -47,10 +48,11 @@ CM_RST_EDGE = 1         # the cm bench's rst (from the bench) falls on this risi
 
 
 class Wave:
-    """A piecewise-linear source: levels held, moved with EDGE-long ramps."""
+    """A piecewise-linear source: levels held, moved with ramps of edge."""
 
-    def __init__(self, v0):
+    def __init__(self, v0, edge=EDGE):
         self.pts = [(0.0, v0)]
+        self.edge = edge
 
     def set(self, t, v):
         t0, v0 = self.pts[-1]
@@ -58,7 +60,7 @@ class Wave:
             return
         if t < t0:
             raise ValueError(f"time goes back: {t} < {t0}")
-        self.pts += [(t, v0), (t + EDGE, v)]
+        self.pts += [(t, v0), (t + self.edge, v)]
 
     def edges(self):
         """Start times of the wave's ramps."""
@@ -123,7 +125,9 @@ class Stim:
         self.rst = Wave(HI) if rst else None   # benches without the sequencer drive rst
         # with the deck's quantiser, DFB comes from it; ovl high holds DFB low for a cycle
         self.ovl = Wave(LO) if quantiser else None
-        self.vin = Wave(0.0)
+        # The input moves as a band-limited source does. A 1 ns step of 0.6 V differential couples
+        # through the plates' wiring (inp to spp, ~8 fF) into the integrate phase that is settling.
+        self.vin = Wave(0.0, VIN_EDGE)
         self.ns2, self.ns1 = Wave(LO), Wave(LO)      # next stage: samples in p2, dumps in p1
 
     def burst(self, t_pd, cycles, stretch=(), p2_long=1e-6):

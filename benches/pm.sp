@@ -25,8 +25,8 @@ pm: loop gain of the differential loop in the integrator's feedback, both phases
 * DC: each summing node is tied through 10 Mohm (tb_dctie) to 0.75 V -+ vod/2: differential DC
 * feedback only, the input CM held at VCMI as the reset ties leave it; open at AC above ~5 kHz.
 * Through 1 Gohm the switches' leakage moved the summing nodes by -50 to +100 mV at ff_hot.
-* In p2 the DFB latch holds, so the operating point picks its state, not the DFB pin; the two
-* states are mirror images. A latch left between them would draw VDDD current: the deck stops
+* In p2 the DFB latch holds, so the deck sets its state (DFB = 0, below); the two states are
+* mirror images. A latch left between them would draw VDDD current: the deck stops
 * when case A's scnet draws more than 1 uA from VDDD (i_vddd_p2_ua).
 * Loop broken at the OTA inputs (gates: ~30 fF against the network's ~3 pF) by a series source:
 * T = -(v(fp) - v(fn)) / (v(inp) - v(inn)). PM = 180 + phase(T) where |T| = 1.
@@ -128,12 +128,21 @@ Vp2dbi p2dbi 0 0
 Vdfb   dfb   0 0
 * case A's scnet on its own VDDD, for the latch's current
 Vdddi  vdddi 0 {vddd}
+* The latch holds in p2, so its DC state is a free choice. Gmin stepping left it between its
+* states at ss, 85 C (17 uA from VDDD); there the deck solves the operating point again by
+* source stepping, from the state that DFB = 0 gives.
+.nodeset v(xpa.xs.lm)=1 v(xpa.xs.q)=0 v(xpa.xs.lf)=1 v(xpa.xs.qb)=1
 .control
 set num_threads=1
 op
+let i_vddd_p2_ua = -i(vdddi)*1e6
+if i_vddd_p2_ua > 1
+  option gminsteps=0
+  op
+  let i_vddd_p2_ua = -i(vdddi)*1e6
+end
 let vcm_out = (v(outpa) + v(outna))/2
 print vcm_out
-let i_vddd_p2_ua = -i(vdddi)*1e6
 print i_vddd_p2_ua
 if i_vddd_p2_ua > 1
   echo "pm: case A's DFB latch is between states at the operating point"

@@ -95,32 +95,17 @@ specification is met at every corner except the stretch row slew_fom (printed, g
 ## The OTA's model (model/ota.va)
 
 A differential transconductor with an ideal common-mode output at VCMO, written as its equations:
-each output carries i = I_peak x / (1 + |x|^knee)^(1/knee), x = (Gm/2) v_id / I_peak, through one
-non-dominant pole f_nd; an output conductance that gives A0 = Gm r_out at v_od = 0, falling as
-1 / (1 + |v_od / v_sw|^n_sw) toward the swing limits; C_out a side and C_in between the inputs.
-The model bench fits these at each corner through the extracted core (benches/ota_fit.sp, outputs
-held at +-0.3 V where the 0.6 V steps end) and runs the stretched settling phase with the
-transistors and with the model in their place. Fitted parameters (the whole run, bench model):
+each output carries i = I_peak x / (1 + |x|^knee)^(1/knee), x = (Gm/2) v_id / I_peak, delayed by
+the NCA as 1 / (1 + tnd s + tnd2^2 s^2) (the two-pole fit of the transistors' gm(f) up to three
+times the loop's crossover, real or complex poles alike); an output conductance that gives
+A0 = Gm r_out at v_od = 0, falling as 1 / (1 + |v_od / v_sw|^n_sw) toward the swing limits; C_out
+a side and C_in between the inputs. The model bench fits these at each corner through the
+extracted core (benches/ota_fit.sp, outputs held at +-0.3 V where the 0.6 V steps end) and runs
+both stretched settling steps with the transistors and with the model in their place; the row
+judges the worse step, each against the transistors' own. Fitted parameters (the whole run,
+bench model):
 
-| parameter | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Gm (mS) | 1.077 | 1.163 | 0.895 | 0.964 |
-| I_peak (uA a side) | 61.4 | 59.0 | 55.0 | 60.9 |
-| knee | 2.60 | 2.16 | 1.76 | 2.48 |
-| A0 (dB) | 58.75 | 59.51 | 56.36 | 53.73 |
-| v_sw (V) | 0.878 | 0.469 | 0.389 | 0.879 |
-| n_sw | 2.75 | 6.05 | 5.45 | 2.90 |
-| f_nd (MHz) | 73.8 | 80.7 | 67.9 | 65.7 |
-| C_out (fF a side) | 123.9 | 124.9 | 125.1 | 121.9 |
-| C_in (fF) | 25.0 | 25.4 | 24.5 | 24.8 |
-| time to 0.1 %, transistors / model (ns) | 44.79 / 44.52 | 60.82 / 61.02 | 69.74 / 69.72 | 37.10 / 40.27 |
-| settle_dev_pct | 0.59 | 0.33 | 0.03 | 8.55 |
-
-The bench compares the rising step. The settle bench's slower step of the transistors is the
-falling one at tt, ss_cold and ss_hot by 0.4-0.7 ns; against it the (symmetric) model's time is
-2.8 / 0.5 / 1.3 / 8.7 % off at tt / ss_cold / ss_hot / ff_hot (two benches of the whole run read
-together, not a row). ff_hot is thin: there both the transistors and the model overshoot by about
-the band's width (0.11 and 0.14 %), so the time is set by when the overshoot falls back.
+@MODEL_TABLE@
 
 ## Operation
 
