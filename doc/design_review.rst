@@ -2,8 +2,9 @@ Design review table
 ===================
 
 Every finding of the plan's reviews: the first review of the plan (R1-R10), the five cases of the
-second review, and the review of the first landing with the plan for the drawn core, the model and
-the logic (R11-R25). For each: the failing case, its severity, the fix or the reason for none, and
+second review, the review of the first landing with the plan for the drawn core, the model and
+the logic (R11-R25), and the review of the built specification with the plan's later steps
+(R26-R40). For each: the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it with its result.
 
 Severity: **high**, a binding row or the circuit's function fails in some part of the ranges;
@@ -20,6 +21,12 @@ model rows run the OTA's Verilog-A model fitted through the extracted core. Both
 PASS. Figures marked "schematic" come from
 ota_op, or from the earlier whole run on commit 833be22, before the core was drawn. Findings for
 parts not built then said so; every part is built now.
+
+R26-R40 cite instead the whole ``signoff run`` of the integrator, core and scnet configurations
+that ``.ci/run`` made on a clean clone of commit aa59f14 on 2026-12-26 ("the later run"): the
+core and scnet extracted in every bench that holds them, bias, clkgen and the sequencer as
+schematics; all three configurations end SIGNOFF PASS. R30-R35, R39 and R40 name the step of the
+plan that brings their test where it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +303,8 @@ parts not built then said so; every part is built now.
        24/26 fF, the core 5.6 um narrower.
      - pm at four corners, 1-20 pF, both phases, -20 and 85 C, on the extracted core and scnet;
        aim 55 deg.
-     - @R26@
+     - met (the later run, extracted core and scnet): worst pm 64.6 / 69.2 / 69.2 / 59.9 deg at
+       tt / ss_cold / ss_hot / ff_hot (1 pF, -20 C), pm_p1 59.0 deg at worst (ff_hot, 85 C).
    * - R27
      - The model row compared the rising step alone, while the settle row judges both.
      - medium
@@ -305,7 +313,8 @@ parts not built then said so; every part is built now.
        29.1 % at ff_hot (doc/failures.md): the model now carries the two-pole fit of gm(f) itself
        (tnd, tnd2), and the core's spines took both overshoots out of the 0.1 % band.
      - model at four corners (model_settle, both steps printed).
-     - @R27@
+     - met (the later run): model_settle 1.15 / 0.66 / 1.77 / 1.16 % at tt / ss_cold / ss_hot /
+       ff_hot, the worse step each (doc/datasheet.md prints both).
    * - R28
      - A sampled bench aborted for another draw of the samples: 1 of 30 cm runs at ss_cold with
        another seed stopped with "timestep too small ... trouble with node clk".
@@ -317,7 +326,10 @@ parts not built then said so; every part is built now.
        and samples unchanged.
      - cm at tt, ss_cold and ff_hot with three further seeds (6, 7, 8), 31 runs each
        (doc/robustness.md).
-     - @R28@
+     - met: all 279 runs completed (on c27c797, core extracted, scnet a schematic); the worst
+       range -16.6..+21.2 mV (ff_hot, seed 6) against +-25 mV. The failing draw itself was not
+       found again in three seeds before the fix (2, 3, 5 at ss_cold); the settle deck's 1 pF form
+       stopped every time before the fix and runs after it.
    * - R29
      - CI will not fit a 2-core machine: 198 CPU-min, ~100 min on 2 cores against CI's 120,
        before the rest of the macro.
@@ -326,7 +338,10 @@ parts not built then said so; every part is built now.
        supply ramp, wakeup 13 and startup 11 cycles after reset, a 10 ns step limit between
        edges in cm; merged fingers for scnet too. No samples, corners or rows fewer.
      - CPU per bench and corner, and the whole run's CPU and wall time (README, CI time).
-     - @R29@
+     - not met: 195 CPU-min for the whole ``.ci/run`` (the later run, /usr/bin/time; 26.8 min of
+       wall time on 8 cores) against 150; the step pacer costs 10-25 % in every clocked record
+       and the cm bench's 94 runs are 42 % of the ngspice time. Three attempts in
+       doc/failures.md; on signoff/pending with this figure.
    * - R30
      - Only the core was drawn: Cs/Ci, beta's Cp, the MIM bottom plates and the switches' drains
        were estimates; no macro GDS or LEF.
@@ -337,7 +352,9 @@ parts not built then said so; every part is built now.
        the top come with the rest of the macro.
      - scnet.toml (DRC, LVS, switch_tau at four corners, layout fault ci_unit_other_side); the
        macro configuration with the rest of the macro.
-     - @R30@
+     - done for scnet: scnet.toml SIGNOFF PASS in the later run (DRC, LVS, switch_tau 1.571 ns
+       at worst, the fault caught), 28476 um2, 1357 fF of wiring; every bench that holds scnet
+       runs its extraction. Open: bias, clkgen, the sequencer's die and the top.
    * - R31
      - The sequencer's die (100 x 100 um with power rings for 11 cells) does not fit a macro.
      - low
@@ -365,7 +382,9 @@ parts not built then said so; every part is built now.
      - Specification configurations at most 150 CPU-min, the whole ``.ci/run`` at most 200; LP
        rows in CI at the corner that bounds each; each new bench timed at ss_cold first.
      - CPU per bench and corner at each landing.
-     - @R34@
+     - this step: 195 CPU-min (see R29); each new or changed bench timed at ss_cold first (ron
+       16 s, model 110 s, step 85 s, wakeup and startup in doc/failures.md). The LP rows, the
+       macro's settle row and the offset come with their steps.
    * - R35
      - The modulator's record cannot resolve its band (2^14 cycles give 244 Hz bins).
      - medium
@@ -383,7 +402,9 @@ parts not built then said so; every part is built now.
        layout.
      - scnet.toml's switch_tau at four corners on the extracted block; the same row in
        integrator.toml.
-     - @R36@
+     - met for scnet (the later run): switch_tau 0.91 / 1.57 / 1.23 / 0.57 ns at tt / ss_cold /
+       ss_hot / ff_hot in both configurations (1.62 ns at ss_cold from the former DC sweep on
+       the schematic). bias: open, with bias's layout.
    * - R37
      - The pm row's integrate-phase case measured an estimated network (ideal Ci, Cs to AC
        ground, Cp 0.33 pF, no switch resistance).
@@ -394,7 +415,9 @@ parts not built then said so; every part is built now.
        (benches/step.sp, 20 mV steps, overshoot and the margin it implies) as a cross-check,
        outside CI (85 s a run at ss_cold against pm's 37 s).
      - pm at four corners on the extracted blocks; step at tt and ff_hot.
-     - @R37@
+     - met (the later run): worst pm 59.9 deg at ff_hot, 1 pF, -20 C in the integrate phase;
+       the step bench's overshoot at ff_hot, -20 C, 1 pF implies 64.3 deg (a ``signoff sim`` run
+       on the re-routed core with scnet as a schematic), the AC figure there 62.2 deg.
    * - R38
      - The whole-circuit decks aborted for other loads (the settle deck with 1 pF a side at
        ff_hot, 85 C), as R28.
@@ -402,7 +425,8 @@ parts not built then said so; every part is built now.
      - The same cause and fix as R28; top's 1 Tohm node shunt removed.
      - the settle deck with 1 and 20 pF a side at ff_hot (-20 and 85 C) and ss_cold, also with
        equal references and 20 mV steps (doc/robustness.md); top at ff_hot without the shunt.
-     - @R38@
+     - met: all ten load runs ran to their end (doc/robustness.md); top at ff_hot runs without
+       the shunt (function 0.21 % at ff_hot in the later run).
    * - R39
      - The model's THD overstates the transistors' linearity by ~25 dB.
      - medium

@@ -61,122 +61,158 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 
 ## Results
 
-All figures below come from the whole `signoff run signoff/integrator.toml` and `signoff run
-signoff/core.toml` that `.ci/run` made on a clean clone of commit 2fbebbe on 2026-12-25
-(per-corner values read from values.csv and the run folders under build/signoff/), at the four
-corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case
-passives), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ff_hot (ff, 1.32 V, 85 C, best-case
-passives). In every bench that holds the core (OTA, CMFB, vbcm replica) it is the **extracted**
-core: signoff's extraction of the drawn layout (capacitance to substrate and between nets), its
-fingers merged; bias, scnet, clkgen and the sequencer (the OpenROAD flow's own synthesised
-netlist) are their schematics with estimated wire loads; the model rows run the OTA's Verilog-A
-model fitted at the corner through the extracted core. signoff marks such rows "met on the schematic" because not every block is drawn. ota_op
-alone runs the OTA's schematic (its figures are device probes, whose names the extraction does not
-keep). The column "schematic" repeats the worst figure of the same row before the core was drawn
-(the whole run on commit 833be22, the core's schematic with estimated wire loads), to show what the
-layout costs. Both runs end **SIGNOFF PASS**: every row of the specification is built and met at
-every corner, `signoff/pending` is empty, and the one row missed is the stretch row slew_fom
-(printed, gating nothing). The datasheet is doc/datasheet.md.
+The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on
+a clean clone of commit aa59f14 on 2026-12-26, at the four corners of the specification: tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case passives), ss_hot (ss, 1.08 V, 85 C,
+worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). Per-corner values are read
+from values.csv and the run folders under build/signoff/.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | schematic (833be22) | bench |
+- The core (OTA, CMFB, vbcm replica) and scnet are **extracted** in every bench that holds them:
+  signoff's extraction of the drawn layouts (capacitance to substrate and between nets), each
+  device's fingers merged.
+- bias, clkgen and the sequencer (the OpenROAD flow's own synthesised netlist) are schematics, and
+  the top keeps its estimated wire loads. signoff therefore marks the rows "met on the schematic".
+- ota_op runs the OTA's schematic, because its figures are device probes whose names the
+  extraction does not keep. The model rows run the OTA's Verilog-A model, fitted at the corner
+  through the extracted core.
+- The column "before" repeats the worst figure of the same row from the whole run of 2fbebbe
+  (the core extracted, scnet a schematic with estimated wire loads), to show what drawing scnet,
+  the core's re-routing and the bench changes did.
+
+All three configurations end **SIGNOFF PASS**: every row of the specification is built and met at
+every corner, and `signoff/pending` holds only the CI time (below). The one row missed is the
+stretch row slew_fom (printed, gating nothing).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | before (2fbebbe) | bench |
 |---|---|---|---|---|---|---|---|
-| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0022 % | 0.0010 % | 0.0035 % | 0.0036 % | 0.0023 % | settle (whole circuit) |
-| time to settle within 0.1 % | (figure) | 46 ns | 61 ns | 71 ns | 37 ns | 71 ns | settle |
-| gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 58.3 dB | 58.5 dB | 54.2 dB | 56.9 dB | 54.5 dB | gain; the same row in core.toml |
-| pm: phase margin, 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 54.8 deg | 56.1 deg | 56.1 deg | 52.8 deg | 59.7 deg | pm (1 pF, -20 C worst) |
-| wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (whole circuit, two initial states) |
-| pd_current, clock stopped | <= 1 uA | | | | 0.33 uA | 0.33 uA | pd (whole circuit) |
-| active_current at 4 MHz | <= 360 uA | 158 uA | | | | 158 uA | active (whole circuit) |
-| cm_mismatch: output CM - 0.6 V, mean +- 3 sigma of 30 | +-25 mV | -13.8..+15.3 mV | -13.2..+15.6 mV | | -15.2..+15.3 mV | -15.0..+13.0 mV | cm (blocks, no sequencer) |
-| function_tt: two bursts, worst error against the ideal | <= 2 % | 0.18 % | | | | 0.18 % | top_tt (whole circuit) |
-| function: one burst at the working references | <= 2 % | 0.12 % | 0.067 % | 0.10 % | 0.18 % | 0.21 % | top (whole circuit) |
-| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.5 deg | 121.3 deg | 120.3 deg | 129.0 deg | 118 deg | cmloop |
-| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | startup (blocks + sequencer) |
-| slew_fom (stretch) | >= 1 V/us*pF/uW | 0.74 | 0.79 | 0.64 | 0.66 | 0.66 | slew: missed, printed |
-| model_settle: the model's time to 0.1 % against the transistors' | <= 10 % | 0.59 % | 0.33 % | 0.03 % | 8.55 % | (not built) | model (model against extracted core) |
-| thd (stretch), 0.6 Vpp differential, harmonics 2-5 | <= -60 dB | -98.6 dB | -101.5 dB | -89.7 dB | -86.6 dB | (not built) | thd (model) |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | (not built) | logic (RTL and the flow's netlist, no corners) |
-| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.52 ns, 0.079 ns | | | | (not built) | flow (slow and fast corners, 5 % derate) |
+| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0018 % | 0.0009 % | 0.0023 % | 0.0027 % | 0.0036 % | settle (whole circuit) |
+| time to settle within 0.1 % | (figure) | 45.1 ns | 59.8 ns | 68.4 ns | 33.3 ns | 71 ns | settle |
+| gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 58.3 dB | 58.5 dB | 54.2 dB | 56.9 dB | 54.2 dB | gain; the same row in core.toml |
+| pm: 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 64.6 deg | 69.2 deg | 69.2 deg | 59.9 deg | 52.8 deg | pm (1 pF, -20 C worst) |
+| wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (two initial states) |
+| pd_current, clock stopped | <= 1 uA | | | | 0.33 uA | 0.33 uA | pd |
+| active_current at 4 MHz | <= 360 uA | 161 uA | | | | 158 uA | active |
+| cm_mismatch: mean +- 3 sigma of 30 | +-25 mV | -13.9..+15.3 mV | -13.2..+15.6 mV | | -15.4..+15.2 mV | -15.2..+15.6 mV | cm (blocks, no sequencer) |
+| function_tt: two bursts | <= 2 % | 0.19 % | | | | 0.18 % | top_tt |
+| function: one burst at the working references | <= 2 % | 0.12 % | 0.056 % | 0.090 % | 0.21 % | 0.18 % | top |
+| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.7 deg | 121.4 deg | 120.4 deg | 129.2 deg | 120.3 deg | cmloop |
+| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | startup |
+| slew_fom (stretch) | >= 1 | 0.74 | 0.80 | 0.64 | 0.66 | 0.64 | slew: missed, printed |
+| model_settle: worse of both steps | <= 10 % | 1.15 % | 0.66 % | 1.77 % | 1.16 % | 8.55 % (rising step only) | model |
+| thd (stretch), 0.6 Vpp, harmonics 2-5 | <= -60 dB | -98.7 dB | -101.6 dB | -89.7 dB | -86.6 dB | -86.6 dB | thd (model) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | 0, 0 | logic |
+| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.52 ns, 0.079 ns | | | | the same | flow |
 
-The drawn core (layout/core.tcl; doc/core_layout.png): 119.74 x 139.20 um, **16668 um2**; 71
-generated devices placed (186 fingers, merged into 57 devices for simulation); the largest N+ area
-to substrate tie distance 4.85 um (<= 20); the narrowest space beside a wide line 0.270 um; 867.8 fF
-of wiring capacitance extracted. `signoff run signoff/core.toml`: DRC clean, LVS match (60 devices,
-19 ports), extraction, gain 58.29 / 58.50 / 54.16 / 56.93 dB at tt / ss_cold / ss_hot / ff_hot
-(>= 50, extracted), the layout fault pair_finger_wrong_side caught by LVS.
+The project's own rows, same run, worst of the four corners (before in parentheses):
 
-The project's own rows (architecture budgets and review tests), same run, over the four corners:
-OTA Gm 0.90-1.17 mS (>= 0.8, least at ss_hot; schematic, ota_op), OTA quiescent 113 uA at tt
-(<= 180, schematic), D_p/D_n match 0.11-0.77 % (<= 1, worst ss_cold, schematic), sampling-phase
-margin pm_p1 54.5-69.0 deg at -20 and 85 C (>= 45, least at ff_hot, -20 C; extracted; schematic
-62.9), CM loop's low-frequency phase -16.2..+20.8 deg (within +-90) and its operating point
-0.601-0.603 V (0.575-0.625), bias settling 81-100 ns (<= 500) at 35.9-38.0 uA (<= 40), worst
-switch time constant 1.62 ns at ss_cold (<= 2), switch charge injection 0.03-0.13 mV (<= 0.5),
-non-overlap 2.49-4.36 ns (2-5), plate-phase lag 1.19-2.50 ns (1-3), clock generator 4.5 uA at tt
-(<= 30) and 40 nA in PD at ff_hot (<= 50), no integrator phase during reset, rst released on the
-4th CLK edge after PD falls (3.00 periods from the first) and set 0.5-0.9 ns after PD rises, CM
-drift over the cm bench's last cycle 0.30-0.44 mV on the nominal sample (<= 0.5; schematic
-0.008-0.145), wake-up step error from READY on 0.043-0.059 % (<= 0.1), overload: steps back
-within 0.0020-0.015 % from the first phase inside +-0.3 V (<= 0.1) and OTA current back within
-0.091 % (<= 10), the model's fitted Gm 0.89-1.16 mS (model_gm >= 0.55) and I_peak 55.0-61.4 uA a
-side (model_ipeak >= 49.5; both least at ss_hot; through the extracted core), the routed
-sequencer's cells those simulated (flow_netlist 0). Printed, not judged: the nominal sample's output CM +2.14 / +2.56 / +2.11 /
-+1.52 mV (tt / ss_cold / ss_hot / ff_hot, extracted; schematic +0.82 / +1.97 / +1.57 / -1.57);
-the mismatch samples' CM drift over the last cycle, at most 0.46 / 0.68 / 0.45 mV (tt / ss_cold /
-ff_hot; read from their run logs); the NCA transfer's deviation from the Type-II law 21.7-24.2 %
-over 0.2-1.8 I0 and its peak 3.3-3.7x quiescent against the law's 5x (doc/nca_law.png, from
-ota_op at ss_hot and ff_hot, schematic); after the overload the 3rd phase's step is still
-7.1-16.5 % off while the charge integrated beyond the rails unwinds (4-6 phases); the noise
-estimate, 53 uV rms in 0.5 Hz-1 kHz at the input at tt (50-62 uV over the corners), almost all the
-OTA's 1/f noise (doc/datasheet.md, Noise).
+| row | limit | worst | where | before |
+|---|---|---|---|---|
+| pm_p1, sampling phase at its real load | >= 45 deg | 59.0 deg | ff_hot, 85 C | 54.5 deg |
+| switch_tau, through scnet's ports | <= 2 ns | 1.57 ns (tin, 0.70 V) | ss_cold | 1.62 ns (schematic, DC sweep) |
+| switch_injection | <= 0.5 mV | 0.33 mV | ss_cold, ss_hot | 0.13 mV |
+| wakeup_ready | <= 0.1 % | 0.036 % | ss_cold | 0.059 % |
+| cm_settled (nominal sample) | <= 0.5 mV | 0.40 mV | ss_cold | 0.435 mV |
+| overload_recovery / overload_current | <= 0.1 % / <= 10 % | 0.020 % / 0.096 % | ss_hot / ss_cold | 0.015 % / 0.091 % |
+| clk_nonoverlap (min / max) | 2-5 ns | 2.47 / 4.42 ns | ff_hot / ss_cold | 2.49 / 4.36 ns |
+| clk_lag (min / max) | 1-3 ns | 1.17 / 2.78 ns | ff_hot / ss_cold | 1.19 / 2.50 ns |
+| clk_current at 4 MHz / in PD | <= 30 uA / <= 50 nA | 7.3 uA (tt) / 40 nA (ff_hot) | | 4.5 uA / 40 nA |
+| ota_gm, ota_match, ota_quiescent (schematic, ota_op) | >= 0.8 mS, <= 1 %, <= 180 uA | 0.90 mS, 0.77 %, 113 uA | | the same |
+| model_gm, model_ipeak | >= 0.55 mS, >= 49.5 uA | 0.89 mS, 55.0 uA | ss_hot | the same |
+| bias_settle, bias_current | <= 500 ns, <= 40 uA | 100 ns, 38.0 uA | ss_hot, ff_hot | the same |
+| cm_loop_sign, cm_loop_hold | +-90 deg, 0.575-0.625 V | -16.2..+20.9 deg, 0.601-0.603 V | | the same |
+| seq_release, seq_async, flow_netlist | 3-4.05, <= 5 ns, 0 | 3.004, 0.88 ns, 0 | | the same |
 
-Planted faults, each a patch under tests/faults/ applied to a copy, all four caught by the faults
-checks of the same runs: cm_device_on_nca_input (the CM devices' drains on the NCA inputs, in the
-schematic and the layout script alike; cm_loop_hold), tail_half_width (the input pair's tail at
-half width, both views; model_ipeak), ready_one_edge_early (READY from the rst flop;
-logic_bench) and, in signoff/core.toml, pair_finger_wrong_side (a pair finger drawn on the other
-side; LVS). Single-corner `signoff sim` runs on patched copies read cm_loop_hold 1.20 V (tt,
-against 0.575-0.625) and model_ipeak 32.2-35.5 uA (four corners, against 49.5).
+The clock generator's current rose from 4.5 to 7.3 uA because its phase lines now drive the
+extracted switch network's gates and wiring. The charge injection rose from 0.13 to 0.33 mV with
+the extraction (the plates' parasitics are smaller than the schematic's estimates). The model
+row now judges both steps, each against the transistors' own; the model carries the two-pole fit
+of the OTA's gm(f) (doc/failures.md, entries 37 and 45).
 
-Thinnest margins: pm at ff_hot, 1 pF, -20 C (2.8 deg; the layout took 6.9 deg of it, most from the
-wiring on the NCA's gate nodes gp_p/gp_n, about 80 fF each), the CM drift at ss_cold (0.435 mV
-against 0.5 on the nominal sample; some mismatch samples drift up to 0.68 mV, not judged by the
-row, though 0.7 mV cannot move cm_mismatch's 15.6 mV worst past 25), gain at ss_hot (4.2 dB), the
-clock generator's PD leakage at ff_hot (40 against 50 nA), the shortest non-overlap at ff_hot
-(0.49 ns over 2 ns), pm_p1 at ff_hot (9.5 deg) and model_settle at ff_hot (8.55 % against 10:
-both the transistors and the model overshoot by about the 0.1 % band there). slew_fom misses its stretch aim (0.64-0.79
-against 1): D's drain sits about 0.2 V from the rail for the gain row, which caps the NCA's peak
-current (doc/failures.md, attempts on limits).
+### Drawn blocks
 
-CI time (against the 30 min aim): that `.ci/run` took 25.9 min of wall time on 8 cores (make
-check 25.9 min, the integrator's spec 25.0 min, its faults 13 s). The ngspice runs took 10998 s
-in all, the command benches 404 s more (model 79-89 s a corner, thd 4-5 s, flow 49 s, logic 1 s);
-9553 s on the schematic at 833be22. Per bench and corner below, the sum of each run's elapsed time
-(one thread a run, from the file times of its run folder: run.sp or command.log.cmd written,
-run.log or command.log last written), which stands for its CPU time while no more runs than cores
-go at once. The cm bench's 94 runs (30 mismatch samples at three corners and the nominal at four)
-take 41 % of it. The extracted core with each finger a device made the whole run take 45.8 min
-(doc/failures.md); merging the fingers and a 2 ns step limit in cm brought it back.
+| block | size | devices | wiring | LU.b tie distance | space beside a wide line | sign-off |
+|---|---|---|---|---|---|---|
+| core (layout/core.tcl) | 114.14 x 139.20 um, 15888 um2 | 71 placed, 186 fingers, 57 simulated | 787.5 fF | 4.85 um (<= 20) | 0.270 um | core.toml: DRC, LVS, gain 54.16 dB at worst, layout fault caught |
+| scnet (layout/scnet.tcl) | 348.46 x 81.72 um, 28476 um2 | 62 placed, 162 fingers, 62 simulated | 1357.4 fF | 4.85 um (<= 20) | 0.230 um (Metal1, >= 0.22); 1.400 um beside lines over 10 um (>= 0.6) | scnet.toml: DRC, LVS, switch_tau 1.571 ns at worst, layout fault caught |
+
+The core's NCA gate nets now end on Metal5 spines beside the axis, which took gp_p/gp_n from
+75/85 to 44/51 fF of wiring and the phase margin from 52.8 to 59.9 deg at its worst. The core's
+input wiring still differs by about 10 fF between inp and inn (doc/failures.md, entry 37).
+
+scnet holds Cs and Ci as equal 25.77 um units in one row (Ci Cs Ci a side, mirrored, a dummy at
+each end), so each side's Cs/Ci has zero first-order sensitivity to a linear gradient in x and y;
+the two sides' centroids are 86.9 um apart (doc/scnet.md). Printed by the switch bench from the
+extraction:
+
+| figure (p / n side) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Cs (pF) | 0.9994 / 0.9992 | 1.0996 / 1.0994 | 1.0998 / 1.0998 | 0.8997 / 0.8995 |
+| Ci (pF) | 2.0047 | 2.2036 | 2.2044 | 1.8059 |
+| Cs/Ci | 0.4985 / 0.4984 | 0.4990 / 0.4989 | 0.4989 / 0.4989 | 0.4982 / 0.4981 |
+| summing node's parasitic Cp (fF) | 61.1 / 60.8 | 61.7 / 61.5 | 62.1 / 61.9 | 60.5 / 60.3 |
+| beta = Ci / (Ci + Cs + Cp), without the OTA's input | 0.6540 | 0.6549 | 0.6549 | 0.6529 |
+
+### Faults
+
+Five planted faults, each a patch under tests/faults/ applied to a copy, were all caught by the
+faults checks of the same run:
+
+| fault | slip | caught by |
+|---|---|---|
+| cm_device_on_nca_input | the CM devices' drains on the NCA inputs, schematic and layout alike | cm_loop_hold (integrator) |
+| tail_half_width | the input pair's tail at half width, both views | model_ipeak (integrator) |
+| ready_one_edge_early | READY from the rst flop | logic_bench (integrator) |
+| pair_finger_wrong_side | a pair finger drawn on the other side | LVS (core) |
+| ci_unit_other_side | one Ci unit drawn on the other side's summing node | LVS (scnet) |
+
+### Robustness
+
+The benches' stimulus holds the time step to about 0.14 ns for 16 ns after every logic edge
+(the step pacer, benches/patterns.py). This removed the one cause of the "timestep too small ...
+trouble with node clk" stops (doc/failures.md, entry 44), and top no longer needs a node shunt.
+The cm bench ran at its three corners with three further seeds (6, 7, 8), and the settle deck with
+1 and 20 pF a side at ff_hot and ss_cold: all 289 runs ran to their end (doc/robustness.md, on
+c27c797 with scnet as a schematic). The worst mismatch range there was -16.6..+21.2 mV (ff_hot,
+seed 6), inside +-25 mV.
+
+### Thinnest margins
+
+- Phase margin at ff_hot, 1 pF, -20 C: 9.9 deg (59.9 against 50), in the integrate phase.
+- Gain at ss_hot: 4.2 dB.
+- The clock generator's PD leakage at ff_hot: 40 against 50 nA.
+- The CM drift at ss_cold: 0.40 against 0.5 mV on the nominal sample. Mismatch samples drift up
+  to 0.70 mV (doc/robustness.md, seed 6), which no row judges.
+- The plate-phase lag at ss_cold: 2.78 against 3 ns.
+- slew_fom misses its stretch aim (0.64-0.80 against 1): D's drain sits about 0.2 V from the rail
+  for the gain row, which caps the NCA's peak current (doc/failures.md, attempts on limits).
+
+### CI time
+
+That `.ci/run` took 26.8 min of wall time on 8 cores and **195 CPU-min** (user 11692 s, system
+34 s, from /usr/bin/time around it). This misses the aim of at most 150 CPU-min with scnet
+extracted, which stands in signoff/pending with three recorded attempts (doc/failures.md). The
+ngspice runs took 11541 s, the cm bench's 94 runs 42 % of it. Per bench and corner below, the sum
+of each run's elapsed time (one thread a run, from the file times of its run folder: run.log.cmd
+or command.log.cmd written, run.log or command.log last written), which stands for its CPU time
+while no more runs than cores go at once; core.toml's gain took 20 s and scnet.toml's ron 64 s.
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| cm | 1530 s (31 runs) | 1562 s (31) | 43 s (1) | 1536 s (31) |
-| wakeup | 454 s | 453 s | 435 s | 466 s |
-| startup | 221 s | 198 s | 195 s | 209 s |
-| settle, overload, top, qinj | 139, 139, 148, 128 s | 144, 140, 131, 127 s | 138, 131, 121, 125 s | 140, 144, 138, 127 s |
-| clkgen, model | 108 s, 89 s | 104 s, 81 s | 107 s, 79 s | 107 s, 82 s |
-| top_tt, active, pd, flow, logic | 267 s, 104 s, -, 49 s, 1 s | - | - | -, -, 233 s, -, - |
-| seq | 48 s | 48 s | 47 s | 45 s |
-| pm (10 runs), slew, gain, thd, ota_op, bias, ota_fit, cmloop (2 runs), ron | 34, 28, 5, 5, 3, 3, 3, 2, 0 s | 39, 27, 6, 5, 3, 3, 3, 2, 0 s | 38, 26, 5, 4, 3, 3, 3, 2, 0 s | 35, 28, 5, 4, 3, 3, 2, 2, 0 s |
+| cm | 1586 s (31 runs) | 1508 s (31) | 45 s (1) | 1691 s (31) |
+| wakeup | 322 s | 301 s | 296 s | 333 s |
+| overload, settle, top | 180, 163, 160 s | 172, 161, 152 s | 163, 159, 147 s | 184, 160, 165 s |
+| qinj, model, clkgen, startup | 144, 142, 120, 117 s | 140, 138, 117, 106 s | 137, 135, 116, 102 s | 148, 141, 121, 121 s |
+| top_tt, active, pd, flow, logic | 330, 131, -, 51, 0 s | - | - | -, -, 282 s, -, - |
+| seq, slew, pm (10 runs), ron | 49, 44, 42, 17 s | 49, 39, 38, 17 s | 49, 37, 38, 17 s | 48, 38, 34, 17 s |
+| gain, thd, ota_op, bias, ota_fit, cmloop (2 runs) | 5, 5, 3, 3, 3, 2 s | 6, 5, 3, 3, 3, 2 s | 4, 4, 3, 3, 3, 2 s | 5, 4, 3, 3, 2, 2 s |
 
-Outside CI, `make crossings` ran each block's shortest bench (gain, cmloop, bias, ron, clkgen,
-qinj and pm) once at four crossings of the specification's ranges that its corners leave out: ff
-at 1.08 V and 85 C; ff at 1.32 V and -20 C; ss at 1.08 V and -20 C with the best-case passives;
-ff at 1.32 V and 85 C with the worst-case passives (doc/crossings.md, generated by that run on
-2026-12-25 at commit c203111 with its crossings configuration and heading as committed next: the
-extracted core with the other blocks' schematics; 20.1 min). All 48 runs ran and every row holds.
-Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -20 C (1 pF;
->= 50), pm_p1 57.7 deg at the same crossing (>= 45).
+The small-step bench (benches/step.sp, 20 mV steps, the overshoot and the margin it implies) and
+the noise estimate run outside CI; step takes 85 s a run at ss_cold.
+
+### Crossings
+
+`make crossings` last ran at commit c203111, before scnet was drawn and the core re-routed
+(doc/crossings.md: all 48 runs ran and every row held). It was not run again for this layout.
 
 ![whole integrator, two bursts at tt](doc/top_tt.png)
 
@@ -184,11 +220,12 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
 
     make            build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone, flow/)
                     and its SPICE (build/rtl/), the benches' stimulus,
-                    the drawn core's GDS (build/layout/core.gds, its figures printed) and the netlist
-                    that the benches simulate for it (signoff's extraction with each device's fingers
-                    merged, build/layout/core_merged.spice), and the OTA's Verilog-A model compiled by
-                    OpenVAF (build/model/ota.osdi)
-    make layout-png the picture of the drawn core, doc/core_layout.png (KLayout's Python module)
+                    the drawn core's and scnet's GDS (build/layout/core.gds and scnet.gds, their
+                    figures printed) and the netlists that the benches simulate for them (signoff's
+                    extraction with each device's fingers merged, build/layout/*_merged.spice), and
+                    the OTA's Verilog-A model compiled by OpenVAF (build/model/ota.osdi)
+    make layout-png the pictures of the drawn blocks, doc/core_layout.png and doc/scnet_layout.png
+                    (KLayout's Python module)
     make sim        the whole integrator at the typical corner (bench top_tt), its figures printed
     make check      the test command: build, the measurement code's tests, then `signoff run` whole
                     on each configuration in signoff/ (.ci/run calls it)
@@ -200,25 +237,29 @@ Thinnest: gain 53.5 dB at ff, 1.08 V, 85 C (>= 50), pm 52.9 deg at ff, 1.32 V, -
                     crossings of crossings/integrator.toml, one `signoff sim` run at a time (~20 min),
                     judged by meas/judge_crossings.py against the rows of signoff/*.toml into
                     doc/crossings.md; fails when a row misses or a run fails
-    make plots      outside CI: the datasheet's plots doc/settle.png, gain.png, loop_gain.png, cm.png,
-                    wakeup.png and noise.png (doc/plots.py) from a signoff spec folder (SPEC=..., RUN=
+    make plots      outside CI: the datasheet's plots doc/top_tt.png (doc/plot_top.py), settle.png,
+                    gain.png, loop_gain.png, cm.png, wakeup.png and noise.png (doc/plots.py) from a
+                    signoff spec folder (SPEC=..., RUN=
                     the run's name for the titles), with its own gain sweep over temperature at ss,
                     1.08 V and the noise estimate (benches/noise.sp, no row) at the four corners
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45, OpenVAF, Yosys with read_slang, Magic, Icarus Verilog, the OpenROAD flow under $FLOW_HOME (with
 OpenROAD and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
-one line; only **SIGNOFF PASS** is signed off. While rows or parts are listed in
-`signoff/pending` (each with its figure and reason), the best it can say is SIGNOFF OPEN.
+one line; only **SIGNOFF PASS** is signed off. While rows or parts of its own are listed in
+`signoff/pending` (each with its figure and reason), the best it can say is SIGNOFF OPEN. The
+project's own entries there (today the CI time) are printed by `make signoff` and judged by no
+check.
 
-Layout of the project: `ip/` blocks, `layout/` the drawn core's script (and the finger merge of its
-extraction), `rtl/` the sequencer (its logic bench in `rtl/tb/`), `flow/` its OpenROAD settings,
+Layout of the project: `ip/` blocks, `layout/` the drawn blocks' scripts (core.tcl and scnet.tcl on
+the primitives of draw.tcl, and the finger merge of their extractions), `rtl/` the sequencer (its logic bench in `rtl/tb/`), `flow/` its OpenROAD settings,
 constraints and script, `benches/` ngspice decks (their
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the OTA's Verilog-A model (ota.va, with core_va.spice that
 puts it in the core's place) and the second-order loop model (loop2.py), `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/` (their own input
 files in `tests/cases/`, the planted faults' patches in `tests/faults/`), `signoff/` the
-configurations (integrator, core), the copied locked limits and the pending list, `crossings/` the configuration of the
+configurations (integrator, core, scnet), the copied locked limits and scnet's own limits and the pending list, `crossings/` the configuration of the
 crossings (no rows of its own: it is no sign-off), `doc/` the datasheet (doc/datasheet.md), the
-review table (doc/design_review.rst), design failures (doc/failures.md), the crossings' table
+review table (doc/design_review.rst), design failures (doc/failures.md), scnet's layout and switch
+bench (doc/scnet.md), the robustness runs (doc/robustness.md), the crossings' table
 (doc/crossings.md) and plots.

@@ -13,8 +13,9 @@ with split, self-biased crossing devices (A/B/C/D = 4/3/1/2 a cell), steer the c
 into cascoded output devices, with no compensation. A switched-capacitor CMFB holds the output
 common mode at VCMO. Power-down (PD) stops everything; a five-flop wake-up sequencer on
 sg13g2_stdcell releases the reset and raises READY. The OTA, the CMFB and the vbcm replica (the
-core) are drawn in Magic from the kit's device generators, with a common-centroid input pair, and
-every figure of a bench that holds the core comes from its extraction.
+core) and the switch network (scnet: Cs, Ci, the switches, the DFB latch) are drawn in Magic from
+the kit's device generators, with a common-centroid input pair and a gradient-free Cs/Ci, and
+every figure of a bench that holds them comes from their extractions.
 
 ```
  IBIAS 10uA -> [bias] -vbn,vbcn,vbcp,ibcm-> [core: ota + cmfb + vbcm replica] ---- OUTP/OUTN -> next stage (2 pF)
@@ -48,46 +49,47 @@ every figure of a bench that holds the core comes from its extraction.
 
 Corners: tt (tt, 1.2 V, 27 C); ss_cold (ss, 1.08 V, -20 C, worst-case passives); ss_hot (ss,
 1.08 V, 85 C, worst-case passives); ff_hot (ff, 1.32 V, 85 C, best-case passives). Unless a line
-says otherwise every figure is from **the whole run**: `signoff run signoff/integrator.toml` and
-`signoff run signoff/core.toml` made by `.ci/run` on a clean clone of commit 2fbebbe on
-2026-12-25. Source: **extracted** = the drawn core's extraction (capacitance, fingers merged) with
-the other blocks' schematics, which carry estimated wire loads; **schematic** = the OTA's
-schematic (ota_op's device probes) or schematics only; **model** = the OTA's Verilog-A model.
+says otherwise every figure is from **the whole run**: `signoff run` of signoff/integrator.toml,
+core.toml and scnet.toml made by `.ci/run` on a clean clone of commit aa59f14 on 2026-12-26.
+Source: **extracted** = the drawn core's and scnet's extractions (capacitance, fingers merged)
+with the schematics of bias, clkgen and the sequencer, and the top's estimated wire loads;
+**schematic** = the OTA's schematic (ota_op's device probes) or schematics only; **model** = the
+OTA's Verilog-A model.
 
 | parameter | condition | limit | typical (tt) | worst (corner) | source, bench |
 |---|---|---|---|---|---|
-| settling error 100 ns into the integrate phase | 0.6 V differential step, both ways | <= 0.1 % | 0.0022 % | 0.0036 % (ff_hot) | extracted, settle |
-| time to settle within 0.1 % | the same, slower of both steps | (figure) | 45.8 ns | 70.7 ns (ss_hot) | extracted, settle |
+| settling error 100 ns into the integrate phase | 0.6 V differential step, both ways | <= 0.1 % | 0.0018 % | 0.0027 % (ff_hot) | extracted, settle |
+| time to settle within 0.1 % | the same, slower of both steps | (figure) | 45.1 ns | 68.4 ns (ss_hot) | extracted, settle |
 | OTA DC gain | over +-0.3 V differential output | >= 50 dB | 58.3 dB | 54.2 dB (ss_hot) | extracted, gain; the same row in core.toml |
-| phase margin | integrator feedback, 1-20 pF a side, both phases, -20 and 85 C | >= 50 deg | 54.8 deg | 52.8 deg (ff_hot, 1 pF, -20 C) | extracted, pm |
-| sampling-phase margin | p1 at its real load, -20 and 85 C | >= 45 deg (own) | 60.9 deg | 54.5 deg (ff_hot, -20 C) | extracted, pm |
-| common-mode loop phase margin | 1 and 20 pF | >= 45 deg | 124.5 deg | 120.3 deg (ss_hot, 20 pF) | extracted, cmloop |
+| phase margin | integrator feedback, 1-20 pF a side, both phases, -20 and 85 C | >= 50 deg | 64.6 deg | 59.9 deg (ff_hot, 1 pF, -20 C) | extracted, pm |
+| sampling-phase margin | p1 at its real load, -20 and 85 C | >= 45 deg (own) | 67.3 deg | 59.0 deg (ff_hot, 85 C) | extracted, pm |
+| common-mode loop phase margin | 1 and 20 pF | >= 45 deg | 124.7 deg | 120.4 deg (ss_hot, 20 pF) | extracted, cmloop |
 | wake-up | PD falling to the first integrate phase within 0.1 % | <= 2000 ns | 1100 ns | 1100 ns (all) | extracted, wakeup (two initial states) |
-| error of the phase that ends as READY rises, and later | against the steady-state step | <= 0.1 % (own) | 0.043 % | 0.059 % (ss_hot) | extracted, wakeup |
+| error of the phase that ends as READY rises, and later | against the steady-state step | <= 0.1 % (own) | 0.023 % | 0.036 % (ss_cold) | extracted, wakeup |
 | first start-up | every node at 0 V, until the OTA current and the output CM settle | <= 10 us | 0.85 us | 0.85 us (all) | extracted, startup |
 | power-down current | clock stopped low or high | <= 1 uA | | 0.33 uA (ff_hot, the row's corner) | extracted, pd |
-| active current | 4 MHz, VDDA + VDDD + IBIAS | <= 360 uA | 158 uA | (tt only) | extracted, active |
-| output common mode - 0.6 V | untrimmed, mean +- 3 sigma of 30 mismatch samples | +-25 mV | -13.8..+15.3 mV | -15.2..+15.6 mV (ff_hot / ss_cold) | extracted, cm |
+| active current | 4 MHz, VDDA + VDDD + IBIAS | <= 360 uA | 161 uA (142 + 9.0 + 10.0) | (tt only) | extracted, active |
+| output common mode - 0.6 V | untrimmed, mean +- 3 sigma of 30 mismatch samples | +-25 mV | -13.9..+15.3 mV | -15.4..+15.6 mV (ff_hot / ss_cold) | extracted, cm |
 | output common mode, nominal sample | no mismatch | (figure) | +2.1 mV | +2.6 mV (ss_cold) | extracted, cm |
-| function, one burst | worst step error against the ideal integrator, as a share of 0.6 V | <= 2 % | 0.12 % | 0.18 % (ff_hot) | extracted, top |
-| function, two bursts | the same with the sequencer's second wake-up | <= 2 % | 0.18 % | (tt only) | extracted, top_tt |
+| function, one burst | worst step error against the ideal integrator, as a share of 0.6 V | <= 2 % | 0.12 % | 0.21 % (ff_hot) | extracted, top |
+| function, two bursts | the same with the sequencer's second wake-up | <= 2 % | 0.19 % | (tt only) | extracted, top_tt |
 | OTA transconductance | at its operating point | >= 0.8 mS (own) | 1.08 mS | 0.90 mS (ss_hot) | schematic, ota_op |
 | OTA quiescent current | VDDA | <= 180 uA (own) | 113 uA | (tt only) | schematic, ota_op |
 | D_p/D_n match | class-A copy balance | <= 1 % (own) | 0.48 % | 0.77 % (ss_cold) | schematic, ota_op |
 | slew figure of merit | SR x 20 pF / (OTA quiescent power) | >= 1 V/us pF/uW (stretch) | 0.74 | 0.64 (ss_hot): missed | extracted, slew |
 | differential slew rate | 20 pF a side | (figure) | 5.0 V/us | 3.9 V/us (ss_hot) | extracted, slew |
-| THD | 0.6 Vpp differential output, 93.75 kHz, harmonics 2-5 | <= -60 dB (stretch) | -98.6 dB | -86.6 dB (ff_hot) | model, thd |
-| model against transistors | time to 0.1 % on the rising step | <= 10 % | 0.59 % | 8.55 % (ff_hot) | model and extracted, model |
+| THD | 0.6 Vpp differential output, 93.75 kHz, harmonics 2-5 | <= -60 dB (stretch) | -98.7 dB | -86.6 dB (ff_hot) | model, thd |
+| model against transistors | time to 0.1 %, the worse of both steps, each against its own | <= 10 % | 1.15 % | 1.77 % (ss_hot) | model and extracted, model |
 | bias current | with the 10 uA reference | <= 40 uA (own) | 37.2 uA | 38.0 uA (ff_hot) | schematic, bias |
 | bias settling | every line within 1 % after PD falls | <= 500 ns (own) | 88 ns | 100 ns (ss_hot) | schematic, bias |
-| switch time constant | worst switch with its capacitor, over its node's voltage | <= 2 ns (own) | 0.90 ns | 1.62 ns (ss_cold) | schematic, ron |
-| charge injection | differential, output-referred per cycle | <= 0.5 mV (own) | 0.098 mV | 0.13 mV (ff_hot) | schematic, qinj |
-| non-overlap of the phases | | 2-5 ns (own) | 3.0-3.2 ns | 2.49 ns (ff_hot), 4.36 ns (ss_cold) | schematic, clkgen |
-| clock generator current | 4 MHz / in PD | <= 30 uA / <= 50 nA (own) | 4.5 uA / 1.6 nA | 40 nA in PD (ff_hot) | schematic, clkgen |
+| switch time constant | worst switch with its capacitor, over its node's voltage, through scnet's ports | <= 2 ns (own) | 0.91 ns | 1.57 ns (ss_cold) | extracted, ron |
+| charge injection | differential, output-referred per cycle | <= 0.5 mV (own) | 0.23 mV | 0.33 mV (ss_cold, ss_hot) | extracted, qinj |
+| non-overlap of the phases | | 2-5 ns (own) | 2.96-3.23 ns | 2.47 ns (ff_hot), 4.42 ns (ss_cold) | extracted, clkgen |
+| clock generator current | 4 MHz / in PD | <= 30 uA / <= 50 nA (own) | 7.3 uA / 1.5 nA | 40 nA in PD (ff_hot) | extracted, clkgen |
 | sequencer | rst release, periods from the first CLK edge after PD falls / rst after PD rises | 3-4.05 / <= 5 ns (own) | 3.003 / 0.64 ns | 3.004 (ss_cold) / 0.88 ns (ss_hot) | schematic (flow's netlist), seq |
 | sequencer logic | self-checking bench (11611 checks, RTL and netlist) / unknown outputs after reset | 0 / 0 | 0 / 0 | | RTL and gate netlist, logic |
 | sequencer layout | violations / setup / hold slack, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / 0.52 / 0.079 ns | | OpenROAD flow, flow |
-| overload recovery | after 8 cycles past range with DFB held | <= 0.1 % (own) | 0.0070 % | 0.015 % (ss_cold) | extracted, overload |
+| overload recovery | after 8 cycles past range with DFB held | <= 0.1 % (own) | 0.0088 % | 0.020 % (ss_hot) | extracted, overload |
 
 The locked limits and the project's own rows (marked own) are in signoff/; every row of the
 specification is met at every corner except the stretch row slew_fom (printed, gating nothing).
@@ -105,7 +107,22 @@ both stretched settling steps with the transistors and with the model in their p
 judges the worse step, each against the transistors' own. Fitted parameters (the whole run,
 bench model):
 
-@MODEL_TABLE@
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gm (mS) | 1.077 | 1.163 | 0.895 | 0.964 |
+| I_peak (uA a side) | 61.4 | 59.0 | 55.0 | 60.9 |
+| knee | 2.60 | 2.16 | 1.76 | 2.48 |
+| A0 (dB) | 58.75 | 59.51 | 56.36 | 53.73 |
+| v_sw (V) | 0.879 | 0.469 | 0.389 | 0.879 |
+| n_sw | 2.75 | 6.05 | 5.45 | 2.90 |
+| tnd (ns) | 2.057 | 1.883 | 2.207 | 2.301 |
+| tnd2 (ns) | 0.921 | 0.850 | 0.992 | 1.002 |
+| C_out (fF a side) | 100.9 | 102.0 | 102.6 | 99.4 |
+| C_in (fF) | 24.3 | 24.7 | 23.7 | 24.0 |
+| time to 0.1 %, rising step, transistors / model (ns) | 44.36 / 44.37 | 59.34 / 59.14 | 67.37 / 66.77 | 32.38 / 32.75 |
+| time to 0.1 %, falling step, transistors / model (ns) | 44.94 / 44.43 | 59.55 / 59.15 | 68.17 / 66.97 | 33.12 / 32.87 |
+| deviation, rising / falling (%) | 0.03 / 1.15 | 0.34 / 0.66 | 0.90 / 1.77 | 1.16 / 0.73 |
+| settle_dev_pct (the row, the worse) | 1.15 | 0.66 | 1.77 | 1.16 |
 
 ## Operation
 
@@ -116,7 +133,8 @@ bench model):
 - **Wake-up and READY.** After PD falls, rst falls on the 4th rising CLK edge (two synchroniser
   flops and a count), so the first phases are whole; READY rises on the 5th, at the end of the
   first integrate phase, 1.1 us after PD falls at every corner. Every integrate phase from READY on
-  is within 0.1 % of its steady-state step (0.059 % at worst).
+  is within 0.1 % of its steady-state step (0.036 % at worst). The Cs top plates are tied to VCMI
+  in reset, so the first sampling phase starts from the same plate level as every later one.
 - **DFB timing.** DFB may change right after the CLK edge that ends an integrate phase (the benches
   change it 0.3 ns after): the macro latches it while p1 is high and holds it through p2 and the
   plate-side p2d.
@@ -125,15 +143,15 @@ bench model):
   0.71/0.49 V (0.22 V) with the input up to +-0.11 V differential peak, keeping the output within
   +-0.3 V. The 0.9/0.3 V references serve the 0.6 V full-scale settling step.
 - **Overload.** Driven past its range for 8 cycles with DFB held, the integrator recovers without
-  latching: the steps are within 0.015 % again from the first phase back inside +-0.3 V, and the
-  OTA current returns to within 0.09 % of quiescent.
+  latching: the steps are within 0.020 % again from the first phase back inside +-0.3 V, and the
+  OTA current returns to within 0.1 % of quiescent.
 
 ## Noise (an estimate)
 
 ngspice has no periodic noise analysis, so this is an estimate: `.noise` on the extracted core in
 its integrate-phase network (benches/noise.sp) for the OTA, plus the switches' kT/C, 4kT/Cs a
 sample, combined over the band with an oversampling ratio of 2000 (run: `signoff sim
-signoff/integrator.toml noise` at the four corners, made by `make plots` at commit 2fbebbe, the
+signoff/integrator.toml noise` at the four corners, made by `make plots` at commit aa59f14, the
 whole run's; no row judges it).
 
 | | tt | ss_cold | ss_hot | ff_hot |
@@ -149,40 +167,55 @@ diode and copy devices): a biosignal front end that needs
 microvolt noise needs chopping around this integrator or larger devices. No noise row exists in
 the specification.
 
-## The drawn core, schematic against extracted
+## The drawn blocks, schematic against extracted
 
-layout/core.tcl (Magic on the kit's generators): 119.74 x 139.20 um, 16668 um2; common-centroid
+layout/core.tcl (Magic on the kit's generators): 114.14 x 139.20 um, 15888 um2; common-centroid
 input pair (ABBA over BAAB with dummies), mirrored NCA halves with A, A' and D interdigitated, the
-CM devices with the vbcm replica, symmetric Cc and Cr; largest N+-to-tie distance 4.85 um (<= 20),
-narrowest space beside a wide line 0.270 um; 867.8 fF of wiring extracted. `signoff run
-signoff/core.toml`: DRC clean, LVS match (60 devices, 19 ports), gain 54.16 dB at worst (ss_hot).
+NCA gate nets on Metal5 spines beside the axis, the CM devices with the vbcm replica, symmetric Cc
+and Cr; largest N+-to-tie distance 4.85 um (<= 20), narrowest space beside a wide line 0.270 um;
+787.5 fF of wiring extracted. `signoff run signoff/core.toml`: DRC clean, LVS match, gain
+54.16 dB at worst (ss_hot).
 
-| figure (worst of four corners) | schematic, estimated wire loads (commit 833be22) | extracted (the whole run) |
-|---|---|---|
-| settling error at 100 ns | 0.0023 % | 0.0036 % |
-| time to 0.1 % | 71 ns | 70.7 ns |
-| DC gain | 54.5 dB | 54.2 dB |
-| phase margin | 59.7 deg | 52.8 deg |
-| sampling-phase margin | 62.9 deg | 54.5 deg |
-| CM loop margin | 118 deg | 120.3 deg |
-| output CM, mean +- 3 sigma | -15.0..+13.0 mV | -15.2..+15.6 mV |
-| CM drift over the cm bench's last cycle (nominal) | 0.145 mV | 0.435 mV |
-| READY step error | 0.0080 % | 0.059 % |
-| slew figure of merit | 0.66 | 0.64 |
+layout/scnet.tcl: 348.46 x 81.72 um, 28476 um2; Cs and Ci as equal 1 pF units in one row (Ci Cs Ci
+a side, mirrored, a dummy at each end), so Cs/Ci has no first-order gradient sensitivity; each
+switch beside its plate, the summing-node tracks 34 um long and mirrored; largest N+-to-tie
+distance 4.85 um, narrowest space beside a wide line 0.230 um (Metal1); 1357 fF of wiring
+extracted. `signoff run signoff/scnet.toml`: DRC clean, LVS match, switch time constant 1.57 ns
+at worst (ss_cold). From the extraction at tt: Cs 0.999 pF, Ci 2.005 pF, Cs/Ci 0.4985, 61 fF on
+each summing node, beta 0.654 without the OTA's input (doc/scnet.md has all four corners).
 
-The layout's largest cost is phase margin: about 80 fF of wiring on each NCA gate node (gp_p,
-gp_n) lowers the non-dominant pole.
+| figure (worst of four corners) | schematic, estimated wire loads (commit 833be22) | core extracted, scnet schematic (2fbebbe) | core and scnet extracted (the whole run) |
+|---|---|---|---|
+| settling error at 100 ns | 0.0023 % | 0.0036 % | 0.0027 % |
+| time to 0.1 % | 71 ns | 70.7 ns | 68.4 ns |
+| DC gain | 54.5 dB | 54.2 dB | 54.2 dB |
+| phase margin | 59.7 deg | 52.8 deg | 59.9 deg |
+| sampling-phase margin | 62.9 deg | 54.5 deg | 59.0 deg |
+| CM loop margin | 118 deg | 120.3 deg | 120.4 deg |
+| output CM, mean +- 3 sigma | -15.0..+13.0 mV | -15.2..+15.6 mV | -15.4..+15.6 mV |
+| CM drift over the cm bench's last cycle (nominal) | 0.145 mV | 0.435 mV | 0.40 mV |
+| READY step error | 0.0080 % | 0.059 % | 0.036 % |
+| charge injection | 0.13 mV | 0.13 mV | 0.33 mV |
+| slew figure of merit | 0.66 | 0.64 | 0.64 |
+
+The phase margin's recovery from 52.8 to 59.9 deg comes from the core's NCA gate nets on spines
+(about 30 fF less on each) and from measuring the integrate phase on scnet's own network. The
+charge injection rose because the extracted plates carry less parasitic capacitance than the
+schematic's estimates.
 
 ![drawn core](core_layout.png)
+![drawn switch network](scnet_layout.png)
 
 ## Plots
 
-Settling at each corner (settle.png), gain against output and against temperature at 1.08 V
+The whole integrator through two bursts at tt (top_tt.png), settling at each corner (settle.png),
+gain against output and against temperature at 1.08 V
 (gain.png), loop gain in both phases at the least-margin corner (loop_gain.png), the NCA's
 transfer against the Type-II law (nca_law.png, schematic), the output common mode over the
 mismatch samples (cm.png), wake-up (wakeup.png), the noise estimate (noise.png) and the layout
-(core_layout.png). Each plot's title names the run that made it.
+(core_layout.png, scnet_layout.png). Each plot's title names the run that made it.
 
+![whole integrator](top_tt.png)
 ![settling](settle.png)
 ![gain](gain.png)
 ![loop gain](loop_gain.png)

@@ -348,6 +348,28 @@ Each entry: what failed, in which run, its cause and its fix.
    about 25 % more time points in a record; the loads and draws run since are in the note
    "Robustness of the benches to load and mismatch draws".
 
+45. **The model missed its row by 61 % at ff_hot in the first whole run with scnet drawn**
+   (`.ci/run` on a clean clone of 295dd3b, bench model, ff_hot; t_settle_ns of the settle bench
+   at tt also rose from 45 to 49.8 ns). Both the transistors and the model showed a kick of about
+   0.1 % of the step 52 ns into each stretched integrate phase, where the stimulus moves the next
+   cycle's input: a 0.6 V differential step in 1 ns couples through the extracted wiring between
+   each input and its Cs bottom plate (inp to spp, ~8 fF) while the plate is held by its reference
+   switch. Whether the kick crossed the 0.1 % band decided each step's time (transistors 32.4 and
+   52.3 ns, model 52.2 and 52.0 ns). The kick recovers within nanoseconds and leaves no charge, so
+   the settle row's error at 100 ns was never touched. Fix: the stimulus moves the input with
+   20 ns edges, as a band-limited source does (benches/patterns.py): model_settle 1.16 % at
+   ff_hot, t_settle_ns 45.1 ns at tt.
+
+46. **The pm bench lost 8 of its 32 runs to a DFB latch between its states** (the same run, bench
+   pm, ss_cold and ss_hot at 85 C: "case A's DFB latch is between states", 16.9 uA from VDDD).
+   In the integrate phase the latch holds, so its DC state is a free choice, and gmin stepping
+   converged onto the metastable point (lm, q, lf and qb all at 0.55 V); a nodeset alone did not
+   steer it. Source stepping from the nodeset found the DFB = 0 state, but used from the start it
+   also moved the output common mode at ss, -20 C to 0.557 V. Fix: the deck solves the operating
+   point again by source stepping only where the first solution leaves the latch drawing more
+   than 1 uA; pm 59.9-69.6 deg at 1 pF over the four corners and both temperatures, the common
+   mode 0.601-0.603 V.
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
@@ -388,3 +410,18 @@ Each entry: what failed, in which run, its cause and its fix.
   and -20 C, in the integrate phase at tt and in the sampling phase elsewhere (the integrate
   phase alone: 66.5 / 70.8 / 70.8 / 62.2 deg).
   pm_p1 at its real load rose from 53.8 to 58.0 deg at worst (ff_hot, 85 C).
+- CI's CPU time (at most 150 CPU-min for the whole `.ci/run` with scnet extracted): before, 198
+  CPU-min (clean clone of c9ac2f7, scnet a schematic). Attempt 1, shorter records from better
+  starting states (20 ns supply ramps, cm's rst after one reset cycle, wakeup 13 and startup 11
+  cycles after reset, a 10 ns step limit between edges in cm) and scnet's fingers merged: wakeup
+  31 % and startup 48 % cheaper, but the step pacer (entry 44) costs 10-25 % in every clocked
+  record and the extracted scnet a few percent more, so the whole run read 195 CPU-min (user
+  11692 s, clean clone of aa59f14; the cm bench 4831 s of the ngspice runs' 11541 s). Attempt 2,
+  KLU in place of the default sparse solver on the cm bench (tt, nominal): 49.5 against 50.1 s,
+  the time is in the devices' evaluation, not the matrix; dropped. Attempt 3, reltol 3e-4 in the
+  cm bench alone (tt, nominal): 34.9 against 50.1 s, but vcm_err_mv moved by -0.09 mV and the
+  drift by +0.06 mV (1e-3 halved the time and doubled the drift to 0.71 mV, past its row); not
+  taken, as the drift row at ss_cold reads 0.40 mV against 0.5. Best figure 195 CPU-min, on the
+  pending list; the cm bench's ten cycles after reset are what the CMFB's refresh needs (Cc/(Cc +
+  Cr) of an error left per cycle), so a cheaper cm wants a different bench structure, not a
+  looser one.
