@@ -116,6 +116,22 @@ def stretched_phases(w):
     return t, y, out
 
 
+def _each_way(w, measure, directions):
+    """measure(t, y, t0, y0, yend, te) on each integrate phase stretched beyond 500 ns, keyed by
+    its step's direction (a rising step "up", a falling one "down"): one for each of
+    `directions`, no more and no less."""
+    t, y, phases = stretched_phases(w)
+    out = {}
+    for t0, y0, yend, te in phases:
+        key = "up" if yend > y0 else "down"
+        if key in out:
+            raise WaveError("two stretched phases step the same way; the bench runs one each way")
+        out[key] = measure(t, y, t0, y0, yend, te)
+    if set(out) != set(directions):
+        raise WaveError(f"found stretched steps {sorted(out)}, need one {' and one '.join(directions)}")
+    return out
+
+
 def settle(w, directions=("up", "down")):
     """Settling of each integrate phase stretched beyond 500 ns: one for each of `directions`
     (a rising step "up", a falling one "down"), no more and no less.
@@ -127,9 +143,7 @@ def settle(w, directions=("up", "down")):
     sampling phase). error_pct is |y(t0 + 100 ns) - y_end| over |step|; t_settle_ns is the last
     time from t0 to y_end's instant at which |y - y_end| exceeds 0.1 % of the step. The worse
     direction is reported."""
-    t, y, phases = stretched_phases(w)
-    out = {}
-    for t0, y0, yend, te in phases:
+    def one(t, y, t0, y0, yend, te):
         step = yend - y0
         if abs(step) < 0.3:
             raise WaveError(f"stretched phase at {t0*1e9:.1f} ns steps only {step:.3f} V")
@@ -138,12 +152,9 @@ def settle(w, directions=("up", "down")):
         for ti, yi in zip(t, y):
             if t0 <= ti <= te and abs(yi - yend) > SETTLE_TOL * abs(step):
                 last = ti
-        key = "up" if step > 0 else "down"
-        if key in out:
-            raise WaveError("two stretched phases step the same way; the bench runs one each way")
-        out[key] = (err, (last - t0) * 1e9, step)
-    if set(out) != set(directions):
-        raise WaveError(f"found stretched steps {sorted(out)}, need one {' and one '.join(directions)}")
+        return err, (last - t0) * 1e9, step
+
+    out = _each_way(w, one, directions)
     figs = {"error_pct": max(v[0] for v in out.values()),
             "t_settle_ns": max(v[1] for v in out.values())}
     for key in directions:
@@ -374,9 +385,7 @@ def step(w, directions=("up", "down")):
     the number of lobes whose peak exceeds 0.1 % of the step, ring_ratio the second lobe's peak
     over the first's (0 with no second lobe or a first within 0.1 %), pm_step_deg the phase margin that the overshoot
     implies for a second-order loop. The worse direction is reported, and each."""
-    t, y, phases = stretched_phases(w)
-    out = {}
-    for t0, y0, yend, te in phases:
+    def one(t, y, t0, y0, yend, te):
         size = yend - y0
         if not STEP_RANGE[0] <= abs(size) <= STEP_RANGE[1]:
             raise WaveError(f"stretched phase at {t0*1e9:.1f} ns steps {size*1e3:.2f} mV, "
@@ -393,16 +402,13 @@ def step(w, directions=("up", "down")):
                 peak = max(peak, abs(e))
             lobes.append(peak)
         overshoot = lobes[0] if lobes else 0.0
-        key = "up" if size > 0 else "down"
-        if key in out:
-            raise WaveError("two stretched phases step the same way; the bench runs one each way")
-        out[key] = {"overshoot_pct": 100 * overshoot,
-                    "ring_count": sum(1 for p in lobes if p > RING_BAND),
-                    "ring_ratio": lobes[1] / lobes[0] if len(lobes) > 1 and lobes[0] > RING_BAND else 0.0,
-                    "pm_step_deg": pm_from_overshoot(overshoot),
-                    "step_mv": 1e3 * size}
-    if set(out) != set(directions):
-        raise WaveError(f"found stretched steps {sorted(out)}, need one {' and one '.join(directions)}")
+        return {"overshoot_pct": 100 * overshoot,
+                "ring_count": sum(1 for p in lobes if p > RING_BAND),
+                "ring_ratio": lobes[1] / lobes[0] if len(lobes) > 1 and lobes[0] > RING_BAND else 0.0,
+                "pm_step_deg": pm_from_overshoot(overshoot),
+                "step_mv": 1e3 * size}
+
+    out = _each_way(w, one, directions)
     worse = {"overshoot_pct": max, "ring_count": max, "ring_ratio": max, "pm_step_deg": min}
     figs = {k: pick(out[d][k] for d in directions) for k, pick in worse.items()}
     for d in directions:
