@@ -117,15 +117,6 @@ def fit_poles(acs, gm):
     return (c1 / (2 * math.pi), math.sqrt(c2) / (2 * math.pi)), fc, resid
 
 
-def real_poles(tnd, tnd2):
-    """The two poles (Hz) of 1 + tnd s + tnd2^2 s^2, lower first, or None if they are complex."""
-    disc = tnd * tnd - 4 * tnd2 * tnd2
-    if disc < 0:
-        return None
-    root = math.sqrt(disc)
-    return (1 / (math.pi * (tnd + root)), 1 / (math.pi * (tnd - root)) if tnd > root else math.inf)
-
-
 def fit_cap(f, y, sign=1.0):
     """Capacitance (F) from an admittance's imaginary part at F_CAP."""
     lf = [math.log(x) for x in f]

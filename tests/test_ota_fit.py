@@ -23,6 +23,15 @@ def gm_of_f(f, k, p3=None):
     return g / (1 + 1j * f / p3) if p3 else g
 
 
+def real_poles(tnd, tnd2):
+    """The two poles (Hz) of 1 + tnd s + tnd2^2 s^2, lower first, or None if they are complex."""
+    disc = tnd * tnd - 4 * tnd2 * tnd2
+    if disc < 0:
+        return None
+    root = math.sqrt(disc)
+    return (1 / (math.pi * (tnd + root)), 1 / (math.pi * (tnd - root)) if tnd > root else math.inf)
+
+
 def i_r(v_od, k):
     """The model's output-conductance current a side (model/ota.va)."""
     v_s = v_od / 2
@@ -74,7 +83,7 @@ def test_known_parameters_are_recovered(tmp_path):
     assert p["a0"] == pytest.approx(k["a0"], rel=1e-3)
     assert p["vsw"] == pytest.approx(k["vsw"], rel=1e-2)
     assert p["nsw"] == pytest.approx(k["nsw"], abs=0.051)
-    assert ota_fit.real_poles(p["tnd"], p["tnd2"]) == pytest.approx((k["p1"], k["p2"]), rel=1e-3)
+    assert real_poles(p["tnd"], p["tnd2"]) == pytest.approx((k["p1"], k["p2"]), rel=1e-3)
     assert p["cout"] == pytest.approx(k["c_own"], rel=1e-3)
     assert p["c_core"] == pytest.approx(k["c_own"] + k["c_cmfb"], rel=1e-3)
     assert p["cin"] == pytest.approx(k["cin"], rel=1e-3)
@@ -89,7 +98,7 @@ def test_poles_move_with_the_transistors(tmp_path):
     p = ota_fit.fit(tmp_path)
     assert p["tnd"] == pytest.approx((1 / k2["p1"] + 1 / k2["p2"]) / (2 * math.pi), rel=1e-3)
     assert p["tnd2"] == pytest.approx(1 / (2 * math.pi * math.sqrt(k2["p1"] * k2["p2"])), rel=1e-3)
-    assert ota_fit.real_poles(p["tnd"], p["tnd2"]) == pytest.approx((k2["p1"], k2["p2"]), rel=1e-3)
+    assert real_poles(p["tnd"], p["tnd2"]) == pytest.approx((k2["p1"], k2["p2"]), rel=1e-3)
 
 
 @pytest.mark.parametrize("level", ["p", "n"])
@@ -206,7 +215,7 @@ def test_complex_poles_are_carried():
     (tnd, tnd2), _, resid = ota_fit.fit_poles([(f, g, g)], 1e-3)
     assert tnd == pytest.approx(1 / (2 * math.pi * 2 * 80e6), rel=1e-3)
     assert tnd2 == pytest.approx(1 / (2 * math.pi * 80e6), rel=1e-3)
-    assert ota_fit.real_poles(tnd, tnd2) is None
+    assert real_poles(tnd, tnd2) is None
     assert resid < 1e-5
 
 
