@@ -53,20 +53,8 @@ Rdn   xdn fn 10Meg
 Bdp   xdp vss V = 0.75 - (v(op) - v(on))/2
 Rdp   xdp fp 10Meg
 .ends tb_dctie
-* tb_p1: around one core, the integrator's sampling-phase network and load (above);
-* scnet's summing nodes vinp/vinn are fp/fn (network side of the test sources), INP/INN at 0.6 V
-.subckt tb_p1 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd vss
-Xt    outp outn fp fn vss tb_dctie
-Xs    vin vin fp fn outp outn vcmi vcmo vrefp vrefn vss p1 p1b p1d p1db p2 p2b p2d p2db rst
-+     vdda vddd vss scnet
-Xr    vcmi vcmo vrefp vrefn vss tb_refs
-Vin   vin vss 0.6
-Cw_op outp vss 15f
-Cw_on outn vss 15f
-Xnp   outp p2 p2b p1 p1b vdda vss tb_next
-Xnn   outn p2 p2b p1 p1b vdda vss tb_next
-.ends tb_p1
-* tb_p2: around one core, the integrate-phase network (above); summing nodes vinp/vinn are fp/fn
+* tb_p2: around one core, scnet as the integrator's feedback network in the phase its levels set
+* (above); summing nodes vinp/vinn are fp/fn (network side of the test sources), INP/INN at 0.6 V
 .subckt tb_p2 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst dfb vdda vddd vss
 Xt    outp outn fp fn vss tb_dctie
 Xs    vin vin fp fn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p2d p2db rst
@@ -76,6 +64,12 @@ Vin   vin vss 0.6
 Cw_op outp vss 15f
 Cw_on outn vss 15f
 .ends tb_p2
+* tb_p1: the same network in the sampling phase, with the next stage's open switches on the outputs
+.subckt tb_p1 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd vss
+Xn    outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst vss vdda vddd vss tb_p2
+Xnp   outp p2 p2b p1 p1b vdda vss tb_next
+Xnn   outn p2 p2b p1 p1b vdda vss tb_next
+.ends tb_p1
 * ---- A: p2, the integrator's own feedback ----
 XibA  ibiasa vsib tb_ibias
 XbA   ibiasa pd vbna vbcna vbcpa ibcma vdda 0 bias
