@@ -1,4 +1,4 @@
-pm: loop gain of the differential loop in the integrator's feedback, both phases (rows pm, pm_p1; R8, R9, R11, R37)
+pm: loop gain of the differential loop in the integrator's feedback, both phases (rows pm, pm_p1; R8, R9, R11)
 * Three cores (OTA + CMFB + vbcm replica, through their ports only, so that the deck runs the drawn
 * core's extraction as it runs the schematic), each on its own bias (IBIAS from a transistor
 * source): one bias a core as in the integrator, since each core's replica takes its bias's whole

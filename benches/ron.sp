@@ -1,20 +1,7 @@
 ron: switch time constants of scnet through its ports, with their capacitors
-* Every port held by a source; phases, rst and DFB as the clock generator and the quantiser drive
-* them (stim/ron.inc). In each 60 ns window one port steps by 5 mV after 35 ns; integrals over
-* the next 24 ns, less the value before the step. Per switch, from a port current that is its own:
-* R = integral of the voltage across / integral of the current, C = charge / 5 mV, tau = R C.
-*   in    INP -> spp (p1d)                0.45-0.75 V   C = Cs + spp's parasitic
-*   cm    tpp -> VCMI (p1)                0.70-0.80 V   C = Cs in series (its charge)
-*   lx    Cx plate -> VCMI (p1)           0.70-0.80 V   C = Cx in series (its charge), not in tau_max
-*   rp    VREFP -> spp (p2d), PMOS        0.66-0.95 V   C = Cs + spp's parasitic
-*   rn    VREFN -> spp (p2d), NMOS        0.25-0.54 V   C = Cs + spp's parasitic
-*   sum   tpp -> summing node (p2)        0.75 V        C = Cs in series (its charge)
-*   tout  output -> VCMO (rst)            0.50-0.70 V   C = the output stepped with its switches open
-*   tin   summing node -> VCMI (rst)      0.70-0.80 V   C = the summing node stepped likewise
-* Reference switches with DFB = 1 and 0. Not judged: tau_p1_loop_ns and tau_p2_loop_ns (the two
-* switches of a phase in series), and from the summing node stepped in p2: Cs, Ci, the node's
-* parasitic Cp and beta = Ci / (Ci + Cs + Cp) without the OTA. Lines starting "window" give each
-* window's switch, node voltage (V), R (ohm) and C (F).
+* Each switch's R is the integral of the voltage across it over the integral of its own port
+* current after a 5 mV step, and its C the charge that the step moved: the integrals hold for any
+* waveform, so the extracted plates count whatever the time step (doc/scnet.md).
 .include ../ip/scnet.spice
 .include stim/ron.inc
 Vdda  vdda 0 {vdd}

@@ -1,9 +1,5 @@
-step: integrator 20 mV differential steps up and back in stretched integrate phases (R37)
-* The whole integrator as in the settle bench, with VREFP = VREFN = 0.6 V so that the DAC adds
-* nothing whatever DFB is, and 40 mV differential at the input: each step is 20 mV at the output,
-* small enough that the OTA stays linear. Two integrate phases are stretched to 0.6 us. In place
-* of the next stage, {cload} on each output. meas/figures.py (step) prints the overshoot, the
-* ringing and the phase margin that the overshoot implies for a second-order loop.
+step: integrator 20 mV differential steps up and back in stretched integrate phases
+* VREFP = VREFN = 0.6 V, so the DAC adds nothing whatever DFB is; {cload} replaces the next stage.
 .param cload=1p
 .include ../ip/integrator.spice
 .include ../build/rtl/wake_seq.spice
