@@ -191,7 +191,7 @@ seed 6), inside +-25 mV.
 That `.ci/run` took 26.8 min of wall time on 8 cores and **195 CPU-min** (user 11692 s, system
 34 s, from /usr/bin/time around it). This misses the aim of at most 150 CPU-min with scnet
 extracted, which stands in signoff/pending with three recorded attempts (doc/failures.md). A
-second clean-clone `.ci/run`, of a641f97 (no circuit or bench changed, `../shared` beside it, the
+second clean-clone `.ci/run`, of a641f97 (no circuit changed and the benches refactored only, `../shared` beside it, the
 lock checks passed), took 25.3 min and 184 CPU-min, with every configuration SIGNOFF PASS. The
 ngspice runs took 11541 s, the cm bench's 94 runs 42 % of it. Per bench and corner below, the sum
 of each run's elapsed time (one thread a run, from the file times of its run folder: run.log.cmd
