@@ -1,8 +1,9 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
 #   make          build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone)
-#                 and its SPICE, the benches' stimulus, the drawn core's and scnet's GDS
-#                 (build/layout/core.gds and scnet.gds, from layout/core.tcl and scnet.tcl in Magic)
-#                 and the netlists that the benches simulate for them (build/layout/*_merged.spice)
+#                 and its SPICE, the benches' stimulus, the GDS of the drawn core, scnet and bias
+#                 (build/layout/core.gds, scnet.gds and bias.gds, from layout/core.tcl, scnet.tcl
+#                 and bias.tcl in Magic) and the netlists that the benches simulate for them
+#                 (build/layout/*_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
@@ -27,11 +28,12 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# The drawn core and switch network: Magic runs layout/core.tcl and layout/scnet.tcl on the kit's
-# device generators and writes the GDS (never committed); each script's figures (area, tie
-# distance, wide-line space) go to build/layout/NAME.log.
+# The drawn core, switch network and bias block: Magic runs layout/core.tcl, scnet.tcl and
+# bias.tcl on the kit's device generators and writes the GDS (never committed); each script's
+# figures (area, tie distance, wide-line space, and the bias block's pin positions) go to
+# build/layout/NAME.log.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds build/layout/scnet.gds
+layout: build/layout/core.gds build/layout/scnet.gds build/layout/bias.gds
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
@@ -43,7 +45,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # schematic's net names; with core_extracted empty it extracts the layout alone), then each
 # device's fingers are merged into one instance with m (a third of the instances, the same
 # figures: layout/merge_fingers.py).
-extract: build/layout/core_merged.spice build/layout/scnet_merged.spice
+extract: build/layout/core_merged.spice build/layout/scnet_merged.spice build/layout/bias_merged.spice
 build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py $(wildcard ip/*.spice)
 	signoff extract signoff/core.toml core -D core_extracted= --out build/layout/extract --to build/layout/extract
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/core.spice -o $@
@@ -52,10 +54,16 @@ build/layout/scnet_merged.spice: build/layout/scnet.gds layout/merge_fingers.py 
 	signoff extract signoff/scnet.toml scnet -D scnet_extracted= --out build/layout/extract_scnet --to build/layout/extract_scnet
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_scnet/scnet.spice -o $@
 
-# The pictures of the drawn core and scnet in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
+build/layout/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py ip/bias.spice
+	signoff extract signoff/bias.toml bias -D bias_extracted= --out build/layout/extract_bias --to build/layout/extract_bias
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_bias/bias.spice -o $@
+
+# The pictures of the drawn core, scnet and bias in doc/ (committed; KLayout's Python module,
+# $$PYTHON_EXE)
 layout-png: layout
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/scnet.gds doc/scnet_layout.png 1400 360
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/bias.gds doc/bias_layout.png 700 640
 
 include rtl/rtl.mk
 

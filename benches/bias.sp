@@ -7,6 +7,9 @@ bias: bias lines after PD falls (t = 1 us), bias current on and in PD (block bud
 * Printed: t_settle_ns (from PD falling until vbn, vbcn, vbcp and vbcm all stay within 1% of their
 * values at 3 us), i_on_ua (bias VDDA current + IBIAS, mean over 2.5-3 us), i_pd_ua (the same in
 * PD, mean over 0.5-0.9 us), and the line voltages (V).
+* core: a cell of signoff/integrator.toml, which drops this copy; the load's schematic (with the
+* OTA and CMFB it includes) in signoff/bias.toml, which judges bias alone.
+.include ../ip/core.spice
 .include front.inc
 Vdda  vdda 0 {vdd}
 Vdb   vdb 0 {vdd}

@@ -63,7 +63,4 @@ XNT2K  vpc  vbcn xt2  vss sg13_lv_nmos w=4u l=0.5u
 XPM3   vpc  vpc  vdda vdda sg13_lv_pmos w=4u l=1u
 XPM2   ibcm vpc  vdda vdda sg13_lv_pmos w=4u l=1u
 XPDvpc vpc  pdb  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-
-* ---- wire-load estimates (delete once drawn) ----
-Cw_vpm vpm  vss 3f
 .ends bias

@@ -15,14 +15,21 @@ proc r {layer x1 y1 x2 y2} {
 # a via (0.3 um square, Magic cuts it to the kit's size) centred on x, y
 proc via {type x y {h 0.15}} { r $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 
+# overhang of a narrow finger's contact diffusion beyond its channel (0.3 um at least)
+proc dogbone {w} { return [expr {$w < 0.3 ? (0.3 - $w) / 2.0 : 0.0}] }
+
 # generated device at col0 / db (first finger column's centre, bottom of the diffusion)
 proc place_mos {type name w l nf col0 db} {
     # the generator's cell: bounding box 0.15 um left of the first column for NMOS (0.46 with
     # the nwell of a PMOS), 0.18 um under the diffusion (0.31 with the nwell)
     if {$type eq "nmos"} { set ox 0.15; set oy 0.18 } else { set ox 0.46; set oy 0.31 }
     box_um [expr {$col0 - $ox}] [expr {$db - $oy}] [expr {$col0 - $ox}] [expr {$db - $oy}]
+    # Under 0.3 um the diffusion widens at its contacts, and the generator leaves its gate
+    # contact's Metal1 0.13 um from theirs (M1.b): the gate contact moves out by the overhang.
+    set lift {}
+    if {[dogbone $w] > 0} { set lift [list gate_to_polycont [expr {0.22 + [dogbone $w]}]] }
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 full_metal 1 \
-        conn_gates 1 botc 0 topc 1 viagate 0
+        conn_gates 1 botc 0 topc 1 viagate 0 {*}$lift
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     if {abs($bx1 - ($col0 - $ox)) > 0.003 || abs($by1 - ($db - $oy)) > 0.003} {
@@ -72,16 +79,17 @@ proc mos_wired {type name w l nf col0 db} {
     # middle (the generator's own gate vias sit too close to its column Metal2). On a finger
     # under 0.5 um the column Metal1 overhangs the diffusion: the strap starts 0.02 um higher.
     set gx [expr {($col0 + $coln) / 2.0}]
-    set gb [expr {$dt + ($w < 0.5 ? 0.135 : 0.115)}]
-    r metal1 [expr {min($col0, $gx-0.45)}] $gb [expr {max($coln, $gx+0.45)}] [expr {$dt+0.6}]
-    r metal2 [expr {$gx-0.4}] [expr {$dt+0.27}] [expr {$gx+0.4}] [expr {$dt+0.57}]
-    via via1 [expr {$gx+0.25}] [expr {$dt+0.42}]
-    via via2 [expr {$gx-0.25}] [expr {$dt+0.42}]
+    set gt [expr {$dt + [dogbone $w]}]
+    set gb [expr {$gt + ($w < 0.5 ? 0.135 : 0.115)}]
+    r metal1 [expr {min($col0, $gx-0.45)}] $gb [expr {max($coln, $gx+0.45)}] [expr {$gt+0.6}]
+    r metal2 [expr {$gx-0.4}] [expr {$gt+0.27}] [expr {$gx+0.4}] [expr {$gt+0.57}]
+    via via1 [expr {$gx+0.25}] [expr {$gt+0.42}]
+    via via2 [expr {$gx-0.25}] [expr {$gt+0.42}]
     if {$type eq "nmos"} {
         lappend ::ndiff [list [expr {$col0-0.15}] $db [expr {$coln+0.15}] $dt]
     }
     return [list [list [expr {$col0-0.75}] [expr {$db-0.45}]] [list [expr {$coln+0.5}] [expr {$db-1.0}]] \
-        [list [expr {$gx-0.25}] [expr {$dt+0.42}]]]
+        [list [expr {$gx-0.25}] [expr {$gt+0.42}]]]
 }
 
 # Largest distance from an NMOS diffusion (N+ outside a well) to the nearest p-tap strip
