@@ -258,10 +258,10 @@ puts [format "rail_vdda_um = %.3f %.3f" {*}$::railn]
 puts [format "rail_vss_um = %.3f %.3f" {*}[lmap v $::rails {expr {abs($v) < 1e-6 ? 0.0 : $v}}]]
 # distance in x between the centroids of each matched pair: zero for a common centroid
 foreach {a b} {XPM0 XPM1 XPM3 XPM2} {
-    puts [format "centroid_%s_%s_um = %.3f" $a $b \
+    puts [format "centroid_%s_%s_um = %.3f" [string tolower $a] [string tolower $b] \
         [expr {($::devx(${a}_1) + $::devx(${a}_2) - $::devx(${b}_1) - $::devx(${b}_2)) / 2.0}]]
 }
-puts [format "centroid_XND_XNT2_um = %.3f" [expr {$::devx(XNT2) - $::devx(XND)}]]
+puts [format "centroid_xnd_xnt2_um = %.3f" [expr {$::devx(XNT2) - $::devx(XND)}]]
 puts [format "tie_distance_max_um = %.2f" [tie_distance_max $::ndiff $::ptaps]]
 if {$narrow < 1e9} { puts [format "wide_line_space_min_um = %.3f" $narrow] }
 puts "devices_placed = $::ndev"
