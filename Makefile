@@ -1,13 +1,14 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
-#   make          build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone)
-#                 and its SPICE, the benches' stimulus, the drawn core's and scnet's GDS
+#   make          build: the sequencer through the OpenROAD flow to its routed GDS and gate
+#                 netlist (~1 min) and that netlist's SPICE, the benches' stimulus, the drawn
+#                 core's and scnet's GDS
 #                 (build/layout/core.gds and scnet.gds, from layout/core.tcl and scnet.tcl in Magic)
 #                 and the netlists that the benches simulate for them (build/layout/*_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
 #   make logic    the sequencer's logic bench and reset test in Icarus (bench logic), in build/logic
-#   make flow     the sequencer through the OpenROAD flow (bench flow, ~1 min), in build/flow
+#   make flow     the figures of the build's flow run (bench flow)
 #   make crossings each block's shortest bench at the crossings of the specification's ranges
 #                 (crossings/integrator.toml), one run at a time, judged against the rows of
 #                 signoff/*.toml into doc/crossings.md; outside CI (make check does not call it)
@@ -70,7 +71,7 @@ logic: rtl
 	sh rtl/tb/logic.sh build/logic
 
 flow: rtl
-	sh flow/run.sh build/flow
+	sh flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 # The wake-up sequencer (rtl/wake_seq.sv) through the kit's stock OpenROAD flow, platform
-# ihp-sg13g2. Read by $FLOW_HOME/Makefile as DESIGN_CONFIG; WORK_HOME is the caller's run folder
-# (build/rtl/flow for the synthesis step of the build, the bench's own folder for the whole flow).
+# ihp-sg13g2. Read by $FLOW_HOME/Makefile as DESIGN_CONFIG; WORK_HOME is the build's run folder
+# (build/rtl/flow), which holds every step from synthesis to the routed GDS.
 FLOW_PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME = wake_seq
@@ -17,11 +17,15 @@ export SYNTH_REPEATABLE_BUILD = 1
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Eleven cells: a fixed 60 x 60 um core, with room around it for the platform's power rings
-# and one of its TopMetal1 stripes (pitch 75.6 um) across it.
-export DIE_AREA  = 0 0 100 100
-export CORE_AREA = 20 20 80 80
-export PLACE_DENSITY = 0.30
+# About sixteen cells once routed (about 355 um2): seven rows of 56 sites, half full, on a die of
+# 30.72 x 34.02 um with one row height free above and below the rows for the pins' wires. Our own
+# grid has no rings: the rows' rails and one Metal2 strap a net (flow/pdn.tcl). The signal pins
+# are fixed on the south edge (flow/pins.tcl).
+export DIE_AREA  = 0 0 30.72 34.02
+export CORE_AREA = 1.92 3.78 28.80 30.24
+export PLACE_DENSITY = 0.65
+export PDN_TCL = $(FLOW_PROJECT)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(FLOW_PROJECT)/flow/pins.tcl
 
 # Fanout limit 8 binds the clock tree (leaves of at most 8, a buffer distance for the root);
 # fill without decap cells.

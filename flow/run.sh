@@ -1,30 +1,25 @@
 #!/bin/sh
-# The sequencer's flow bench (signoff bench `flow`): the kit's stock OpenROAD flow ($FLOW_HOME,
-# platform ihp-sg13g2, settings in flow/config.mk, constraints in flow/wake_seq.sdc) places,
-# routes and finishes wake_seq in a run folder of its own. It starts from the gate netlist that
-# the build's run of the same flow's synthesis step wrote (make rtl), the netlist that the
-# benches simulate, so synthesis runs once. meas/flow_figures.py then reads the flow's reports
-# and prints violations, setup_slack_ns, hold_slack_ns (worst over the slow and fast corners,
-# 5 % derate) and netlist_differences (routed against simulated cells, buffers aside).
-# Exits non-zero when the flow stops or a report is missing or unread.
-# From the project's root: sh flow/run.sh [run folder]   (default $SIGNOFF_DIR, or build/flow)
+# The sequencer's flow bench (signoff bench `flow`): it judges the build's own run of the kit's
+# stock OpenROAD flow (make rtl, in build/rtl/flow: synthesis to the routed GDS, settings in
+# flow/config.mk, constraints in flow/wake_seq.sdc), so the flow runs once and the figures belong
+# to the netlist and GDS that the macro uses. meas/flow_figures.py reads the flow's reports and
+# prints violations, setup_slack_ns, hold_slack_ns (worst over the slow and fast corners, 5 %
+# derate) and netlist_differences (placed cells with devices against the cells that the benches
+# simulate, build/rtl/wake_seq.spice, with no cell allowed on one side only).
+# Exits non-zero when the run is missing or older than its sources, or a report is missing or
+# unread. From the project's root: sh flow/run.sh
 set -eu
-ROOT=$(pwd)
-OUT=${1:-${SIGNOFF_DIR:-build/flow}}
-NETLIST=$ROOT/build/rtl/flow/results/ihp-sg13g2/wake_seq/base/1_2_yosys.v
+RUN=build/rtl/flow
+FINAL=$RUN/results/ihp-sg13g2/wake_seq/base/6_final.v
+SPICE=build/rtl/wake_seq.spice
 
 die() { echo "flow: $*" >&2; exit 1; }
-[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME (the OpenROAD flow) is not set"
-[ -s "$NETLIST" ] || die "no synthesised netlist $NETLIST (make rtl)"
-mkdir -p "$OUT"
-RUN=$(cd "$OUT" && pwd)/orfs
-case "$RUN/" in "$(cd "$FLOW_HOME" && pwd)"/*) die "the run folder $RUN is inside FLOW_HOME" ;; esac
-rm -rf "$RUN"
-mkdir -p "$RUN"
+[ -s "$FINAL" ] || die "no routed netlist $FINAL (make rtl)"
+[ -s "$SPICE" ] || die "no simulated netlist $SPICE (make rtl)"
+for source in rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc flow/pdn.tcl flow/pins.tcl; do
+    if [ "$source" -nt "$FINAL" ]; then die "$source is newer than the flow's run (make rtl)"; fi
+done
+if [ "$FINAL" -nt "$SPICE" ]; then die "$SPICE is older than the routed netlist (make rtl)"; fi
 
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$RUN" \
-    SYNTH_NETLIST_FILES="$NETLIST" finish > "$RUN/flow.log" 2>&1 \
-    || { tail -n 30 "$RUN/flow.log" >&2; die "the flow stopped (log: $RUN/flow.log)"; }
 grep -E '^[0-9]_[0-9a-z_]+ +[0-9]+ ' "$RUN/flow.log" | tail -n 20 || true
-
-python3 meas/flow_figures.py "$RUN" --synth "$NETLIST"
+python3 meas/flow_figures.py "$RUN" --spice "$SPICE"

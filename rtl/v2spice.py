@@ -1,19 +1,26 @@
 #!/usr/bin/env python3
-"""Turn a flat gate-level Verilog netlist of sg13g2_stdcell cells (Yosys write_verilog, here from
-the OpenROAD flow's synthesis step) into a SPICE subcircuit of the kit's own cell subcircuits.
+"""Turn a flat gate-level Verilog netlist of sg13g2_stdcell cells (here the OpenROAD flow's routed
+netlist) into a SPICE subcircuit of the kit's own cell subcircuits.
 
-    python3 rtl/v2spice.py build/rtl/flow/results/ihp-sg13g2/wake_seq/base/1_2_yosys.v \
+    python3 rtl/v2spice.py build/rtl/flow/results/ihp-sg13g2/wake_seq/base/6_final.v \
+        --ports-like build/rtl/flow/results/ihp-sg13g2/wake_seq/base/1_2_yosys.v \
         -o build/rtl/wake_seq.spice
 
-- The subcircuit takes the module's ports in their Verilog order, then the supplies vddd and vss.
+- The subcircuit takes the module's ports in their Verilog order, or in the order of the module
+  in --ports-like (the routed netlist sorts its ports; the synthesised one keeps the RTL's), then
+  the supplies vddd and vss.
 - Each instance becomes one X line whose nodes follow the port order of the kit's .subckt line
   (read at run time from the kit's SPICE files: Liberty pin order, then VDD VSS); the kit's VDD
   and VSS go to vddd and vss.
+- A cell whose kit subcircuit holds no device (sg13g2_fill_1 and the other fill cells) is left
+  out; every cell with devices is kept, decaps too.
 - assign statements short nets by giving them one name (no element is added); constants are
   driven by one sg13g2_tiehi / sg13g2_tielo cell each.
-- Anything it cannot map (an unknown cell, a port missing from an instance or unknown to the
-  cell, two ports shorted, a line it cannot parse) stops it with a message and exit status 1,
-  and no output file is written.
+- An output that an instance leaves out (the clock tree's dummy loads) gets a node of its own;
+  the outputs are read from the kit's Verilog models.
+- Anything it cannot map (an unknown cell, an input missing from an instance or unknown to the
+  cell, two ports shorted, a line it cannot parse, ports other than those of --ports-like) stops
+  it with a message and exit status 1, and no output file is written.
 """
 import argparse
 import glob
@@ -22,6 +29,7 @@ import re
 import sys
 
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"
+KIT_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 TIE = {"1": "sg13g2_tiehi", "0": "sg13g2_tielo"}
 
 
@@ -31,8 +39,14 @@ class NetlistError(Exception):
 
 # ---- the kit's subcircuits ----
 
+class KitCell:
+    def __init__(self, ports, devices):
+        self.ports = ports        # Liberty pin order, then VDD VSS
+        self.devices = devices    # element lines in the subcircuit's body
+
+
 def read_kit_cells(spice_dir):
-    """Map cell name -> list of its ports, from every .subckt line in spice_dir/*.spi*."""
+    """Map cell name -> KitCell, from every subcircuit in spice_dir/*.spi*."""
     files = sorted(glob.glob(os.path.join(spice_dir, "*.spi*")))
     if not files:
         raise NetlistError(f"no SPICE file (*.spi*) of the standard cells in {spice_dir}")
@@ -51,8 +65,37 @@ def read_kit_cells(spice_dir):
             if len(words) < 2:
                 raise NetlistError(f"{path}:{i + 1}: a .subckt line with no name")
             ports = [w for w in words[2:] if "=" not in w]
-            cells.setdefault(words[1], ports)
+            devices = 0
+            for body in lines[i + 1:]:
+                word = body.strip().lower()
+                if word.startswith(".ends"):
+                    break
+                if word[:1].isalpha():
+                    devices += 1
+            else:
+                raise NetlistError(f"{path}:{i + 1}: subcircuit {words[1]} has no .ends")
+            cells.setdefault(words[1], KitCell(ports, devices))
     return cells
+
+
+def read_kit_outputs(path):
+    """Map cell name -> set of its output pins, from the kit's Verilog models."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise NetlistError(f"cannot read the cell models {path}: {e.strerror}")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    outputs = {}
+    for m in re.finditer(r"\bmodule\s+(\w+)(.*?)\bendmodule\b", text, re.S):
+        pins = set()
+        for decl in re.finditer(r"\boutput\b([^;]*);", m.group(2)):
+            names = re.sub(r"\b(reg|wire)\b|\[.*?\]", " ", decl.group(1))
+            pins.update(re.findall(r"[A-Za-z_]\w*", names))
+        outputs[m.group(1)] = pins
+    if not outputs:
+        raise NetlistError(f"{path} holds no module")
+    return outputs
 
 
 # ---- the Verilog ----
@@ -243,8 +286,18 @@ def spice_name(bit):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def convert(text, name, kit, vdd="vddd", vss="vss"):
+def module_ports(text, name):
+    """The ports of the module in a gate-level netlist, in their order."""
+    return Parser(text, name).parse()["ports"]
+
+
+def convert(text, name, kit, vdd="vddd", vss="vss", ports=None, outputs=None):
     mod = Parser(text, name).parse()
+    if ports is not None:
+        if sorted(ports) != sorted(mod["ports"]):
+            raise NetlistError(f"{name}: ports {' '.join(mod['ports'])} are not "
+                               f"{' '.join(ports)}, the order asked for")
+        mod["ports"] = list(ports)
     parent = {}
 
     def find(b):
@@ -303,23 +356,25 @@ def convert(text, name, kit, vdd="vddd", vss="vss"):
         if cell not in kit:
             raise NetlistError(f"{name}: the kit has no {cell} to tie a constant {value}")
         out.append(f"Xv2s_{cell[7:]} " + " ".join(
-            {"VDD": vdd, "VSS": vss}.get(p, label) for p in kit[cell]) + f" {cell}")
+            {"VDD": vdd, "VSS": vss}.get(p, label) for p in kit[cell].ports) + f" {cell}")
     for cell, inst, pins, where in mod["cells"]:
         if cell not in kit:
             raise NetlistError(f"{where}: cell {cell} (instance {inst}) is not in the kit's SPICE")
-        unknown = sorted(set(pins) - set(kit[cell]))
+        unknown = sorted(set(pins) - set(kit[cell].ports))
         if unknown:
             raise NetlistError(f"{where}: {cell} has no port {', '.join(unknown)} (instance {inst})")
+        if not kit[cell].devices:
+            continue
         nodes = []
-        for p in kit[cell]:
+        for p in kit[cell].ports:
             if p == "VDD":
                 nodes.append(vdd)
             elif p == "VSS":
                 nodes.append(vss)
-            elif p not in pins:
+            elif p not in pins and p not in (outputs or {}).get(cell, ()):
                 raise NetlistError(f"{where}: instance {inst} ({cell}) leaves port {p} out")
-            elif pins[p] is None:
-                nodes.append(f"nc_{spice_name(('net', inst, None))}_{p}")   # written as .P()
+            elif pins.get(p) is None:
+                nodes.append(f"nc_{spice_name(('net', inst, None))}_{p}")   # .P() or an output left out
             else:
                 nodes.append(node[pins[p]])
         out.append(f"X{spice_name(('net', inst, None))} {' '.join(nodes)} {cell}")
@@ -331,6 +386,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("verilog", help="flat gate-level Verilog (Yosys write_verilog; attributes are skipped)")
     ap.add_argument("-o", "--output", required=True, help="SPICE file to write")
+    ap.add_argument("--ports-like", help="a netlist of the same module whose port order to keep")
+    ap.add_argument("--models", help="the kit's Verilog cell models, whose outputs may be left out "
+                    "(default: $PDK_ROOT/" + KIT_MODELS + ")")
     ap.add_argument("--cells", help="folder of the kit's cell SPICE (default: $PDK_ROOT/" + KIT_SPICE + ")")
     args = ap.parse_args(argv)
     try:
@@ -340,12 +398,25 @@ def main(argv=None):
                 raise NetlistError("PDK_ROOT is not set and --cells is not given")
             cells_dir = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
         kit = read_kit_cells(cells_dir)
+        models = args.models
+        if not models:
+            if not os.environ.get("PDK_ROOT"):
+                raise NetlistError("PDK_ROOT is not set and --models is not given")
+            models = os.path.join(os.environ["PDK_ROOT"], KIT_MODELS)
+        outputs = read_kit_outputs(models)
         try:
             with open(args.verilog) as f:
                 text = f.read()
         except OSError as e:
             raise NetlistError(f"cannot read {args.verilog}: {e.strerror}")
-        lines = convert(text, args.verilog, kit)
+        ports = None
+        if args.ports_like:
+            try:
+                with open(args.ports_like) as f:
+                    ports = module_ports(f.read(), args.ports_like)
+            except OSError as e:
+                raise NetlistError(f"cannot read {args.ports_like}: {e.strerror}")
+        lines = convert(text, args.verilog, kit, ports=ports, outputs=outputs)
     except NetlistError as e:
         print(f"v2spice: error: {e}", file=sys.stderr)
         return 1

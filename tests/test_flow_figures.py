@@ -1,5 +1,6 @@
-"""meas/flow_figures.py: the flow's figures from its reports, and the routed netlist against the
-synthesised one. Case: tests/cases/flow_run (a flow run folder and a synthesised netlist)."""
+"""meas/flow_figures.py: the flow's figures from its reports, and the placed cells against the
+simulated ones. Case: tests/cases/flow_run (a flow run folder and its simulated netlist sim.spice),
+with the cells of tests/cases/kit_spice."""
 import json
 import os
 import shutil
@@ -10,7 +11,8 @@ import flow_figures as ff
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "flow_run")
 LOGS = os.path.join("logs", "ihp-sg13g2", "wake_seq", "base")
-FINAL = os.path.join("results", "ihp-sg13g2", "wake_seq", "base", "6_final.v")
+DEF = os.path.join("results", "ihp-sg13g2", "wake_seq", "base", "6_final.def")
+KIT = os.path.join(os.path.dirname(__file__), "cases", "kit_spice")
 
 
 @pytest.fixture
@@ -20,9 +22,19 @@ def run(tmp_path):
     return dst
 
 
-def figures(run, synth=True):
-    out, notes = ff.figures(str(run), "wake_seq", str(run / "synth.v") if synth else None)
+def figures(run, spice=True):
+    out, notes = ff.figures(str(run), "wake_seq", str(run / "sim.spice") if spice else None, KIT)
     return dict(out), notes
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def add_component(run, line):
+    edit(run / DEF, "COMPONENTS 13 ;\n", f"COMPONENTS 14 ;\n    {line}\n")
 
 
 def edit_json(path, **changes):
@@ -52,25 +64,40 @@ def test_setup_and_hold_not_swapped(run):
     assert (got["setup_slack_ns"], got["hold_slack_ns"]) == (0.5, -0.75)
 
 
-def test_resized_missing_and_extra_cells_counted(run):
-    final = run / FINAL
-    text = final.read_text()
-    text = text.replace("sg13g2_inv_1 _08_", "sg13g2_inv_2 _08_")           # resized
-    text = text.replace(" sg13g2_a21o_1 _10_ (.A1(_00_), .A2(_00_), .B1(_00_), .X(ready));\n",
-                        "")                                                  # missing
-    text = text.replace("endmodule", " sg13g2_nand2_1 extra (.A(_00_), .B(_00_), .Y(net9));\n"
-                        " sg13g2_inv_1 clkload1 (.A(clknet_0_clk));\nendmodule")  # 1 extra, 1 load
-    final.write_text(text)
+def test_added_buffer_counted(run):
+    add_component(run, "- hold7 sg13g2_dlygate4sd3_1 + SOURCE TIMING + PLACED ( 0 0 ) N ;")
     got, notes = figures(run)
-    assert got["netlist_differences"] == 3
-    assert any("_08_" in n and "sg13g2_inv_2" in n for n in notes)
-    assert any("_10_" in n for n in notes)
-    assert any("extra" in n for n in notes)
+    assert got["netlist_differences"] == 1
+    assert "hold7" in notes[0] and "not simulated" in notes[0]
 
 
-def test_no_synth_no_netlist_figure(run):
-    got, _ = figures(run, synth=False)
-    assert "netlist_differences" not in got
+def test_clock_tree_buffer_not_simulated_counted(run):
+    edit(run / "sim.spice", "Xclkbuf_0_clk clknet_0_clk clk vddd vss sg13g2_buf_2\n", "")
+    got, notes = figures(run)
+    assert got["netlist_differences"] == 1
+    assert "clkbuf_0_clk" in notes[0]
+
+
+def test_fill_without_devices_not_counted(run):
+    add_component(run, "- FILLER_9_0 sg13g2_fill_1 + SOURCE DIST + PLACED ( 0 0 ) N ;")
+    got, notes = figures(run)
+    assert got["netlist_differences"] == 0 and notes == []
+
+
+def test_decap_not_simulated_counted(run):
+    edit(run / "sim.spice", "XFILLER_0_2 vddd vss sg13g2_decap_4\n", "")
+    got, notes = figures(run)
+    assert got["netlist_differences"] == 1
+    assert "FILLER_0_2" in notes[0]
+
+
+def test_resized_and_simulated_only_counted(run):
+    edit(run / "sim.spice", "sg13g2_buf_1\nXoutput4", "sg13g2_buf_2\nXoutput4")   # input2 resized
+    edit(run / "sim.spice", ".ends", "Xextra net9 net1 vddd vss sg13g2_inv_1\n.ends")
+    got, notes = figures(run)
+    assert got["netlist_differences"] == 2
+    assert any("input2" in n and "sg13g2_buf_2 simulated" in n for n in notes)
+    assert any("extra" in n and "not a placed cell" in n for n in notes)
 
 
 @pytest.mark.parametrize("change", [
@@ -96,14 +123,34 @@ def test_missing_or_garbled_report_fails(run, capsys):
     assert ff.main([str(run)]) == 1
 
 
-def test_empty_netlist_fails(run):
-    (run / FINAL).write_text("module wake_seq (clk);\n input clk;\nendmodule\n")
+@pytest.mark.parametrize("change", [
+    (DEF, "COMPONENTS 13 ;", "COMPONENTS 12 ;"),                       # count disagrees
+    (DEF, "END COMPONENTS", "END"),                                    # section not closed
+    (DEF, "- _08_ sg13g2_inv_1", "_08_ sg13g2_inv_1"),                 # statement garbled
+    (DEF, "sg13g2_inv_1 + PLACED ( 25440", "sg13g2_inv_9 + PLACED ( 25440"),  # not in the kit
+    ("sim.spice", ".ends wake_seq", ""),                               # subcircuit not closed
+    ("sim.spice", ".subckt wake_seq", ".subckt other"),                # no subcircuit wake_seq
+    ("sim.spice", "Xclkload0", "Rclkload0"),                           # not a cell instance
+])
+def test_garbled_netlist_fails(run, change):
+    name, old, new = change
+    edit(run / name, old, new)
     with pytest.raises(ff.FlowError):
         figures(run)
 
 
+def test_missing_netlist_fails(run, capsys):
+    (run / DEF).unlink()
+    assert ff.main([str(run), "--spice", str(run / "sim.spice"), "--cells", KIT]) == 1
+    assert "6_final.def" in capsys.readouterr().err
+    shutil.copy(os.path.join(CASE, DEF), run / DEF)
+    (run / "sim.spice").unlink()
+    assert ff.main([str(run), "--spice", str(run / "sim.spice"), "--cells", KIT]) == 1
+    assert "sim.spice" in capsys.readouterr().err
+
+
 def test_main_prints_figures(run, capsys):
-    assert ff.main([str(run), "--synth", str(run / "synth.v")]) == 0
+    assert ff.main([str(run), "--spice", str(run / "sim.spice"), "--cells", KIT]) == 0
     out = capsys.readouterr().out.splitlines()
     assert "violations = 31" in out
     assert "setup_slack_ns = -0.25" in out

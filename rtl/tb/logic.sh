@@ -1,10 +1,11 @@
 #!/bin/sh
 # The sequencer's logic bench (signoff bench `logic`): Icarus (iverilog -g2012) runs the
 # self-checking bench rtl/tb/tb_wake_seq.sv and the reset test rtl/tb/tb_reset.sv, each on two
-# views of wake_seq: its RTL, and the gate netlist of the flow's synthesis step (make rtl) with
-# the kit's cell models. Icarus cannot read the cells' specify blocks (all their delays are 0),
-# so a functional copy without them is written into the run folder, each cell's delayed_X
-# (the timing checks' copies of its pins) read as X itself.
+# views of wake_seq: its RTL, and the flow's routed gate netlist (make rtl, the netlist that the
+# benches simulate, with its clock-tree, hold and port buffers) with the kit's cell models.
+# Icarus cannot read the cells' specify blocks (all their delays are 0), so a functional copy
+# without them is written into the run folder, each cell's delayed_X (the timing checks' copies
+# of its pins) read as X itself.
 # Prints per view, then the sums that the rows judge:
 #   failures = N         failed checks of tb_wake_seq
 #   unknown_outputs = N  outputs (rst, READY) found X or Z by tb_reset
@@ -12,7 +13,7 @@
 # From the project's root: sh rtl/tb/logic.sh [run folder]   (default $SIGNOFF_DIR, or build/logic)
 set -eu
 OUT=${1:-${SIGNOFF_DIR:-build/logic}}
-NETLIST=build/rtl/flow/results/ihp-sg13g2/wake_seq/base/1_2_yosys.v
+NETLIST=build/rtl/flow/results/ihp-sg13g2/wake_seq/base/6_final.v
 CELLS=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$OUT"
 
