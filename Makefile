@@ -1,9 +1,9 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
 #   make          build: the sequencer through the OpenROAD flow to its routed GDS and gate
 #                 netlist (~1 min) and that netlist's SPICE, the benches' stimulus, the drawn
-#                 core's and scnet's GDS
-#                 (build/layout/core.gds and scnet.gds, from layout/core.tcl and scnet.tcl in Magic)
-#                 and the netlists that the benches simulate for them (build/layout/*_merged.spice)
+#                 core's and scnet's GDS (build/layout/core.gds and scnet.gds, from layout/core.tcl
+#                 and scnet.tcl in Magic) and the netlists that the benches simulate for them
+#                 (build/layout/*_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
