@@ -1,14 +1,15 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
-#   make          build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone)
-#                 and its SPICE, the benches' stimulus, the GDS of the drawn core, scnet and bias
-#                 (build/layout/core.gds, scnet.gds and bias.gds, from layout/core.tcl, scnet.tcl
-#                 and bias.tcl in Magic) and the netlists that the benches simulate for them
+#   make          build: the sequencer through the OpenROAD flow to its routed GDS and gate
+#                 netlist (~1 min) and that netlist's SPICE, the benches' stimulus, the GDS of the
+#                 drawn core, scnet and bias (build/layout/core.gds, scnet.gds and bias.gds, from
+#                 layout/core.tcl, scnet.tcl and bias.tcl in Magic) and the netlists that the
+#                 benches simulate for them
 #                 (build/layout/*_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
 #   make logic    the sequencer's logic bench and reset test in Icarus (bench logic), in build/logic
-#   make flow     the sequencer through the OpenROAD flow (bench flow, ~1 min), in build/flow
+#   make flow     the figures of the build's flow run (bench flow)
 #   make crossings each block's shortest bench at the crossings of the specification's ranges
 #                 (crossings/integrator.toml), one run at a time, judged against the rows of
 #                 signoff/*.toml into doc/crossings.md; outside CI (make check does not call it)
@@ -78,7 +79,7 @@ logic: rtl
 	sh rtl/tb/logic.sh build/logic
 
 flow: rtl
-	sh flow/run.sh build/flow
+	sh flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests
