@@ -19,9 +19,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns layout extract model layout-png sim test signoff check crossings clean logic flow
+.PHONY: all build patterns layout extract macro model layout-png sim test signoff check crossings clean logic flow
 all: build
-build: rtl patterns layout extract model
+build: rtl patterns layout extract macro model
 
 # The OTA's Verilog-A model, compiled by OpenVAF (never committed): the model bench's runs load it
 model: build/model/ota.osdi
@@ -58,6 +58,36 @@ build/layout/scnet_merged.spice: build/layout/scnet.gds layout/merge_fingers.py 
 build/layout/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py ip/bias.spice
 	signoff extract signoff/bias.toml bias -D bias_extracted= --out build/layout/extract_bias --to build/layout/extract_bias
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_bias/bias.spice -o $@
+
+# The macro: layout/integrator.tcl places the drawn blocks and the sequencer's routed GDS (make
+# rtl), joins them and writes build/layout/integrator.gds and its LEF; layout/ports.py reads each
+# block's port shapes from its GDS for it, and layout/kit_rules.py measures the tie distance and
+# the space beside wide lines over the whole macro. The decks simulate integrator_wired.spice:
+# ip/integrator.spice with the top wiring's loads from the macro's extraction (layout/wire_loads.py).
+SEQ_GDS := build/rtl/flow/results/ihp-sg13g2/wake_seq/base/6_final.gds
+MACRO_BLOCKS := build/layout/core.gds build/layout/scnet.gds build/layout/bias.gds build/layout/clkgen.gds $(SEQ_GDS)
+MACRO_NETS := core=build/layout/core_merged.spice scnet=build/layout/scnet_merged.spice \
+  bias=build/layout/bias_merged.spice clkgen=build/layout/clkgen_merged.spice
+macro: build/layout/integrator.gds build/layout/integrator_merged.spice build/layout/integrator_wired.spice
+build/layout/ports.tcl: $(MACRO_BLOCKS) layout/ports.py
+	$${PYTHON_EXE:-python3} layout/ports.py $(MACRO_BLOCKS) -o $@
+
+build/layout/integrator.gds: layout/integrator.tcl layout/draw.tcl layout/kit_rules.py build/layout/ports.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/integrator.log 2>&1 \
+	  || { cat build/layout/integrator.log; exit 1; }
+	@test -s $@ && test -s build/layout/integrator.lef || { cat build/layout/integrator.log; echo "layout: no GDS or LEF written"; exit 1; }
+	@grep -E '^[a-z0-9_]+ = ' build/layout/integrator.log
+	$${PYTHON_EXE:-python3} layout/kit_rules.py $@ | tee build/layout/integrator_rules.log
+
+build/layout/integrator_merged.spice: build/layout/integrator.gds layout/merge_fingers.py $(wildcard ip/*.spice) build/rtl/wake_seq.spice
+	signoff extract signoff/macro.toml integrator -D macro_extracted= --out build/layout/extract_macro --to build/layout/extract_macro
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_macro/integrator.spice -o $@
+
+build/layout/integrator_wired.spice: build/layout/integrator_merged.spice layout/wire_loads.py ip/integrator.spice \
+  build/layout/core_merged.spice build/layout/scnet_merged.spice build/layout/bias_merged.spice build/layout/clkgen_merged.spice
+	$(PYTHON) layout/wire_loads.py ip/integrator.spice build/layout/integrator_merged.spice \
+	  $(addprefix --block ,$(MACRO_NETS)) -o $@
 
 # The pictures of the drawn core, scnet and bias in doc/ (committed; KLayout's Python module,
 # $$PYTHON_EXE)

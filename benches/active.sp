@@ -2,7 +2,7 @@ active: mean supply current (VDDA, VDDD and IBIAS) while integrating at 4 MHz
 * The whole integrator integrating a pattern (references 0.9/0.3 V, the next stage loading each
 * output). The mean is taken over 8 clock cycles from READY rising: VDDA + VDDD + the current
 * into the IBIAS pin (counted as supply current).
-.include ../ip/integrator.spice
+.include ../build/layout/integrator_wired.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/active.inc

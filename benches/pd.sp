@@ -3,7 +3,7 @@ pd: supply current in power-down with the clock stopped (VDDA, VDDD and IBIAS)
 * refresh capacitors hold their active levels, review R4): PD rises at 2.1 us, then the clock
 * stops low (_lo) or high (_hi). Currents are averaged over 100 ns at 1 us and at 20 us after PD
 * rises; idd_ua is the worse circuit at 20 us.
-.include ../ip/integrator.spice
+.include ../build/layout/integrator_wired.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/pd.inc

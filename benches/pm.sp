@@ -19,8 +19,8 @@ pm: loop gain of the differential loop in the integrator's feedback, both phases
 *    open in p1 with its near plate reset, so only the TG's drains hang on the output.
 *    Without the sampling-phase load (a probe deck at tt, 85 C): 0.40 pF a side in all, a
 *    feedback factor of 0.99, and 13-34 deg of margin.
-*  Each network adds Cw_op/Cw_on, the output wiring between core, scnet and the pins (15 fF a
-*  side, the estimate of ip/integrator.spice). The input pair's gates load the summing nodes
+*  Each network adds Cw_op/Cw_on, the top's output wiring between core, scnet and the pins
+*  (23-26 fF a side on the macro's extraction, build/layout/integrator_wired.spice: 26 fF). The input pair's gates load the summing nodes
 *  through the series test sources.
 * DC: each summing node is tied through 10 Mohm (tb_dctie) to 0.75 V -+ vod/2: differential DC
 * feedback only, the input CM held at VCMI as the reset ties leave it; open at AC above ~5 kHz.
@@ -61,8 +61,8 @@ Xs    vin vin fp fn outp outn vcmi vcmo vrefp vrefn dfb p1 p1b p1d p1db p2 p2b p
 +     vdda vddd vss scnet
 Xr    vcmi vcmo vrefp vrefn vss tb_refs
 Vin   vin vss 0.6
-Cw_op outp vss 15f
-Cw_on outn vss 15f
+Cw_op outp vss 26f
+Cw_on outn vss 26f
 .ends tb_p2
 * tb_p1: the same network in the sampling phase, with the next stage's open switches on the outputs
 .subckt tb_p1 outp outn fp fn p1 p1b p1d p1db p2 p2b p2d p2db rst vdda vddd vss

@@ -4,7 +4,7 @@ settle: integrator 0.6 V differential steps up and down in stretched (1 us) inte
 * -0.3 -> +0.3 V and back. meas/figures.py (settle) takes t0 where p2d (the plate-side integrate
 * phase at the switches) crosses half supply, and prints error_pct, the error 100 ns after t0 off
 * the phase's settled value as a share of the step, the worse direction, and t_settle_ns.
-.include ../ip/integrator.spice
+.include ../build/layout/integrator_wired.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/settle.inc

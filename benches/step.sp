@@ -1,7 +1,7 @@
 step: integrator 20 mV differential steps up and back in stretched integrate phases
 * VREFP = VREFN = 0.6 V, so the DAC adds nothing whatever DFB is; {cload} replaces the next stage.
 .param cload=1p
-.include ../ip/integrator.spice
+.include ../build/layout/integrator_wired.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/step.inc

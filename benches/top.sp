@@ -2,7 +2,7 @@ top: whole integrator, one burst at the working references (0.71/0.49 V) with th
 * Every block as transistors and the sequencer's sg13g2_stdcell netlist acting. The error of each
 * integrate phase against y[n] = y[n-1] + 0.5 (Vin - Vdac) is computed from the pins by
 * meas/figures.py (function), as a share of 0.6 V.
-.include ../ip/integrator.spice
+.include ../build/layout/integrator_wired.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/top.inc

@@ -6,7 +6,7 @@ wakeup: from PD falling to the first integrate phase settled within 0.1 %, from 
 * ready_err_pct: the worst error of the step that ends as READY rises and of every later one, as a
 * share of the steady-state step (READY must not rise on an inaccurate step), for the worse
 * circuit and each. The deck prints vcmfb - vbcm 2 ns before rst falls (the rst tie's precharge).
-.include ../ip/integrator.spice
+.include ../build/layout/integrator_wired.spice
 .include ../build/rtl/wake_seq.spice
 .include front.inc
 .include stim/wakeup.inc
