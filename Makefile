@@ -1,7 +1,7 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
 #   make          build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone)
-#                 and its SPICE, the benches' stimulus, the drawn core's and scnet's GDS
-#                 (build/layout/core.gds and scnet.gds, from layout/core.tcl and scnet.tcl in Magic)
+#                 and its SPICE, the benches' stimulus, the drawn core's, scnet's and clkgen's GDS
+#                 (build/layout/NAME.gds, from layout/NAME.tcl in Magic)
 #                 and the netlists that the benches simulate for them (build/layout/*_merged.spice)
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
@@ -27,23 +27,25 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# The drawn core and switch network: Magic runs layout/core.tcl and layout/scnet.tcl on the kit's
+# The drawn core, switch network and clock generator: Magic runs layout/NAME.tcl on the kit's
 # device generators and writes the GDS (never committed); each script's figures (area, tie
-# distance, wide-line space) go to build/layout/NAME.log.
+# distance, wide-line space) go to build/layout/NAME.log. Magic writes no EXTBlock over an rppd
+# body, which the kit's rule decks need: layout/extblock.py adds it (KLayout's Python module).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds build/layout/scnet.gds
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+layout: build/layout/core.gds build/layout/scnet.gds build/layout/clkgen.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: no GDS written"; exit 1; }
+	$${PYTHON_EXE:-python3} layout/extblock.py $@
 	@grep -E '^[a-z0-9_]+ = ' build/layout/$*.log
 
 # The simulated netlist of the drawn core: signoff extracts the layout (Magic, capacitance, the
 # schematic's net names; with core_extracted empty it extracts the layout alone), then each
 # device's fingers are merged into one instance with m (a third of the instances, the same
 # figures: layout/merge_fingers.py).
-extract: build/layout/core_merged.spice build/layout/scnet_merged.spice
+extract: build/layout/core_merged.spice build/layout/scnet_merged.spice build/layout/clkgen_merged.spice
 build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py $(wildcard ip/*.spice)
 	signoff extract signoff/core.toml core -D core_extracted= --out build/layout/extract --to build/layout/extract
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/core.spice -o $@
@@ -52,10 +54,16 @@ build/layout/scnet_merged.spice: build/layout/scnet.gds layout/merge_fingers.py 
 	signoff extract signoff/scnet.toml scnet -D scnet_extracted= --out build/layout/extract_scnet --to build/layout/extract_scnet
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_scnet/scnet.spice -o $@
 
-# The pictures of the drawn core and scnet in doc/ (committed; KLayout's Python module, $$PYTHON_EXE)
+build/layout/clkgen_merged.spice: build/layout/clkgen.gds layout/merge_fingers.py ip/clkgen.spice
+	signoff extract signoff/clkgen.toml clkgen -D clkgen_extracted= --out build/layout/extract_clkgen --to build/layout/extract_clkgen
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_clkgen/clkgen.spice -o $@
+
+# The pictures of the drawn core, scnet and clkgen in doc/ (committed; KLayout's Python module,
+# $$PYTHON_EXE)
 layout-png: layout
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/scnet.gds doc/scnet_layout.png 1400 360
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/clkgen.gds doc/clkgen_layout.png 1000 500
 
 include rtl/rtl.mk
 

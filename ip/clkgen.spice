@@ -27,12 +27,16 @@ Xiclk  clk  clkb  vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 
 * ---- cross-coupled branches ----
+* Resistors cut from 60u/27u once drawn: the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each
+* RC node) made the gates' share of each delay larger than R C's, and its spread over the corners
+* too, so the RC part is smaller to keep non-overlap and lag inside their windows at ss_cold
+* and ff_hot on the extraction.
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=60u
-Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=27u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=33u
+Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=13.5u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=60u
-Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=27u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=33u
+Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=13.5u
 
 * ---- rst release and assertion without runt phases ----
 * en1 follows rstb only while phase-1's core is idle (a1x and a1d both low) and holds it
@@ -67,7 +71,7 @@ Xc2    c2b  c2   vddd vss clkgen_inv wn=0.5u wp=0.8u
 * RC delay: driver inverter -> rppd (0.5 um wide, rl long, ~520 ohm/um) -> 100 fF cap_cmim
 * (8.1 um square) -> minimum receiver inverter (slow input, small crowbar current) -> two
 * inverters that sharpen the edge and restore the input's polarity.
-* The driver (~2-3 kohm) is small against R (17-40 kohm), so t ~ 0.69 R C + three gate delays.
+* The driver (~2-3 kohm) adds to R (7-17 kohm): t ~ 0.69 (R + Rdrv) C + three gate delays.
 .subckt clkgen_rcdly in out vdd vss rl=30u
 Xdrv  in  d   vdd vss clkgen_inv wn=0.5u wp=1u
 XR    d   n   vss rppd w=0.5u l={rl}

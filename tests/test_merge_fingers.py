@@ -53,3 +53,14 @@ def test_garbled_line_fails():
 
 def test_missing_file_fails(tmp_path):
     assert mf.main([str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1
+
+
+def test_resistor_and_mim_lines_passed_through():
+    lines = [".subckt dut a b vss",
+             "X0 a g vss vss sg13_lv_nmos ad=0.1p as=0.1p pd=1u ps=1u w=0.5u l=0.13u",
+             "X1 a b vss rppd l=60u w=0.5u",
+             "X2 b vss cap_cmim l=8.1u w=8.1u",
+             ".ends"]
+    out, n_in, n_out = mf.merge(lines)
+    assert (n_in, n_out) == (1, 1)
+    assert lines[2] in out and lines[3] in out
