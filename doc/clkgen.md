@@ -124,7 +124,10 @@ the change:
 With scnet's extraction as the load, the two lags differ by 0.52 ns, against 0.01 ns with its
 schematic in clkgen's own bench. p2d falls later than p1d. At ss_cold the same command gives
 non-overlap 4.406 to 4.802 ns and lag 2.167 to 3.096 ns, so clk_lag_max misses by 0.1 ns there.
-The slow edge is p2d's, whose drivers (Xg2db 1u, Xg2d 0.5u/0.8u) are a third of p1d's.
+The slow edge is p2d's, whose drivers (Xg2db 1u, Xg2d 0.5u/0.8u) are a third of p1d's. Drawing
+them as large as p1d's brought the lag at ss_cold to 2.167 to 2.208 ns but the non-overlap to
+5.707 ns, because p2d then falls earlier against p1's rise. The sum of the two is set by the
+delay chains, so the drivers alone cannot meet both at ss_cold. That change was not kept.
 
 ## Simulation time
 
