@@ -13,7 +13,9 @@ phases with scnet's schematic.
 ## Floorplan
 
 Branch 1 (a1, p1, c1) is left of the axis x = 0 and branch 2 is its mirror image, device for
-device, so that the two non-overlaps see the same wiring. Each band is a PMOS row over a Metal4
+device, so that the two non-overlaps see the same wiring. The one exception is at the outer end
+of row C, where p2db's and p2d's smaller drivers take one finger each against two for p1db and
+p1d. Each band is a PMOS row over a Metal4
 channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
 
 | band | contents, a side |
