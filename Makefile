@@ -1,10 +1,10 @@
 # First integrator of a switched-capacitor delta-sigma modulator (IHP SG13G2).
 #   make          build: the sequencer through the OpenROAD flow to its routed GDS and gate
 #                 netlist (~1 min) and that netlist's SPICE, the benches' stimulus, the GDS of the
-#                 drawn core, scnet and bias (build/layout/core.gds, scnet.gds and bias.gds, from
-#                 layout/core.tcl, scnet.tcl and bias.tcl in Magic) and the netlists that the
-#                 benches simulate for them
-#                 (build/layout/*_merged.spice)
+#                 drawn core, scnet, bias and clkgen (build/layout/NAME.gds, from layout/NAME.tcl
+#                 in Magic), the netlists that the benches simulate for them
+#                 (build/layout/*_merged.spice), and the macro (build/layout/integrator.gds, .lef)
+#                 with its extraction and the decks' wired netlist
 #   make sim      the whole integrator at the typical corner (bench top_tt), its figures printed
 #   make check    the test command: build, the measurement code's tests, then `signoff run`
 #                 whole on each configuration in signoff/
@@ -29,24 +29,26 @@ build/model/ota.osdi: model/ota.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# The drawn core, switch network and bias block: Magic runs layout/core.tcl, scnet.tcl and
-# bias.tcl on the kit's device generators and writes the GDS (never committed); each script's
-# figures (area, tie distance, wide-line space, and the bias block's pin positions) go to
-# build/layout/NAME.log.
+# The drawn core, switch network, bias block and clock generator: Magic runs layout/NAME.tcl on
+# the kit's device generators and writes the GDS (never committed); each script's figures go to
+# build/layout/NAME.log. Magic writes no EXTBlock over an rppd body, which the kit's rule decks
+# need: layout/extblock.py adds it (KLayout's Python module).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds build/layout/scnet.gds build/layout/bias.gds
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+layout: build/layout/core.gds build/layout/scnet.gds build/layout/bias.gds build/layout/clkgen.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: no GDS written"; exit 1; }
+	$${PYTHON_EXE:-python3} layout/extblock.py $@
 	@grep -E '^[a-z0-9_]+ = ' build/layout/$*.log
 
 # The simulated netlist of the drawn core: signoff extracts the layout (Magic, capacitance, the
 # schematic's net names; with core_extracted empty it extracts the layout alone), then each
 # device's fingers are merged into one instance with m (a third of the instances, the same
 # figures: layout/merge_fingers.py).
-extract: build/layout/core_merged.spice build/layout/scnet_merged.spice build/layout/bias_merged.spice
+extract: build/layout/core_merged.spice build/layout/scnet_merged.spice build/layout/bias_merged.spice \
+  build/layout/clkgen_merged.spice
 build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py $(wildcard ip/*.spice)
 	signoff extract signoff/core.toml core -D core_extracted= --out build/layout/extract --to build/layout/extract
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/core.spice -o $@
@@ -58,6 +60,10 @@ build/layout/scnet_merged.spice: build/layout/scnet.gds layout/merge_fingers.py 
 build/layout/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py ip/bias.spice
 	signoff extract signoff/bias.toml bias -D bias_extracted= --out build/layout/extract_bias --to build/layout/extract_bias
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_bias/bias.spice -o $@
+
+build/layout/clkgen_merged.spice: build/layout/clkgen.gds layout/merge_fingers.py ip/clkgen.spice
+	signoff extract signoff/clkgen.toml clkgen -D clkgen_extracted= --out build/layout/extract_clkgen --to build/layout/extract_clkgen
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_clkgen/clkgen.spice -o $@
 
 # The macro: layout/integrator.tcl places the drawn blocks and the sequencer's routed GDS (make
 # rtl), joins them and writes build/layout/integrator.gds and its LEF; layout/ports.py reads each
@@ -89,12 +95,13 @@ build/layout/integrator_wired.spice: build/layout/integrator_merged.spice layout
 	$(PYTHON) layout/wire_loads.py ip/integrator.spice build/layout/integrator_merged.spice \
 	  $(addprefix --block ,$(MACRO_NETS)) -o $@
 
-# The pictures of the drawn core, scnet and bias in doc/ (committed; KLayout's Python module,
+# The pictures of the drawn core, scnet, bias and clkgen in doc/ (committed; KLayout's Python module,
 # $$PYTHON_EXE)
 layout-png: layout
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/scnet.gds doc/scnet_layout.png 1400 360
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/bias.gds doc/bias_layout.png 700 640
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/clkgen.gds doc/clkgen_layout.png 1000 500
 
 include rtl/rtl.mk
 
