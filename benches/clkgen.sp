@@ -30,20 +30,21 @@ Rpd   pds pd 50
 Vrst  rsts 0 pwl(0 {vddd} 2100.5n {vddd} 2101.5n 0 4700n 0 4701n {vddd})
 Rrst  rsts rst 50
 Xdut  clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b vddd 0 clkgen
-* wire loads of the phase bus (~100 um of metal2 at ~0.1 fF/um)
-Cw_p1   p1   0 10f
-Cw_p1b  p1b  0 10f
-Cw_p1d  p1d  0 10f
-Cw_p1db p1db 0 10f
-Cw_p2   p2   0 10f
-Cw_p2b  p2b  0 10f
-Cw_p2d  p2d  0 10f
-Cw_p2db p2db 0 10f
-* c lines: 8 fF wire + 4 fF of the CMFB's switch gates
-Cc1     c1   0 12f
-Cc1b    c1b  0 12f
-Cc2     c2   0 12f
-Cc2b    c2b  0 12f
+* wire loads of the phase bus: the top wiring's extracted load on each line, rounded up
+* (build/layout/integrator_wired.spice)
+Cw_p1   p1   0 13f
+Cw_p1b  p1b  0 18f
+Cw_p1d  p1d  0 30f
+Cw_p1db p1db 0 25f
+Cw_p2   p2   0 24f
+Cw_p2b  p2b  0 17f
+Cw_p2d  p2d  0 20f
+Cw_p2db p2db 0 38f
+* c lines: the top wiring's load and 4 fF of the CMFB's switch gates
+Cc1     c1   0 53f
+Cc1b    c1b  0 48f
+Cc2     c2   0 29f
+Cc2b    c2b  0 21f
 * the switch network as the load of the p lines; its analog ports held by bench sources
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
 Vinp  inp  0 0.6
