@@ -369,6 +369,41 @@ Each entry: what failed, in which run, its cause and its fix.
    point again by source stepping only where the first solution leaves the latch drawing more
    than 1 uA; pm 59.9-69.6 deg at 1 pF over the four corners and both temperatures, the common
    mode 0.601-0.603 V.
+47. **DRC M1.b on bias's 0.2 um triode device** (signoff/bias.toml, first layout). The kit's Magic
+   generator widens a finger under 0.3 um at its contacts but leaves the gate contact where it
+   was, so the two Metal1 shapes were 0.13 um apart (0.18 needed). Fix: draw.tcl moves the gate
+   contact and its strap out by the overhang for fingers under 0.3 um; the core's and scnet's
+   GDS did not change.
+48. **The sequencer's power grid stopped the flow (PDN-0175)** on its 30 x 34 um die: a strap
+   pitch of 28.8 um left no room for one VDD/VSS pair. Fix: flow/pdn.tcl with a 40 um pitch,
+   one Metal2 strap a net.
+49. **The routed netlist sorts its ports** (clk pd ready rst), which would have swapped rst and
+   ready in every bench that simulates it. Fix: rtl/v2spice.py takes the port order of the
+   synthesised netlist (--ports-like) and stops if the two netlists' ports differ.
+50. **clkload0 has no output in the routed netlist**, and v2spice.py stopped on it. Fix: each
+   cell's outputs are read from the kit's Verilog models, and a left-out output gets a node of
+   its own; a left-out input still stops the script.
+51. **6_final.v drops every cell without signal pins**, so a decap would be missing from both the
+   simulated and the compared netlist. Fix: netlist_differences compares the simulated SPICE with
+   every placed cell of 6_final.def; only cells whose kit SPICE holds no device are exempt.
+52. **The extracted clock generator ran out of its windows** (signoff/clkgen.toml, first layout,
+   60/27 um resistors). tt rose from 3.0-3.2 to 4.4-4.6 ns of non-overlap and from 1.6-1.7 to
+   2.4 ns of lag, and ss_cold missed both maxima: the wiring slows the small gates more than the
+   RC. Removing the wiring from that netlist brought tt back to the schematic's figures. Fix: the
+   branch nets on Metal5 spines (a1x/a1d from 34-43 to 21-29 fF) and the resistors shortened to
+   33/13.5 um.
+53. **A track-order cycle in clkgen's rst latch**: placing its pass-device pairs one above the
+   other needed two orders of the same tracks at once. Fix: XPi and XNi each in a column of its
+   own.
+54. **One Metal3 area error at the macro's left edge** (signoff/macro.toml, first drawn macro):
+   the CLK, PD and READY tracks ended in a via at x = 0, which left a 0.3 um square of Metal3
+   (M3.d, 0.144 um2). Fix: a track that ends in a pin at the macro's edge gets no via there.
+55. **p2d's lag missed 3 ns at ss in the macro's context** (bench clkgen in
+   signoff/integrator.toml, ss_cold 3.22 ns, ss_hot 3.23 ns). With the extracted scnet and the top
+   wiring's extracted loads on the phase lines (p2db 38 fF, p2d 20 fF against the 10 fF the
+   bench had assumed), p2d's small drivers fall about 1 ns after p1d's do. Drivers as large as
+   p1d's gave 2.17-2.21 ns of lag but 5.71 ns of non-overlap, because the sum of p2's lag and the
+   following non-overlap is set by the delay chain.
 
 ## Attempts on limits
 
@@ -424,4 +459,12 @@ Each entry: what failed, in which run, its cause and its fix.
   taken, as the drift row at ss_cold reads 0.40 mV against 0.5. Best figure 195 CPU-min, on the
   pending list; the cm bench's ten cycles after reset are what the CMFB's refresh needs (Cc/(Cc +
   Cr) of an error left per cycle), so a cheaper cm wants a different bench structure, not a
-  looser one.
+  looser one. Attempt 4, a different structure: the cm bench with the clock generator's
+  phases as ideal PWL sources (0.3 ns edges, 3 ns non-overlap, 2 ns lag) in place of its
+  transistors (tt, nominal): 20.0 against 45.9 s, with 29644 against 40404 Newton iterations (the
+  clock generator's ~110 devices are 40 % of each iteration's device evaluation, and its edges
+  hold most of the 0.03-0.08 ns steps in the 16 ns after each CLK edge), but vcm_err_mv moved from
+  2.11 to 5.31 mV: the CMFB's switches see the phases' real edges. Not taken. With every block
+  drawn, the sequencer routed and the macro's settle row at four corners, the budget grew to
+  integrator, core, scnet, bias and clkgen at most 150 CPU-min and the whole `.ci/run` at most
+  200; the figures of the last run are on the pending list.
