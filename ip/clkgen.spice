@@ -27,15 +27,14 @@ Xiclk  clk  clkb  vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 
 * ---- cross-coupled branches ----
-* Resistors cut from 60u/27u once drawn: the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each
-* RC node) made the gates' share of each delay larger than R C's, and its spread over the corners
-* too, so the RC part is smaller to keep non-overlap and lag inside their windows at ss_cold
-* and ff_hot on the extraction.
+* The RC parts are short because the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each RC
+* node) gives the gates a large share of each delay, and with it a 2x spread over the corners.
+* Rno keeps the non-overlap between 2.2 ns (ff_hot) and 4.8 ns (ss_cold) in the integrator.
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=33u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=28.5u
 Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=13.5u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=33u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=28.5u
 Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=13.5u
 
 * ---- rst release and assertion without runt phases ----
@@ -58,8 +57,10 @@ Xg1db  a1d  en1  p1db vddd vss clkgen_nand2 wn=2u wp=2u
 Xg1d   p1db p1d       vddd vss clkgen_inv wn=1.5u wp=2.5u
 Xg2b   a2x  en2  p2b  vddd vss clkgen_nand2 wn=1u wp=1u
 Xg2    p2b  p2        vddd vss clkgen_inv wn=0.5u wp=0.8u
-Xg2db  a2d  en2  p2db vddd vss clkgen_nand2 wn=1u wp=1u
-Xg2d   p2db p2d       vddd vss clkgen_inv wn=0.5u wp=0.8u
+* p2db carries 38 fF of top wiring, so p2d's drivers are sized for a lag under 3 ns at ss_cold.
+* Larger ones make p2d fall so early that p1's non-overlap passes 5 ns there.
+Xg2db  a2d  en2  p2db vddd vss clkgen_nand2 wn=1.2u wp=1.2u
+Xg2d   p2db p2d       vddd vss clkgen_inv wn=0.8u wp=1.2u
 
 * ---- c outputs (CMFB phases: ~8 fF wire + 4 fF gates) ----
 Xc1b   a1x  c1b  vddd vss clkgen_inv wn=0.5u wp=0.8u
@@ -71,7 +72,7 @@ Xc2    c2b  c2   vddd vss clkgen_inv wn=0.5u wp=0.8u
 * RC delay: driver inverter -> rppd (0.5 um wide, rl long, ~520 ohm/um) -> 100 fF cap_cmim
 * (8.1 um square) -> minimum receiver inverter (slow input, small crowbar current) -> two
 * inverters that sharpen the edge and restore the input's polarity.
-* The driver (~2-3 kohm) adds to R (7-17 kohm): t ~ 0.69 (R + Rdrv) C + three gate delays.
+* The driver (~2-3 kohm) adds to R (7-15 kohm): t ~ 0.69 (R + Rdrv) C + three gate delays.
 .subckt clkgen_rcdly in out vdd vss rl=30u
 Xdrv  in  d   vdd vss clkgen_inv wn=0.5u wp=1u
 XR    d   n   vss rppd w=0.5u l={rl}

@@ -28,9 +28,9 @@ proc mirror_dev {d} {
     return $m
 }
 
-# branch 2's p2db/p2d drivers are smaller (the p2d load is lighter): one finger where branch 1 has two
+# branch 2's p2db/p2d drivers are smaller than p1db/p1d's: the same two fingers, narrower
 array set ::resize {
-    g1dbP1_2 {1 1} g1dbP2_2 {1 1} g1dbN1_2 {1 1} g1dbN2_2 {1 1} g1dP_2 {0.8 1} g1dN_2 {0.5 1}
+    g1dbP1_2 {0.6 2} g1dbP2_2 {0.6 2} g1dbN1_2 {0.6 2} g1dbN2_2 {0.6 2} g1dP_2 {0.6 2} g1dN_2 {0.4 2}
 }
 
 # ---- A: NOR3 (series PMOS, a2d next to the output), Dno's driver, the idle NOR2 and inverter
@@ -313,7 +313,7 @@ proc stack {gab gbc} {
 proc tracky {n ch} { return [expr {$::chtop($ch) - 0.3 - $::tp * $::track($n,$ch)}] }
 # rppd of length l placed by its lower left corner: its heads' Metal2 centres at y0 + 0.19 and
 # y0 + l + 0.67; the via2 of a head 0.6 um outside it
-set ::lno 33.0; set ::llag 13.5
+set ::lno 28.5; set ::llag 13.5
 proc res_y0 {} {
     # Rno: the via2 under its lower head (nno) 0.8 um under the nno track
     set ::y0no [expr {[tracky nno1 C] - 0.8 + 0.6 - 0.19}]

@@ -14,9 +14,9 @@ phases with scnet's schematic.
 
 Branch 1 (a1, p1, c1) is left of the axis x = 0 and branch 2 is its mirror image, device for
 device, so that the two non-overlaps see the same wiring. The one exception is at the outer end
-of row C, where p2db's and p2d's smaller drivers take one finger each against two for p1db and
-p1d. Each band is a PMOS row over a Metal4
-channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
+of row C, where p2db's and p2d's drivers have the same two fingers as p1db's and p1d's but
+narrower ones (0.6 um against 1 um in the NAND, 0.6/0.4 um against 1.25/0.75 um in the
+inverter). Each band is a PMOS row over a Metal4 channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
 
 | band | contents, a side |
 |---|---|
@@ -24,7 +24,7 @@ channel over an NMOS row. The PMOS drops come down into the channel and the NMOS
 | B | Dlag's receiver chain, the rst latch, the c phase inverters |
 | C | Dno's receiver chain, Dlag's driver, the p gates (p1db and p1d in two fingers) |
 
-- Between the rows and the axis stand the delay elements of each side: Rno (rppd, 33 um) at
+- Between the rows and the axis stand the delay elements of each side: Rno (rppd, 28.5 um) at
   |x| = 6 um, Rlag (13.5 um) at 7.5 um and the two 100 fF MIM units at 9 to 18.3 um. Each RC
   node (resistor end, top plate, receiver gate) lies within one channel: nno in C, nlag in B.
   The capacitors' tabs point down into their channel and their bottom plates are on vss.
@@ -41,7 +41,7 @@ channel over an NMOS row. The PMOS drops come down into the channel and the NMOS
 
 ## Pins
 
-The bounding box is x -60.27 to 55.24 um and y -55.43 to 0.60 um. Every pin is on Metal3 at the
+The bounding box is x -60.27 to 56.77 um and y -55.43 to 0.60 um. Every pin is on Metal3 at the
 block's edge, except vddd and vss.
 
 | pin | edge | x (um) |
@@ -84,52 +84,89 @@ of each delay, and its spread over the corners, then dominates. We took two meas
   (0.064 ns/um at ss_cold, 0.035 to 0.040 ns/um at ff_hot). These lengths centre both windows
   between ss_cold and ff_hot.
 
-No transistor size changed. The margins are 0.29 to 0.35 ns on non-overlap and 0.21 to 0.25 ns
-on lag.
+No transistor size changed in that step. It left margins of 0.29 to 0.35 ns on non-overlap and
+0.21 to 0.25 ns on lag in clkgen's own bench.
 
-## Results
+## Lag of p2d in the integrator's configuration
 
-Extracted figures are from `signoff run signoff/clkgen.toml` (SIGNOFF PASS). Schematic figures
-are from `signoff sim signoff/clkgen.toml clkgen --corner tt --schematic` with the former 60/27 um
-resistors.
+signoff/integrator.toml simulates clkgen's extraction with the extracted scnet and the top
+wiring's extracted loads on the phase lines (benches/clkgen.sp). There the two lags differ,
+because p2db carries 38 fF of top wiring and its drivers (NAND 1 um, inverter 0.5/0.8 um) were a
+third of p1db's and p1d's. With those drivers and Rno = 33 um,
+`signoff sim signoff/integrator.toml clkgen --corner C` gave:
+
+| corner | non-overlap (ns) | lag (ns) |
+|---|---|---|
+| tt | 3.065 to 3.108 | 1.481 to 2.067 |
+| ss_cold | 4.507 to 4.596 | 2.173 to 3.223 |
+| ss_hot | 4.416 to 4.476 | 2.225 to 3.228 |
+| ff_hot | 2.383 to 2.431 | 1.119 to 1.479 |
+
+The long lag is p2d's. Note that p2's lag and the non-overlap after it (p1 rising after p2d
+falls) add up to the time from p2 falling to p1 rising, which is set by Dlag, the NOR3 and Dno.
+Faster p2d drivers only move time from that lag into that non-overlap. At ss_cold the sum was
+7.82 ns against 8 ns for both maxima, so we changed two things together:
+
+- p2db's NAND is 1.2 um and p2d's inverter 0.8/1.2 um, each in two fingers as in branch 1. At
+  ss_cold this takes p2d's lag from 3.22 ns to 2.76 ns.
+- Rno is 28.5 um in both branches, against 33 um. This takes 0.064 ns/um off the non-overlap at
+  ss_cold and 0.040 ns/um at ff_hot, where the non-overlap after p1d sets the minimum.
+
+The sizes came from hand runs of signoff's ss_cold and ff_hot decks with the widths and lengths
+edited in the extracted netlist:
+
+| p2db NAND (um) | p2d inverter n/p (um) | Rno (um) | ss_cold non-overlap max (ns) | ss_cold lag max (ns) | ff_hot non-overlap min (ns) |
+|---|---|---|---|---|---|
+| 1 | 0.5/0.8 | 33 | 4.596 | 3.223 | 2.383 |
+| 2 | 1/1.6 | 33 | 5.562 | 2.281 | |
+| 1.5 | 1/1.6 | 33 | 5.380 | 2.450 | |
+| 1.5 | 0.8/1.28 | 33 | 5.276 | 2.555 | |
+| 1.25 | 0.75/1.2 | 33 | 5.095 | 2.728 | |
+| 1.2 | 0.8/1.2 | 29.5 | 4.867 | 2.725 | 2.240 |
+| 1.2 | 0.8/1.2 | 28 | 4.770 | 2.726 | 2.181 |
+
+The lag minimum at ff_hot stayed at 1.12 ns in the ff_hot runs, because it is p1d's and branch 1 did not
+change. 28.5 um splits the margin between the non-overlap maximum at ss_cold and its minimum at
+ff_hot.
+
+The drawn result, from `signoff sim signoff/integrator.toml clkgen --corner C` on the extraction
+of this layout:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| non-overlap, min (ns) | 2.854 | 4.223 | 4.153 | 2.203 | at least 2 |
+| non-overlap, max (ns) | 3.198 | 4.769 | 4.686 | 2.471 | at most 5 |
+| lag, min (ns) | 1.482 | 2.173 | 2.228 | 1.120 | at least 1 |
+| lag, max (ns) | 1.763 | 2.758 | 2.750 | 1.260 | at most 3 |
+| VDDD current (uA) | 11.12 | 10.10 | 10.12 | 12.46 | at most 30 (tt) |
+| power-down current (nA) | 1.60 | 0.51 | 1.78 | 40.1 | at most 50 |
+| p pulses during rst | 0 | 0 | 0 | 0 | 0 |
+
+The margins there are 0.23 ns on the non-overlap maximum, 0.20 ns on its minimum, 0.24 ns on the
+lag maximum and 0.12 ns on its minimum.
+
+## Results in clkgen's own bench
+
+Extracted figures are from `signoff run signoff/clkgen.toml` (SIGNOFF PASS), whose bench loads
+the phases with scnet's schematic. Schematic figures are from
+`signoff sim signoff/clkgen.toml clkgen --corner tt --schematic`.
 
 | figure | schematic tt | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| non-overlap, min (ns) | 3.018 | 2.991 | 4.435 | 4.318 | 2.290 | at least 2 |
-| non-overlap, max (ns) | 3.225 | 3.163 | 4.647 | 4.553 | 2.431 | at most 5 |
-| lag, min (ns) | 1.623 | 1.755 | 2.710 | 2.713 | 1.245 | at least 1 |
-| lag, max (ns) | 1.714 | 1.766 | 2.787 | 2.763 | 1.269 | at most 3 |
-| VDDD current (uA) | | 7.30 | 6.62 | 6.66 | 8.30 | at most 30 (tt) |
-| power-down current (nA) | | 1.75 | 0.53 | 1.79 | 39.7 | at most 50 |
-| p pulses during rst | | 0 | 0 | 0 | 0 | 0 |
+| non-overlap, min (ns) | 1.795 | 2.852 | 4.233 | 4.150 | 2.170 | at least 2 |
+| non-overlap, max (ns) | 1.880 | 2.951 | 4.340 | 4.279 | 2.268 | at most 5 |
+| lag, min (ns) | 1.131 | 1.721 | 2.728 | 2.699 | 1.206 | at least 1 |
+| lag, max (ns) | 1.216 | 1.768 | 2.735 | 2.733 | 1.277 | at most 3 |
+| VDDD current (uA) | 5.44 | 8.33 | | | | at most 30 (tt) |
+| power-down current (nA) | 1.66 | 1.78 | 0.54 | 1.81 | 40.4 | at most 50 |
+| p pulses during rst | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The two branches' non-overlaps differ by at most 0.24 ns (ss_hot), against 0.21 ns on the
-schematic at tt.
+The schematic holds none of the wiring that the delays were cut for, so its non-overlap at tt
+(1.795 ns) falls under the 2 ns row. The rows are judged on the extraction only.
 
-Figures printed by the script (build/layout/clkgen.log): 115.51 x 56.03 um, 6472 um2; 108
-devices (114 fingers); narrowest space beside a wide line 0.230 um. The extraction holds 507 fF
+Figures printed by the script (build/layout/clkgen.log): 117.04 x 56.03 um, 6558 um2; 108
+devices (120 fingers); narrowest space beside a wide line 0.180 um. The extraction holds 508 fF
 of wiring capacitance.
-
-## In the integrator's configuration
-
-signoff/integrator.toml now simulates clkgen's extraction too, with the extracted scnet as its
-load. `signoff sim signoff/integrator.toml clkgen --corner tt` gave these figures before and after
-the change:
-
-| figure | schematic, 60/27 um | extracted, 33/13.5 um |
-|---|---|---|
-| non-overlap (ns) | 2.963 to 3.232 | 2.984 to 3.230 |
-| lag (ns) | 1.495 to 1.885 | 1.477 to 1.993 |
-| VDDD current (uA) | 7.33 | 10.11 |
-| power-down current (nA) | 1.47 | 1.58 |
-
-With scnet's extraction as the load, the two lags differ by 0.52 ns, against 0.01 ns with its
-schematic in clkgen's own bench. p2d falls later than p1d. At ss_cold the same command gives
-non-overlap 4.406 to 4.802 ns and lag 2.167 to 3.096 ns, so clk_lag_max misses by 0.1 ns there.
-The slow edge is p2d's, whose drivers (Xg2db 1u, Xg2d 0.5u/0.8u) are a third of p1d's. Drawing
-them as large as p1d's brought the lag at ss_cold to 2.167 to 2.208 ns but the non-overlap to
-5.707 ns, because p2d then falls earlier against p1's rise. The sum of the two is set by the
-delay chains, so the drivers alone cannot meet both at ss_cold. That change was not kept.
 
 ## Simulation time
 
