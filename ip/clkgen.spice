@@ -29,12 +29,11 @@ Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 * ---- cross-coupled branches ----
 * The RC parts are short because the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each RC
 * node) gives the gates a large share of each delay, and with it a 2x spread over the corners.
-* Rno keeps the non-overlap between 2.2 ns (ff_hot) and 4.8 ns (ss_cold) in the integrator.
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=28.5u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=33u
 Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=13.5u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=28.5u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=33u
 Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=13.5u
 
 * ---- rst release and assertion without runt phases ----
@@ -51,7 +50,9 @@ Xen2   rst  ina2 ina2b en2 vddd vss clkgen_latch
 
 * ---- p outputs, gated by en1/en2 ----
 * p1db/p1d drive the input TGs (~0.15 pF + 10 fF wire): the larger drivers
-Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1u wp=1u
+* p1b drives 33 um of switch gate against p2b's 20 um, so Xg1b is the larger. At Xg2b's size p1
+* switches late, which cuts p1d's lag to 1.12 ns at ff_hot.
+Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1.4u wp=1.4u
 Xg1    p1b  p1        vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xg1db  a1d  en1  p1db vddd vss clkgen_nand2 wn=2u wp=2u
 Xg1d   p1db p1d       vddd vss clkgen_inv wn=1.5u wp=2.5u
@@ -72,7 +73,7 @@ Xc2    c2b  c2   vddd vss clkgen_inv wn=0.5u wp=0.8u
 * RC delay: driver inverter -> rppd (0.5 um wide, rl long, ~520 ohm/um) -> 100 fF cap_cmim
 * (8.1 um square) -> minimum receiver inverter (slow input, small crowbar current) -> two
 * inverters that sharpen the edge and restore the input's polarity.
-* The driver (~2-3 kohm) adds to R (7-15 kohm): t ~ 0.69 (R + Rdrv) C + three gate delays.
+* The driver (~2-3 kohm) adds to R (7-17 kohm): t ~ 0.69 (R + Rdrv) C + three gate delays.
 .subckt clkgen_rcdly in out vdd vss rl=30u
 Xdrv  in  d   vdd vss clkgen_inv wn=0.5u wp=1u
 XR    d   n   vss rppd w=0.5u l={rl}

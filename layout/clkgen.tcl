@@ -28,8 +28,10 @@ proc mirror_dev {d} {
     return $m
 }
 
-# branch 2's p2db/p2d drivers are smaller than p1db/p1d's: the same two fingers, narrower
+# branch 2's p2b, p2db and p2d drivers are smaller than branch 1's (p2db/p2d in the same two
+# fingers, narrower)
 array set ::resize {
+    g1bP1_2 {1 1} g1bP2_2 {1 1} g1bN1_2 {1 1} g1bN2_2 {1 1}
     g1dbP1_2 {0.6 2} g1dbP2_2 {0.6 2} g1dbN1_2 {0.6 2} g1dbN2_2 {0.6 2} g1dP_2 {0.6 2} g1dN_2 {0.4 2}
 }
 
@@ -68,8 +70,8 @@ set ::slots(C) {
     {{noShpP_1 0.5 0.2 1 sno1 bno1 vddd}  {noShpN_1 0.3 0.13 1 sno1 bno1 vss}}
     {{noOutP_1 0.8 0.2 1 a1x sno1 vddd}   {noOutN_1 0.5 0.13 1 a1x sno1 vss}}
     {{lagDrvP_1 1 0.2 1 dlag1 a1x vddd}   {lagDrvN_1 0.5 0.13 1 dlag1 a1x vss}}
-    {{g1bP1_1 1 0.13 1 p1b a1x vddd}      {g1bN1_1 1 0.13 1 p1b a1x x1b}}
-    {{g1bP2_1 1 0.13 1 p1b en1 vddd}      {g1bN2_1 1 0.13 1 x1b en1 vss}}
+    {{g1bP1_1 1.4 0.13 1 p1b a1x vddd}    {g1bN1_1 1.4 0.13 1 p1b a1x x1b}}
+    {{g1bP2_1 1.4 0.13 1 p1b en1 vddd}    {g1bN2_1 1.4 0.13 1 x1b en1 vss}}
     {{g1P_1 0.8 0.2 1 p1 p1b vddd}        {g1N_1 0.5 0.13 1 p1 p1b vss}}
     {{g1dbP1_1 1 0.13 2 p1db a1d vddd}    {g1dbN1_1 1 0.13 2 p1db a1d x1db}}
     {{g1dbP2_1 1 0.13 2 p1db en1 vddd}    {g1dbN2_1 1 0.13 2 x1db en1 vss}}
@@ -313,7 +315,7 @@ proc stack {gab gbc} {
 proc tracky {n ch} { return [expr {$::chtop($ch) - 0.3 - $::tp * $::track($n,$ch)}] }
 # rppd of length l placed by its lower left corner: its heads' Metal2 centres at y0 + 0.19 and
 # y0 + l + 0.67; the via2 of a head 0.6 um outside it
-set ::lno 28.5; set ::llag 13.5
+set ::lno 33.0; set ::llag 13.5
 proc res_y0 {} {
     # Rno: the via2 under its lower head (nno) 0.8 um under the nno track
     set ::y0no [expr {[tracky nno1 C] - 0.8 + 0.6 - 0.19}]
