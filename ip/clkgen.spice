@@ -30,10 +30,10 @@ Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 * The RC parts are short because the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each RC
 * node) gives the gates a large share of each delay, and with it a 2x spread over the corners.
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=33u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=32u
 Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=13.5u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=33u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=32u
 Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=13.5u
 
 * ---- rst release and assertion without runt phases ----
@@ -52,7 +52,7 @@ Xen2   rst  ina2 ina2b en2 vddd vss clkgen_latch
 * p1db/p1d drive the input TGs (~0.15 pF + 10 fF wire): the larger drivers
 * p1b drives 33 um of switch gate against p2b's 20 um, so Xg1b is the larger. At Xg2b's size p1
 * switches late, which cuts p1d's lag to 1.12 ns at ff_hot.
-Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1.4u wp=1.4u
+Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1.2u wp=1.2u
 Xg1    p1b  p1        vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xg1db  a1d  en1  p1db vddd vss clkgen_nand2 wn=2u wp=2u
 Xg1d   p1db p1d       vddd vss clkgen_inv wn=1.5u wp=2.5u

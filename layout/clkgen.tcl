@@ -70,8 +70,8 @@ set ::slots(C) {
     {{noShpP_1 0.5 0.2 1 sno1 bno1 vddd}  {noShpN_1 0.3 0.13 1 sno1 bno1 vss}}
     {{noOutP_1 0.8 0.2 1 a1x sno1 vddd}   {noOutN_1 0.5 0.13 1 a1x sno1 vss}}
     {{lagDrvP_1 1 0.2 1 dlag1 a1x vddd}   {lagDrvN_1 0.5 0.13 1 dlag1 a1x vss}}
-    {{g1bP1_1 1.4 0.13 1 p1b a1x vddd}    {g1bN1_1 1.4 0.13 1 p1b a1x x1b}}
-    {{g1bP2_1 1.4 0.13 1 p1b en1 vddd}    {g1bN2_1 1.4 0.13 1 x1b en1 vss}}
+    {{g1bP1_1 1.2 0.13 1 p1b a1x vddd}    {g1bN1_1 1.2 0.13 1 p1b a1x x1b}}
+    {{g1bP2_1 1.2 0.13 1 p1b en1 vddd}    {g1bN2_1 1.2 0.13 1 x1b en1 vss}}
     {{g1P_1 0.8 0.2 1 p1 p1b vddd}        {g1N_1 0.5 0.13 1 p1 p1b vss}}
     {{g1dbP1_1 1 0.13 2 p1db a1d vddd}    {g1dbN1_1 1 0.13 2 p1db a1d x1db}}
     {{g1dbP2_1 1 0.13 2 p1db en1 vddd}    {g1dbN2_1 1 0.13 2 x1db en1 vss}}
@@ -315,7 +315,7 @@ proc stack {gab gbc} {
 proc tracky {n ch} { return [expr {$::chtop($ch) - 0.3 - $::tp * $::track($n,$ch)}] }
 # rppd of length l placed by its lower left corner: its heads' Metal2 centres at y0 + 0.19 and
 # y0 + l + 0.67; the via2 of a head 0.6 um outside it
-set ::lno 33.0; set ::llag 13.5
+set ::lno 32.0; set ::llag 13.5
 proc res_y0 {} {
     # Rno: the via2 under its lower head (nno) 0.8 um under the nno track
     set ::y0no [expr {[tracky nno1 C] - 0.8 + 0.6 - 0.19}]

@@ -13,10 +13,11 @@ phases with scnet's schematic.
 ## Floorplan
 
 Branch 1 (a1, p1, c1) is left of the axis x = 0 and branch 2 is its mirror image, device for
-device, so that the two non-overlaps see the same wiring. The one exception is at the outer end
-of row C, where p2db's and p2d's drivers have the same two fingers as p1db's and p1d's but
-narrower ones (0.6 um against 1 um in the NAND, 0.6/0.4 um against 1.25/0.75 um in the
-inverter). Each band is a PMOS row over a Metal4 channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
+device, so that the two non-overlaps see the same wiring. The exceptions are the p drivers in
+row C, where branch 1 carries the heavier loads. p2b's NAND is 1 um against 1.2 um for p1b's.
+p2db's and p2d's drivers have the same two fingers as p1db's and p1d's, but narrower ones (0.6 um
+against 1 um in the NAND, 0.6/0.4 um against 1.25/0.75 um in the inverter). Each band is a PMOS
+row over a Metal4 channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
 
 | band | contents, a side |
 |---|---|
@@ -24,7 +25,7 @@ inverter). Each band is a PMOS row over a Metal4 channel over an NMOS row. The P
 | B | Dlag's receiver chain, the rst latch, the c phase inverters |
 | C | Dno's receiver chain, Dlag's driver, the p gates (p1db and p1d in two fingers) |
 
-- Between the rows and the axis stand the delay elements of each side: Rno (rppd, 28.5 um) at
+- Between the rows and the axis stand the delay elements of each side: Rno (rppd, 32 um) at
   |x| = 6 um, Rlag (13.5 um) at 7.5 um and the two 100 fF MIM units at 9 to 18.3 um. Each RC
   node (resistor end, top plate, receiver gate) lies within one channel: nno in C, nlag in B.
   The capacitors' tabs point down into their channel and their bottom plates are on vss.
@@ -37,11 +38,11 @@ inverter). Each band is a PMOS row over a Metal4 channel over an NMOS row. The P
   nets share an x, the PMOS's net runs above. The script derives the order and stops on a cycle.
   Such a cycle is why the latch's pass devices XPi and XNi stand alone in their columns.
 - Each row group has its own tap strip (n-tap on vddd in the nwell, p-tap on vss), so the largest
-  distance from an N+ area to a substrate tie is 1.85 um (LU.b allows 20 um).
+  distance from an N+ area to a substrate tie is 2.05 um (LU.b allows 20 um).
 
 ## Pins
 
-The bounding box is x -60.27 to 56.77 um and y -55.43 to 0.60 um. Every pin is on Metal3 at the
+The bounding box is x -60.27 to 56.77 um and y -55.63 to 0.60 um. Every pin is on Metal3 at the
 block's edge, except vddd and vss.
 
 | pin | edge | x (um) |
@@ -87,12 +88,13 @@ of each delay, and its spread over the corners, then dominates. We took two meas
 No transistor size changed in that step. It left margins of 0.29 to 0.35 ns on non-overlap and
 0.21 to 0.25 ns on lag in clkgen's own bench.
 
-## Lag of p2d in the integrator's configuration
+## Phase drivers in the integrator's configuration
 
 signoff/integrator.toml simulates clkgen's extraction with the extracted scnet and the top
-wiring's extracted loads on the phase lines (benches/clkgen.sp). There the two lags differ,
-because p2db carries 38 fF of top wiring and its drivers (NAND 1 um, inverter 0.5/0.8 um) were a
-third of p1db's and p1d's. With those drivers and Rno = 33 um,
+wiring's extracted loads on the phase lines (benches/clkgen.sp). There the p drivers were sized
+for loads that differ from the real ones. p2db carries 38 fF of top wiring behind drivers a third
+of p1db's and p1d's (NAND 1 um, inverter 0.5/0.8 um), and p1b drives 33 um of switch gate against
+p2b's 20 um through the same 1 um NAND. With those drivers and Rno = 33 um,
 `signoff sim signoff/integrator.toml clkgen --corner C` gave:
 
 | corner | non-overlap (ns) | lag (ns) |
@@ -102,48 +104,40 @@ third of p1db's and p1d's. With those drivers and Rno = 33 um,
 | ss_hot | 4.416 to 4.476 | 2.225 to 3.228 |
 | ff_hot | 2.383 to 2.431 | 1.119 to 1.479 |
 
-The long lag is p2d's. Note that p2's lag and the non-overlap after it (p1 rising after p2d
-falls) add up to the time from p2 falling to p1 rising, which is set by Dlag, the NOR3 and Dno.
-Faster p2d drivers only move time from that lag into that non-overlap. At ss_cold the sum was
-7.82 ns against 8 ns for both maxima, so we changed two things together:
+The long lag is p2d's, and the short one (1.12 ns at ff_hot) is p1d's. Note that p2's lag and
+the non-overlap after it (p1 rising after p2d falls) add up to the time from p2 falling to p1
+rising, which is set by Dlag, the NOR3, Dno and p1's own drivers. Faster p2d drivers alone only
+move time from that lag into that non-overlap. A 2 um NAND and a 1/1.6 um inverter took the lag
+to about 2.3 ns but the non-overlap to about 5.6 ns at ss_cold. We changed three things:
 
-- p2db's NAND is 1.2 um and p2d's inverter 0.8/1.2 um, each in two fingers as in branch 1. At
-  ss_cold this takes p2d's lag from 3.22 ns to 2.76 ns.
-- Rno is 28.5 um in both branches, against 33 um. This takes 0.064 ns/um off the non-overlap at
-  ss_cold and 0.040 ns/um at ff_hot, where the non-overlap after p1d sets the minimum.
+- p2db's NAND is 1.2 um and p2d's inverter 0.8/1.2 um, in two fingers as in branch 1. This
+  takes p2d's lag at ss_cold from 3.22 ns to 2.75 ns.
+- p1b's NAND (Xg1b) is 1.2 um. p1 then rises and falls earlier, which lengthens p1d's lag and
+  shortens the non-overlap after p2d, the one that set the maximum.
+- Rno is 32 um in both branches. It moves the non-overlap by 0.064 ns/um at ss_cold and
+  0.040 ns/um at ff_hot.
 
 The sizes came from hand runs of signoff's ss_cold and ff_hot decks with the widths and lengths
-edited in the extracted netlist:
-
-| p2db NAND (um) | p2d inverter n/p (um) | Rno (um) | ss_cold non-overlap max (ns) | ss_cold lag max (ns) | ff_hot non-overlap min (ns) |
-|---|---|---|---|---|---|
-| 1 | 0.5/0.8 | 33 | 4.596 | 3.223 | 2.383 |
-| 2 | 1/1.6 | 33 | 5.562 | 2.281 | |
-| 1.5 | 1/1.6 | 33 | 5.380 | 2.450 | |
-| 1.5 | 0.8/1.28 | 33 | 5.276 | 2.555 | |
-| 1.25 | 0.75/1.2 | 33 | 5.095 | 2.728 | |
-| 1.2 | 0.8/1.2 | 29.5 | 4.867 | 2.725 | 2.240 |
-| 1.2 | 0.8/1.2 | 28 | 4.770 | 2.726 | 2.181 |
-
-The lag minimum at ff_hot stayed at 1.12 ns in the ff_hot runs, because it is p1d's and branch 1 did not
-change. 28.5 um splits the margin between the non-overlap maximum at ss_cold and its minimum at
-ff_hot.
+edited in the extracted netlist. A 1.4 um Xg1b with Rno = 33 um was drawn first and met every
+row in this configuration with 0.25 ns of margin. In clkgen's own bench, where p1b is lighter, it
+took p1d's lag at ss_cold to 2.90 ns, so 1.2 um is the size that leaves margin in both benches.
 
 The drawn result, from `signoff sim signoff/integrator.toml clkgen --corner C` on the extraction
 of this layout:
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| non-overlap, min (ns) | 2.854 | 4.223 | 4.153 | 2.203 | at least 2 |
-| non-overlap, max (ns) | 3.198 | 4.769 | 4.686 | 2.471 | at most 5 |
-| lag, min (ns) | 1.482 | 2.173 | 2.228 | 1.120 | at least 1 |
-| lag, max (ns) | 1.763 | 2.758 | 2.750 | 1.260 | at most 3 |
-| VDDD current (uA) | 11.12 | 10.10 | 10.12 | 12.46 | at most 30 (tt) |
-| power-down current (nA) | 1.60 | 0.51 | 1.78 | 40.1 | at most 50 |
+| non-overlap, min (ns) | 3.017 | 4.447 | 4.360 | 2.347 | at least 2 |
+| non-overlap, max (ns) | 3.205 | 4.714 | 4.624 | 2.493 | at most 5 |
+| lag, min (ns) | 1.642 | 2.459 | 2.496 | 1.222 | at least 1 |
+| lag, max (ns) | 1.761 | 2.755 | 2.746 | 1.258 | at most 3 |
+| VDDD current (uA) | 11.16 | 10.13 | 10.15 | 12.52 | at most 30 (tt) |
+| power-down current (nA) | 1.63 | 0.51 | 1.80 | 40.3 | at most 50 |
 | p pulses during rst | 0 | 0 | 0 | 0 | 0 |
 
-The margins there are 0.23 ns on the non-overlap maximum, 0.20 ns on its minimum, 0.24 ns on the
-lag maximum and 0.12 ns on its minimum.
+The margins there are 0.29 ns on the non-overlap maximum (ss_cold), 0.35 ns on its minimum
+(ff_hot), 0.25 ns on the lag maximum (ss_cold) and 0.22 ns on its minimum (ff_hot). The two
+branches' lags now differ by at most 0.30 ns (ss_cold), against 1.05 ns before.
 
 ## Results in clkgen's own bench
 
@@ -153,19 +147,19 @@ the phases with scnet's schematic. Schematic figures are from
 
 | figure | schematic tt | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| non-overlap, min (ns) | 1.795 | 2.852 | 4.233 | 4.150 | 2.170 | at least 2 |
-| non-overlap, max (ns) | 1.880 | 2.951 | 4.340 | 4.279 | 2.268 | at most 5 |
-| lag, min (ns) | 1.131 | 1.721 | 2.728 | 2.699 | 1.206 | at least 1 |
-| lag, max (ns) | 1.216 | 1.768 | 2.735 | 2.733 | 1.277 | at most 3 |
-| VDDD current (uA) | 5.44 | 8.33 | | | | at most 30 (tt) |
-| power-down current (nA) | 1.66 | 1.78 | 0.54 | 1.81 | 40.4 | at most 50 |
+| non-overlap, min (ns) | 1.937 | 3.020 | 4.465 | 4.365 | 2.319 | at least 2 |
+| non-overlap, max (ns) | 1.987 | 3.066 | 4.479 | 4.401 | 2.369 | at most 5 |
+| lag, min (ns) | 1.130 | 1.723 | 2.735 | 2.700 | 1.206 | at least 1 |
+| lag, max (ns) | 1.259 | 1.825 | 2.828 | 2.829 | 1.314 | at most 3 |
+| VDDD current (uA) | 5.46 | 8.34 | | | | at most 30 (tt) |
+| power-down current (nA) | 1.68 | 1.80 | 0.54 | 1.83 | 40.5 | at most 50 |
 | p pulses during rst | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The schematic holds none of the wiring that the delays were cut for, so its non-overlap at tt
-(1.795 ns) falls under the 2 ns row. The rows are judged on the extraction only.
+(1.937 ns) falls under the 2 ns row. The rows are judged on the extraction only.
 
-Figures printed by the script (build/layout/clkgen.log): 117.04 x 56.03 um, 6558 um2; 108
-devices (120 fingers); narrowest space beside a wide line 0.180 um. The extraction holds 508 fF
+Figures printed by the script (build/layout/clkgen.log): 117.04 x 56.23 um, 6581 um2; 108
+devices (120 fingers); narrowest space beside a wide line 0.180 um. The extraction holds 509 fF
 of wiring capacitance.
 
 ## Simulation time
