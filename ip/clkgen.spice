@@ -27,15 +27,13 @@ Xiclk  clk  clkb  vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xiclk2 clkb clki  vddd vss clkgen_inv wn=0.5u wp=0.8u
 
 * ---- cross-coupled branches ----
-* Resistors cut from 60u/27u once drawn: the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each
-* RC node) made the gates' share of each delay larger than R C's, and its spread over the corners
-* too, so the RC part is smaller to keep non-overlap and lag inside their windows at ss_cold
-* and ff_hot on the extraction.
+* The RC parts are short because the extracted wiring (20-40 fF on a1x/a1d, 8 fF on each RC
+* node) gives the gates a large share of each delay, and with it a 2x spread over the corners.
 Xnor1  a2d clkb pd a1 vddd vss clkgen_nor3
-Xno1   a1   a1x  vddd vss clkgen_rcdly rl=33u
+Xno1   a1   a1x  vddd vss clkgen_rcdly rl=32u
 Xlag1  a1x  a1d  vddd vss clkgen_rcdly rl=13.5u
 Xnor2  a1d clki pd a2 vddd vss clkgen_nor3
-Xno2   a2   a2x  vddd vss clkgen_rcdly rl=33u
+Xno2   a2   a2x  vddd vss clkgen_rcdly rl=32u
 Xlag2  a2x  a2d  vddd vss clkgen_rcdly rl=13.5u
 
 * ---- rst release and assertion without runt phases ----
@@ -52,14 +50,18 @@ Xen2   rst  ina2 ina2b en2 vddd vss clkgen_latch
 
 * ---- p outputs, gated by en1/en2 ----
 * p1db/p1d drive the input TGs (~0.15 pF + 10 fF wire): the larger drivers
-Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1u wp=1u
+* p1b drives 33 um of switch gate against p2b's 20 um, so Xg1b is the larger. At Xg2b's size p1
+* switches late, which cuts p1d's lag to 1.12 ns at ff_hot.
+Xg1b   a1x  en1  p1b  vddd vss clkgen_nand2 wn=1.2u wp=1.2u
 Xg1    p1b  p1        vddd vss clkgen_inv wn=0.5u wp=0.8u
 Xg1db  a1d  en1  p1db vddd vss clkgen_nand2 wn=2u wp=2u
 Xg1d   p1db p1d       vddd vss clkgen_inv wn=1.5u wp=2.5u
 Xg2b   a2x  en2  p2b  vddd vss clkgen_nand2 wn=1u wp=1u
 Xg2    p2b  p2        vddd vss clkgen_inv wn=0.5u wp=0.8u
-Xg2db  a2d  en2  p2db vddd vss clkgen_nand2 wn=1u wp=1u
-Xg2d   p2db p2d       vddd vss clkgen_inv wn=0.5u wp=0.8u
+* p2db carries 38 fF of top wiring, so p2d's drivers are sized for a lag under 3 ns at ss_cold.
+* Larger ones make p2d fall so early that p1's non-overlap passes 5 ns there.
+Xg2db  a2d  en2  p2db vddd vss clkgen_nand2 wn=1.2u wp=1.2u
+Xg2d   p2db p2d       vddd vss clkgen_inv wn=0.8u wp=1.2u
 
 * ---- c outputs (CMFB phases: ~8 fF wire + 4 fF gates) ----
 Xc1b   a1x  c1b  vddd vss clkgen_inv wn=0.5u wp=0.8u

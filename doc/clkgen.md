@@ -13,10 +13,11 @@ phases with scnet's schematic.
 ## Floorplan
 
 Branch 1 (a1, p1, c1) is left of the axis x = 0 and branch 2 is its mirror image, device for
-device, so that the two non-overlaps see the same wiring. The one exception is at the outer end
-of row C, where p2db's and p2d's smaller drivers take one finger each against two for p1db and
-p1d. Each band is a PMOS row over a Metal4
-channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
+device, so that the two non-overlaps see the same wiring. The exceptions are the p drivers in
+row C, where branch 1 carries the heavier loads. p2b's NAND is 1 um against 1.2 um for p1b's.
+p2db's and p2d's drivers have the same two fingers as p1db's and p1d's, but narrower ones (0.6 um
+against 1 um in the NAND, 0.6/0.4 um against 1.25/0.75 um in the inverter). Each band is a PMOS
+row over a Metal4 channel over an NMOS row. The PMOS drops come down into the channel and the NMOS drops come up.
 
 | band | contents, a side |
 |---|---|
@@ -24,7 +25,7 @@ channel over an NMOS row. The PMOS drops come down into the channel and the NMOS
 | B | Dlag's receiver chain, the rst latch, the c phase inverters |
 | C | Dno's receiver chain, Dlag's driver, the p gates (p1db and p1d in two fingers) |
 
-- Between the rows and the axis stand the delay elements of each side: Rno (rppd, 33 um) at
+- Between the rows and the axis stand the delay elements of each side: Rno (rppd, 32 um) at
   |x| = 6 um, Rlag (13.5 um) at 7.5 um and the two 100 fF MIM units at 9 to 18.3 um. Each RC
   node (resistor end, top plate, receiver gate) lies within one channel: nno in C, nlag in B.
   The capacitors' tabs point down into their channel and their bottom plates are on vss.
@@ -37,11 +38,11 @@ channel over an NMOS row. The PMOS drops come down into the channel and the NMOS
   nets share an x, the PMOS's net runs above. The script derives the order and stops on a cycle.
   Such a cycle is why the latch's pass devices XPi and XNi stand alone in their columns.
 - Each row group has its own tap strip (n-tap on vddd in the nwell, p-tap on vss), so the largest
-  distance from an N+ area to a substrate tie is 1.85 um (LU.b allows 20 um).
+  distance from an N+ area to a substrate tie is 2.05 um (LU.b allows 20 um).
 
 ## Pins
 
-The bounding box is x -60.27 to 55.24 um and y -55.43 to 0.60 um. Every pin is on Metal3 at the
+The bounding box is x -60.27 to 56.77 um and y -55.63 to 0.60 um. Every pin is on Metal3 at the
 block's edge, except vddd and vss.
 
 | pin | edge | x (um) |
@@ -84,52 +85,82 @@ of each delay, and its spread over the corners, then dominates. We took two meas
   (0.064 ns/um at ss_cold, 0.035 to 0.040 ns/um at ff_hot). These lengths centre both windows
   between ss_cold and ff_hot.
 
-No transistor size changed. The margins are 0.29 to 0.35 ns on non-overlap and 0.21 to 0.25 ns
-on lag.
+No transistor size changed in that step. It left margins of 0.29 to 0.35 ns on non-overlap and
+0.21 to 0.25 ns on lag in clkgen's own bench.
 
-## Results
+## Phase drivers in the integrator's configuration
 
-Extracted figures are from `signoff run signoff/clkgen.toml` (SIGNOFF PASS). Schematic figures
-are from `signoff sim signoff/clkgen.toml clkgen --corner tt --schematic` with the former 60/27 um
-resistors.
+signoff/integrator.toml simulates clkgen's extraction with the extracted scnet and the top
+wiring's extracted loads on the phase lines (benches/clkgen.sp). There the p drivers were sized
+for loads that differ from the real ones. p2db carries 38 fF of top wiring behind drivers a third
+of p1db's and p1d's (NAND 1 um, inverter 0.5/0.8 um), and p1b drives 33 um of switch gate against
+p2b's 20 um through the same 1 um NAND. With those drivers and Rno = 33 um,
+`signoff sim signoff/integrator.toml clkgen --corner C` gave:
+
+| corner | non-overlap (ns) | lag (ns) |
+|---|---|---|
+| tt | 3.065 to 3.108 | 1.481 to 2.067 |
+| ss_cold | 4.507 to 4.596 | 2.173 to 3.223 |
+| ss_hot | 4.416 to 4.476 | 2.225 to 3.228 |
+| ff_hot | 2.383 to 2.431 | 1.119 to 1.479 |
+
+The long lag is p2d's, and the short one (1.12 ns at ff_hot) is p1d's. Note that p2's lag and
+the non-overlap after it (p1 rising after p2d falls) add up to the time from p2 falling to p1
+rising, which is set by Dlag, the NOR3, Dno and p1's own drivers. Faster p2d drivers alone only
+move time from that lag into that non-overlap. A 2 um NAND and a 1/1.6 um inverter took the lag
+to about 2.3 ns but the non-overlap to about 5.6 ns at ss_cold. We changed three things:
+
+- p2db's NAND is 1.2 um and p2d's inverter 0.8/1.2 um, in two fingers as in branch 1. This
+  takes p2d's lag at ss_cold from 3.22 ns to 2.75 ns.
+- p1b's NAND (Xg1b) is 1.2 um. p1 then rises and falls earlier, which lengthens p1d's lag and
+  shortens the non-overlap after p2d, the one that set the maximum.
+- Rno is 32 um in both branches. It moves the non-overlap by 0.064 ns/um at ss_cold and
+  0.040 ns/um at ff_hot.
+
+The sizes came from hand runs of signoff's ss_cold and ff_hot decks with the widths and lengths
+edited in the extracted netlist. A 1.4 um Xg1b with Rno = 33 um was drawn first and met every
+row in this configuration with 0.25 ns of margin. In clkgen's own bench, where p1b is lighter, it
+took p1d's lag at ss_cold to 2.90 ns, so 1.2 um is the size that leaves margin in both benches.
+
+The drawn result, from `signoff sim signoff/integrator.toml clkgen --corner C` on the extraction
+of this layout:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| non-overlap, min (ns) | 3.017 | 4.447 | 4.360 | 2.347 | at least 2 |
+| non-overlap, max (ns) | 3.205 | 4.714 | 4.624 | 2.493 | at most 5 |
+| lag, min (ns) | 1.642 | 2.459 | 2.496 | 1.222 | at least 1 |
+| lag, max (ns) | 1.761 | 2.755 | 2.746 | 1.258 | at most 3 |
+| VDDD current (uA) | 11.16 | 10.13 | 10.15 | 12.52 | at most 30 (tt) |
+| power-down current (nA) | 1.63 | 0.51 | 1.80 | 40.3 | at most 50 |
+| p pulses during rst | 0 | 0 | 0 | 0 | 0 |
+
+The margins there are 0.29 ns on the non-overlap maximum (ss_cold), 0.35 ns on its minimum
+(ff_hot), 0.25 ns on the lag maximum (ss_cold) and 0.22 ns on its minimum (ff_hot). The two
+branches' lags now differ by at most 0.30 ns (ss_cold), against 1.05 ns before.
+
+## Results in clkgen's own bench
+
+Extracted figures are from `signoff run signoff/clkgen.toml` (SIGNOFF PASS), whose bench loads
+the phases with scnet's schematic. Schematic figures are from
+`signoff sim signoff/clkgen.toml clkgen --corner tt --schematic`.
 
 | figure | schematic tt | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| non-overlap, min (ns) | 3.018 | 2.991 | 4.435 | 4.318 | 2.290 | at least 2 |
-| non-overlap, max (ns) | 3.225 | 3.163 | 4.647 | 4.553 | 2.431 | at most 5 |
-| lag, min (ns) | 1.623 | 1.755 | 2.710 | 2.713 | 1.245 | at least 1 |
-| lag, max (ns) | 1.714 | 1.766 | 2.787 | 2.763 | 1.269 | at most 3 |
-| VDDD current (uA) | | 7.30 | 6.62 | 6.66 | 8.30 | at most 30 (tt) |
-| power-down current (nA) | | 1.75 | 0.53 | 1.79 | 39.7 | at most 50 |
-| p pulses during rst | | 0 | 0 | 0 | 0 | 0 |
+| non-overlap, min (ns) | 1.937 | 3.020 | 4.465 | 4.365 | 2.319 | at least 2 |
+| non-overlap, max (ns) | 1.987 | 3.066 | 4.479 | 4.401 | 2.369 | at most 5 |
+| lag, min (ns) | 1.130 | 1.723 | 2.735 | 2.700 | 1.206 | at least 1 |
+| lag, max (ns) | 1.259 | 1.825 | 2.828 | 2.829 | 1.314 | at most 3 |
+| VDDD current (uA) | 5.46 | 8.34 | | | | at most 30 (tt) |
+| power-down current (nA) | 1.68 | 1.80 | 0.54 | 1.83 | 40.5 | at most 50 |
+| p pulses during rst | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The two branches' non-overlaps differ by at most 0.24 ns (ss_hot), against 0.21 ns on the
-schematic at tt.
+The schematic holds none of the wiring that the delays were cut for, so its non-overlap at tt
+(1.937 ns) falls under the 2 ns row. The rows are judged on the extraction only.
 
-Figures printed by the script (build/layout/clkgen.log): 115.51 x 56.03 um, 6472 um2; 108
-devices (114 fingers); narrowest space beside a wide line 0.230 um. The extraction holds 507 fF
+Figures printed by the script (build/layout/clkgen.log): 117.04 x 56.23 um, 6581 um2; 108
+devices (120 fingers); narrowest space beside a wide line 0.180 um. The extraction holds 509 fF
 of wiring capacitance.
-
-## In the integrator's configuration
-
-signoff/integrator.toml now simulates clkgen's extraction too, with the extracted scnet as its
-load. `signoff sim signoff/integrator.toml clkgen --corner tt` gave these figures before and after
-the change:
-
-| figure | schematic, 60/27 um | extracted, 33/13.5 um |
-|---|---|---|
-| non-overlap (ns) | 2.963 to 3.232 | 2.984 to 3.230 |
-| lag (ns) | 1.495 to 1.885 | 1.477 to 1.993 |
-| VDDD current (uA) | 7.33 | 10.11 |
-| power-down current (nA) | 1.47 | 1.58 |
-
-With scnet's extraction as the load, the two lags differ by 0.52 ns, against 0.01 ns with its
-schematic in clkgen's own bench. p2d falls later than p1d. At ss_cold the same command gives
-non-overlap 4.406 to 4.802 ns and lag 2.167 to 3.096 ns, so clk_lag_max misses by 0.1 ns there.
-The slow edge is p2d's, whose drivers (Xg2db 1u, Xg2d 0.5u/0.8u) are a third of p1d's. Drawing
-them as large as p1d's brought the lag at ss_cold to 2.167 to 2.208 ns but the non-overlap to
-5.707 ns, because p2d then falls earlier against p1's rise. The sum of the two is set by the
-delay chains, so the drivers alone cannot meet both at ss_cold. That change was not kept.
 
 ## Simulation time
 
