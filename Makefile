@@ -95,13 +95,14 @@ build/layout/integrator_wired.spice: build/layout/integrator_merged.spice layout
 	$(PYTHON) layout/wire_loads.py ip/integrator.spice build/layout/integrator_merged.spice \
 	  $(addprefix --block ,$(MACRO_NETS)) -o $@
 
-# The pictures of the drawn core, scnet, bias and clkgen in doc/ (committed; KLayout's Python module,
+# The pictures of the drawn core, scnet, bias, clkgen and the macro in doc/ (committed; KLayout's Python module,
 # $$PYTHON_EXE)
-layout-png: layout
+layout-png: layout macro
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/scnet.gds doc/scnet_layout.png 1400 360
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/bias.gds doc/bias_layout.png 700 640
 	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/clkgen.gds doc/clkgen_layout.png 1000 500
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/integrator.gds doc/macro_layout.png 1400 1000
 
 include rtl/rtl.mk
 

@@ -36,14 +36,14 @@ Cw_p1   p1   0 13f
 Cw_p1b  p1b  0 18f
 Cw_p1d  p1d  0 30f
 Cw_p1db p1db 0 25f
-Cw_p2   p2   0 24f
+Cw_p2   p2   0 25f
 Cw_p2b  p2b  0 17f
 Cw_p2d  p2d  0 20f
-Cw_p2db p2db 0 38f
+Cw_p2db p2db 0 39f
 * c lines: the top wiring's load and 4 fF of the CMFB's switch gates
 Cc1     c1   0 53f
-Cc1b    c1b  0 48f
-Cc2     c2   0 29f
+Cc1b    c1b  0 49f
+Cc2     c2   0 30f
 Cc2b    c2b  0 21f
 * the switch network as the load of the p lines; its analog ports held by bench sources
 Xref  vcmi vcmo vrefp vrefn 0 tb_refs
