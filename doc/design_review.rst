@@ -26,7 +26,9 @@ R26-R40 cite instead the whole ``signoff run`` of the integrator, core and scnet
 that ``.ci/run`` made on a clean clone of commit aa59f14 on 2026-12-26 ("the later run"): the
 core and scnet extracted in every bench that holds them, bias, clkgen and the sequencer as
 schematics; all three configurations end SIGNOFF PASS. R30-R35, R39 and R40 name the step of the
-plan that brings their test where it is not built yet.
+plan that brings their test where it is not built yet. R30-R34 and R36 cite the ``.ci/run`` of a clean clone of
+commit 806efa8 on 2026-12-26 ("the run of 806efa8"), in which every block is drawn and extracted,
+the macro is signed off whole, and all six configurations end SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -346,35 +348,41 @@ plan that brings their test where it is not built yet.
      - Only the core was drawn: Cs/Ci, beta's Cp, the MIM bottom plates and the switches' drains
        were estimates; no macro GDS or LEF.
      - medium
-     - scnet drawn (layout/scnet.tcl: Cs and Ci as equal units, one Cs between its two Ci a
-       side, dummies at the row's ends, gradient sensitivity 0 in x and y), signed off alone
-       (signoff/scnet.toml) and extracted in every bench. bias, clkgen, the sequencer's die and
-       the top come with the rest of the macro.
-     - scnet.toml (DRC, LVS, switch_tau at four corners, layout fault ci_unit_other_side); the
-       macro configuration with the rest of the macro.
-     - done for scnet: scnet.toml SIGNOFF PASS in the later run (DRC, LVS, switch_tau 1.571 ns
-       at worst, the fault caught), 28476 um2, 1357 fF of wiring; every bench that holds scnet
-       runs its extraction. Open: bias, clkgen, the sequencer's die and the top.
+     - Every block drawn (scnet, bias, clkgen: layout/NAME.tcl) and signed off alone; the top
+       (layout/integrator.tcl) places them and the sequencer's routed GDS, joins them with fixed
+       straps and writes the macro's GDS and LEF.
+     - scnet.toml, bias.toml, clkgen.toml (DRC, LVS, their rows at four corners on their
+       extractions); macro.toml (DRC, LVS, LEF, settle at four corners on the flat extraction,
+       the top fault phase_straps_swapped).
+     - met (the run of 806efa8): every configuration SIGNOFF PASS; the macro 355.19 x 254.92 um,
+       515 devices matched, settle 0.0012-0.0036 % on its flat extraction; every leaf runs
+       extracted in integrator.toml.
    * - R31
      - The sequencer's die (100 x 100 um with power rings for 11 cells) does not fit a macro.
      - low
-     - A die sized to its cells, no rings, pins facing the top's wires.
-     - the flow rows and the macro's LVS, with the rest of the macro.
-     - open: comes with the rest of the macro.
+     - A 30.72 x 34.02 um die, no rings (one Metal2 strap a supply), the pins on the south edge
+       that faces the top's G2 channel (flow/config.mk, pdn.tcl, pins.tcl).
+     - the flow rows; the macro's LVS.
+     - met (806efa8): no flow violation, setup and hold slack positive at both corners, the
+       macro's LVS a unique match with the routed GDS placed.
    * - R32
      - The macro's LVS schematic would hold the wire loads (ip/integrator.spice has 19 estimated
        capacitors), which LVS refuses.
      - high
-     - ip/integrator.spice devices only; the wire loads in a second netlist generated from the
-       macro's extraction.
-     - the macro's LVS; a test that the two netlists differ by capacitors alone.
-     - open: comes with the rest of the macro. scnet's own schematic already holds devices only.
+     - ip/integrator.spice devices only; the wire loads in build/layout/integrator_wired.spice,
+       the same subcircuit with each top net's load from the macro's extraction less the blocks'
+       own (layout/wire_loads.py, made by the build), which integrator.toml's decks include.
+     - the macro's LVS; tests/test_wire_loads.py (known loads on a small case, a missing or
+       garbled input fails, and the project's two netlists differ by capacitors alone).
+     - met (806efa8): LVS matched; the tests passed; 1000 fF of top wiring on 35 nets.
    * - R33
      - The drawn sequencer is not the simulated one: the routed netlist adds buffers and decaps.
      - medium
-     - The build runs the flow through routing and the decks simulate the routed netlist.
-     - the macro's LVS; flow_netlist with no buffer allowed.
-     - open: comes with the rest of the macro.
+     - The build runs the flow through routing; every deck simulates the routed netlist (nine
+       added cells, fill cells without devices left out).
+     - the macro's LVS; flow_netlist with no added buffer allowed (every placed cell of
+       6_final.def against the simulated SPICE).
+     - met (806efa8): flow_netlist 0, the macro's LVS a unique match.
    * - R34
      - Steps 5-7 do not fit 150 CPU-min (LP rows, the macro's settle, offset samples, the
        modulator).
@@ -382,9 +390,10 @@ plan that brings their test where it is not built yet.
      - Specification configurations at most 150 CPU-min, the whole ``.ci/run`` at most 200; LP
        rows in CI at the corner that bounds each; each new bench timed at ss_cold first.
      - CPU per bench and corner at each landing.
-     - this step: 195 CPU-min (see R29); each new or changed bench timed at ss_cold first (ron
-       16 s, model 110 s, step 85 s, wakeup and startup in doc/failures.md). The LP rows, the
-       macro's settle row and the offset come with their steps.
+     - partly met (the run of 806efa8): the whole ``.ci/run`` 193 CPU-min in 29.7 min (within 200
+       and 30); the specification's configurations 178 CPU-min against 150, on the pending list
+       with four recorded attempts. The macro's settle row was timed at ss_cold first (182 s a
+       run). The LP rows and the offset come with their steps.
    * - R35
      - The modulator's record cannot resolve its band (2^14 cycles give 244 Hz bins).
      - medium
@@ -398,13 +407,11 @@ plan that brings their test where it is not built yet.
      - high
      - The switch bench runs scnet through its ports (one port stepped at a time, the plates
        probed by name; R from the voltage across each switch over its own port current, C from
-       the charge moved: doc/scnet.md). bias's bench with the core's schematic comes with bias's
-       layout.
-     - scnet.toml's switch_tau at four corners on the extracted block; the same row in
-       integrator.toml.
-     - met for scnet (the later run): switch_tau 0.91 / 1.57 / 1.23 / 0.57 ns at tt / ss_cold /
-       ss_hot / ff_hot in both configurations (1.62 ns at ss_cold from the former DC sweep on
-       the schematic). bias: open, with bias's layout.
+       the charge moved: doc/scnet.md). bias's bench includes the core's schematic as its load;
+       in integrator.toml signoff supplies the extracted core in its place.
+     - scnet.toml's switch_tau and bias.toml's bias rows at four corners on the extracted blocks;
+       the same rows in integrator.toml.
+     - met (806efa8): both configurations SIGNOFF PASS at four corners.
    * - R37
      - The pm row's integrate-phase case measured an estimated network (ideal Ci, Cs to AC
        ground, Cp 0.33 pF, no switch resistance).

@@ -12,11 +12,13 @@ current into cascoded output devices, with no compensation. Power-down (PD) stop
 wake-up sequencer in sg13g2_stdcell releases the reset and raises READY.
 
 Every block is hand-written SPICE on the kit's sg13_lv devices and cap_cmim, one block a file in
-`ip/`; the sequencer is SystemVerilog (`rtl/`) synthesised with Yosys. The core (OTA, CMFB and the
-vbcm replica) and the switch network scnet (Cs, Ci, the switches, the DFB latch, the
-sampling-phase load) are drawn (`layout/core.tcl`, `layout/scnet.tcl`, Magic Tcl on the kit's
-device generators, sharing `layout/draw.tcl`), and every bench that holds them simulates their
-extractions; bias, clkgen and the top carry estimated wire loads. The OTA's Verilog-A model
+`ip/`; the sequencer is SystemVerilog (`rtl/`), synthesised, placed and routed by the OpenROAD
+flow on a die of its own. Every block is drawn: the core (OTA, CMFB and the vbcm replica), the
+switch network scnet, bias and clkgen (`layout/NAME.tcl`, Magic Tcl on the kit's device
+generators, sharing `layout/draw.tcl`), and every bench that holds them simulates their
+extractions. The macro is one GDS and one LEF (`layout/integrator.tcl`: the blocks and the
+sequencer's routed GDS placed and joined with fixed straps, doc/macro.md), signed off whole on
+its flat extraction, and the benches carry the top wiring's extracted loads. The OTA's Verilog-A model
 (`model/ota.va`, OpenVAF), fitted at each corner through the extracted core, agrees with the
 transistors on settling and carries the distortion bench. The datasheet is
 `doc/datasheet.md`.
@@ -36,11 +38,11 @@ transistors on settling and carries the distortion bench. The datasheet is
 | ota | ip/ota.spice | Type-II class-AB OTA: NMOS input pair on a cascoded tail, PMOS NCA halves of two cells (A diode + A' class-A copy, B cross-coupled, C self-biased, D output), NMOS NCAs fed by the copies, cascoded outputs, a common-mode device per output, PD clamps |
 | cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), rst tie of vcmfb to vbcm |
 | core | ip/core.spice, layout/core.tcl | ota + cmfb + the vbcm replica, drawn: the leaf that signoff simulates as its extraction (the schematic includes ota.spice and cmfb.spice); pins vcmfb (CMFB output) and vcmg (CM devices' gates), joined in the integrator, let the gain, pm and cmloop benches run it through its ports |
-| bias | ip/bias.spice | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD |
+| bias | ip/bias.spice, layout/bias.tcl | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD; drawn (doc/bias.md) |
 | scnet | ip/scnet.spice, layout/scnet.tcl | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties (outputs, summing nodes, Cs top plates), the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin), drawn: Cs and Ci as equal 1 pF units in one row with dummies (doc/scnet.md) |
-| clkgen | ip/clkgen.spice | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating |
-| wake_seq | rtl/wake_seq.sv | 5 flops: rst falls on the 4th CLK rising edge after PD falls, READY on the 5th |
-| integrator | ip/integrator.spice | the top: the blocks and the wire loads between them |
+| clkgen | ip/clkgen.spice, layout/clkgen.tcl | non-overlapping two-phase generator with RC delays, delayed plate-side phases, rst/PD gating; drawn with its two branches mirrored (doc/clkgen.md) |
+| wake_seq | rtl/wake_seq.sv, flow/ | 5 flops: rst falls on the 4th CLK rising edge after PD falls, READY on the 5th; routed on a 30.72 x 34.02 um die, its routed netlist simulated (doc/sequencer.md) |
+| integrator | ip/integrator.spice, layout/integrator.tcl | the top: the blocks, devices only (the macro's LVS schematic); the decks include the same subcircuit with the top wiring's extracted loads (build/layout/integrator_wired.spice, layout/wire_loads.py) |
 | ota_va | model/ota.va | the OTA's Verilog-A model (class-AB law, output conductance falling near the swing limits, the NCA's delay as the two-pole fit of the transistors' gm(f)), fitted at each corner through the extracted core (benches/ota_fit.sp, meas/ota_fit.py) |
 
 ## Using it
@@ -62,78 +64,90 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 ## Results
 
 The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on
-a clean clone of commit aa59f14 on 2026-12-26, at the four corners of the specification: tt
+a clean clone of commit 806efa8 on 2026-12-26, at the four corners of the specification: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case passives), ss_hot (ss, 1.08 V, 85 C,
 worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). Per-corner values are read
 from values.csv and the run folders under build/signoff/.
 
-- The core (OTA, CMFB, vbcm replica) and scnet are **extracted** in every bench that holds them:
-  signoff's extraction of the drawn layouts (capacitance to substrate and between nets), each
-  device's fingers merged.
-- bias, clkgen and the sequencer (the OpenROAD flow's own synthesised netlist) are schematics, and
-  the top keeps its estimated wire loads. signoff therefore marks the rows "met on the schematic".
+- Every block is **extracted** in every bench that holds it (core, scnet, bias, clkgen: signoff's
+  extraction of the drawn layouts, capacitance to substrate and between nets, each device's
+  fingers merged), the sequencer is its routed netlist, and the top's nets carry their loads from
+  the macro's extraction. signoff still marks the whole-circuit rows "met on the schematic",
+  because the top's subcircuit and the sequencer are netlists rather than listed drawn cells.
+- The settle row also runs on the macro's flat extraction in signoff/macro.toml (every block and
+  the top wiring drawn): 0.0018 / 0.0012 / 0.0036 / 0.0028 % at tt / ss_cold / ss_hot / ff_hot.
 - ota_op runs the OTA's schematic, because its figures are device probes whose names the
   extraction does not keep. The model rows run the OTA's Verilog-A model, fitted at the corner
   through the extracted core.
-- The column "before" repeats the worst figure of the same row from the whole run of 2fbebbe
-  (the core extracted, scnet a schematic with estimated wire loads), to show what drawing scnet,
-  the core's re-routing and the bench changes did.
+- The column "before" repeats the worst figure of the same row from the whole run of aa59f14
+  (core and scnet extracted; bias, clkgen, the sequencer's synthesised netlist and the top's wire
+  loads as schematic estimates).
 
-All three configurations end **SIGNOFF PASS**: every row of the specification is built and met at
-every corner, and `signoff/pending` holds only the CI time (below). The one row missed is the
-stretch row slew_fom (printed, gating nothing).
+All six configurations (integrator, core, scnet, bias, clkgen, macro) end **SIGNOFF PASS**: every
+row of the specification is built and met at every corner, and `signoff/pending` holds only the
+CI time of the specification's configurations (below). The one row missed is the stretch row
+slew_fom (printed, gating nothing).
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | before (2fbebbe) | bench |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | before (aa59f14) | bench |
 |---|---|---|---|---|---|---|---|
-| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0018 % | 0.0009 % | 0.0023 % | 0.0027 % | 0.0036 % | settle (whole circuit) |
-| time to settle within 0.1 % | (figure) | 45.1 ns | 59.8 ns | 68.4 ns | 33.3 ns | 71 ns | settle |
+| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0019 % | 0.0012 % | 0.0036 % | 0.0028 % | 0.0027 % | settle (whole circuit); the same row on the macro's flat extraction |
+| time to settle within 0.1 % | (figure) | 45.5 ns | 61.7 ns | 71.9 ns | 33.6 ns | 68.4 ns | settle |
 | gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 58.3 dB | 58.5 dB | 54.2 dB | 56.9 dB | 54.2 dB | gain; the same row in core.toml |
-| pm: 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 64.6 deg | 69.2 deg | 69.2 deg | 59.9 deg | 52.8 deg | pm (1 pF, -20 C worst) |
+| pm: 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 64.7 deg | 69.3 deg | 69.3 deg | 60.1 deg | 59.9 deg | pm (1 pF, -20 C worst) |
 | wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (two initial states) |
-| pd_current, clock stopped | <= 1 uA | | | | 0.33 uA | 0.33 uA | pd |
-| active_current at 4 MHz | <= 360 uA | 161 uA | | | | 158 uA | active |
-| cm_mismatch: mean +- 3 sigma of 30 | +-25 mV | -13.9..+15.3 mV | -13.2..+15.6 mV | | -15.4..+15.2 mV | -15.2..+15.6 mV | cm (blocks, no sequencer) |
-| function_tt: two bursts | <= 2 % | 0.19 % | | | | 0.18 % | top_tt |
-| function: one burst at the working references | <= 2 % | 0.12 % | 0.056 % | 0.090 % | 0.21 % | 0.18 % | top |
-| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.7 deg | 121.4 deg | 120.4 deg | 129.2 deg | 120.3 deg | cmloop |
-| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | startup |
+| pd_current, clock stopped | <= 1 uA | | | | 0.39 uA | 0.33 uA | pd |
+| active_current at 4 MHz | <= 360 uA | 165 uA | | | | 161 uA | active |
+| cm_mismatch: mean +- 3 sigma of 30 | +-25 mV | -8.5..+13.6 mV | -8.0..+12.9 mV | | -9.4..+14.0 mV | -15.4..+15.6 mV | cm (blocks, no sequencer) |
+| function_tt: two bursts | <= 2 % | 0.20 % | | | | 0.19 % | top_tt |
+| function: one burst at the working references | <= 2 % | 0.13 % | 0.055 % | 0.085 % | 0.21 % | 0.21 % | top |
+| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.7 deg | 121.4 deg | 120.4 deg | 129.2 deg | 120.4 deg | cmloop |
+| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 1.02 us | 0.85 us | startup |
 | slew_fom (stretch) | >= 1 | 0.74 | 0.80 | 0.64 | 0.66 | 0.64 | slew: missed, printed |
-| model_settle: worse of both steps | <= 10 % | 1.15 % | 0.66 % | 1.77 % | 1.16 % | 8.55 % (rising step only) | model |
-| thd (stretch), 0.6 Vpp, harmonics 2-5 | <= -60 dB | -98.7 dB | -101.6 dB | -89.7 dB | -86.6 dB | -86.6 dB | thd (model) |
+| model_settle: worse of both steps | <= 10 % | 1.15 % | 0.66 % | 1.13 % | 1.20 % | 1.77 % | model |
+| thd (stretch), 0.6 Vpp, harmonics 2-5 | <= -60 dB | -98.7 dB | -101.5 dB | -89.7 dB | -86.6 dB | -86.6 dB | thd (model) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | 0, 0 | logic |
-| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.52 ns, 0.079 ns | | | | the same | flow |
+| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.48 ns, 0.081 ns | | | | 0, 0.52 ns, 0.079 ns | flow |
 
 The project's own rows, same run, worst of the four corners (before in parentheses):
 
 | row | limit | worst | where | before |
 |---|---|---|---|---|
-| pm_p1, sampling phase at its real load | >= 45 deg | 59.0 deg | ff_hot, 85 C | 54.5 deg |
-| switch_tau, through scnet's ports | <= 2 ns | 1.57 ns (tin, 0.70 V) | ss_cold | 1.62 ns (schematic, DC sweep) |
-| switch_injection | <= 0.5 mV | 0.33 mV | ss_cold, ss_hot | 0.13 mV |
-| wakeup_ready | <= 0.1 % | 0.036 % | ss_cold | 0.059 % |
-| cm_settled (nominal sample) | <= 0.5 mV | 0.40 mV | ss_cold | 0.435 mV |
-| overload_recovery / overload_current | <= 0.1 % / <= 10 % | 0.020 % / 0.096 % | ss_hot / ss_cold | 0.015 % / 0.091 % |
-| clk_nonoverlap (min / max) | 2-5 ns | 2.47 / 4.42 ns | ff_hot / ss_cold | 2.49 / 4.36 ns |
-| clk_lag (min / max) | 1-3 ns | 1.17 / 2.78 ns | ff_hot / ss_cold | 1.19 / 2.50 ns |
-| clk_current at 4 MHz / in PD | <= 30 uA / <= 50 nA | 7.3 uA (tt) / 40 nA (ff_hot) | | 4.5 uA / 40 nA |
+| pm_p1, sampling phase at its real load | >= 45 deg | 59.0 deg | ff_hot, 85 C | 59.0 deg |
+| switch_tau, through scnet's ports | <= 2 ns | 1.57 ns (tin, 0.70 V) | ss_cold | 1.57 ns |
+| switch_injection | <= 0.5 mV | 0.27 mV | ss_hot | 0.33 mV |
+| wakeup_ready | <= 0.1 % | 0.043 % | ss_cold | 0.036 % |
+| cm_settled (nominal sample) | <= 0.5 mV | 0.38 mV | ss_hot | 0.40 mV |
+| overload_recovery / overload_current | <= 0.1 % / <= 10 % | 0.020 % / 0.10 % | ss_hot / ss_cold | 0.020 % / 0.096 % |
+| clk_nonoverlap (min / max) | 2-5 ns | 2.35 / 4.71 ns | ff_hot / ss_cold | 2.47 / 4.42 ns |
+| clk_lag (min / max) | 1-3 ns | 1.22 / 2.75 ns | ff_hot / ss_cold | 1.17 / 2.78 ns |
+| clk_current at 4 MHz / in PD | <= 30 uA / <= 50 nA | 11.2 uA (tt) / 40 nA (ff_hot) | | 7.3 uA / 40 nA |
 | ota_gm, ota_match, ota_quiescent (schematic, ota_op) | >= 0.8 mS, <= 1 %, <= 180 uA | 0.90 mS, 0.77 %, 113 uA | | the same |
 | model_gm, model_ipeak | >= 0.55 mS, >= 49.5 uA | 0.89 mS, 55.0 uA | ss_hot | the same |
-| bias_settle, bias_current | <= 500 ns, <= 40 uA | 100 ns, 38.0 uA | ss_hot, ff_hot | the same |
+| bias_settle, bias_current | <= 500 ns, <= 40 uA | 108 ns, 38.0 uA | ss_hot, ff_hot | 100 ns, 38.0 uA |
 | cm_loop_sign, cm_loop_hold | +-90 deg, 0.575-0.625 V | -16.2..+20.9 deg, 0.601-0.603 V | | the same |
-| seq_release, seq_async, flow_netlist | 3-4.05, <= 5 ns, 0 | 3.004, 0.88 ns, 0 | | the same |
+| seq_release, seq_async, flow_netlist | 3-4.05, <= 5 ns, 0 | 3.006, 0.97 ns, 0 (no added buffer allowed) | | 3.004, 0.88 ns, 0 (buffers allowed) |
 
-The clock generator's current rose from 4.5 to 7.3 uA because its phase lines now drive the
-extracted switch network's gates and wiring. The charge injection rose from 0.13 to 0.33 mV with
-the extraction (the plates' parasitics are smaller than the schematic's estimates). The model
-row now judges both steps, each against the transistors' own; the model carries the two-pole fit
-of the OTA's gm(f) (doc/failures.md, entries 37 and 45).
+The clock generator draws 11.2 uA (was 7.3) with its drivers resized for the top wiring's loads
+on the phase lines (doc/clkgen.md). The common-mode spread narrowed with bias and clkgen
+extracted, and PD current rose by 60 nA with the routed sequencer's nine added cells. bias,
+clkgen and the macro have configurations of their own, all SIGNOFF PASS in the same run:
+bias_settle 81-99 ns and bias_current 35.9-38.0 uA on bias alone; the clock rows on clkgen alone
+with scnet's schematic as its load (non-overlap 2.32-4.48 ns, lag 1.21-2.83 ns, 8.4 uA).
 
 ### Drawn blocks
 
-| block | size | devices | wiring | LU.b tie distance | space beside a wide line | sign-off |
+Sizes and device counts from the layout scripts' logs, wiring from signoff's extraction, and the
+two kit rules from layout/kit_rules.py on each block's GDS (the space beside a wide line over a
+parallel run above 1 um: at least 0.22 um on Metal1, 0.24 um on Metal2-5).
+
+| block | size | devices | wiring | LU.b tie distance | space beside a wide line (Metal1 / Metal2-5) | sign-off |
 |---|---|---|---|---|---|---|
-| core (layout/core.tcl) | 114.14 x 139.20 um, 15888 um2 | 71 placed, 186 fingers, 57 simulated | 787.5 fF | 4.85 um (<= 20) | 0.270 um | core.toml: DRC, LVS, gain 54.16 dB at worst, layout fault caught |
-| scnet (layout/scnet.tcl) | 348.46 x 81.72 um, 28476 um2 | 62 placed, 162 fingers, 62 simulated | 1357.4 fF | 4.85 um (<= 20) | 0.230 um (Metal1, >= 0.22); 1.400 um beside lines over 10 um (>= 0.6) | scnet.toml: DRC, LVS, switch_tau 1.571 ns at worst, layout fault caught |
+| core (layout/core.tcl) | 114.14 x 139.20 um, 15888 um2 | 71 placed, 186 fingers, 57 simulated | 787.5 fF | 4.85 um (<= 20) | 0.270 / 1.400 um | core.toml: DRC, LVS, gain at four corners, layout fault caught |
+| scnet (layout/scnet.tcl) | 348.46 x 81.72 um, 28476 um2 | 62 placed, 162 fingers, 62 simulated | 1357.4 fF | 4.85 um | 0.270 / 1.400 um | scnet.toml: DRC, LVS, switch_tau at four corners, layout fault caught |
+| bias (layout/bias.tcl) | 50.40 x 45.90 um, 2313 um2 | 29 placed, 21 simulated | 138.8 fF | 4.90 um | 0.270 / 0.550 um | bias.toml: DRC, LVS, bias_settle and bias_current at four corners |
+| clkgen (layout/clkgen.tcl) | 117.04 x 56.23 um, 6581 um2 | 108 | 509 fF | 2.05 um | 0.270 / 1.400 um | clkgen.toml: DRC, LVS, the eight clk rows at four corners |
+| wake_seq (flow/) | 30.72 x 34.02 um die, 1045 um2 | 20 cells with devices, 97 fill | | | | flow rows; drawn and simulated alike (netlist_differences 0) |
+| macro (layout/integrator.tcl) | 355.19 x 254.92 um, 90545 um2 | 515 (LVS), 725 fingers, 484 simulated | 3533 fF (1000 fF of top wiring) | 4.90 um | 0.220 / 0.300 um | macro.toml: DRC, LVS, LEF, settle at four corners on the flat extraction, top fault caught |
 
 The core's NCA gate nets now end on Metal5 spines beside the axis, which took gp_p/gp_n from
 75/85 to 44/51 fF of wiring and the phase margin from 52.8 to 59.9 deg at its worst. The core's
@@ -152,9 +166,30 @@ extraction:
 | summing node's parasitic Cp (fF) | 61.1 / 60.8 | 61.7 / 61.5 | 62.1 / 61.9 | 60.5 / 60.3 |
 | beta = Ci / (Ci + Cs + Cp), without the OTA's input | 0.6540 | 0.6549 | 0.6549 | 0.6529 |
 
+### Macro
+
+![the macro](doc/macro_layout.png)
+
+scnet runs along the bottom edge, the core stands above it mirrored (so that its inputs land over
+scnet's summing-node tracks), bias sits on the core's right, and clkgen with the sequencer above
+it on the core's left. Metal4 tracks in a 30 um channel between scnet and the rest join the
+blocks, with VDDA and VSS between the analog tracks and the phases (doc/macro.md). The outline is
+355.19 x 254.92 um with its origin at the lower left; every pin is 0.3 um wide on the outline:
+
+| pin | layer | side | position (um) |
+|---|---|---|---|
+| dfb, vddd, vrefn, vrefp, vcmo, vcmi, vdda, vss, inp, outp | Metal3 | bottom | x = 6.28, 10.48, 11.18, 11.88, 12.58, 13.28, 13.98, 14.68, 16.08, 17.48 |
+| outn, inn | Metal3 | bottom | x = 340.44, 341.84 |
+| ibias | Metal3 | top | x = 243.88 |
+| pd, clk, ready | Metal4 | left | y = 175.40, 176.10, 176.80 |
+
+The views for a chip's top level are build/layout/integrator.gds and .lef (made by `make`),
+ip/integrator.v (Verilog black box) and ip/integrator.sym (xschem symbol); the SPICE subcircuit
+is ip/integrator.spice.
+
 ### Faults
 
-Five planted faults, each a patch under tests/faults/ applied to a copy, were all caught by the
+Six planted faults, each a patch under tests/faults/ applied to a copy, were all caught by the
 faults checks of the same run:
 
 | fault | slip | caught by |
@@ -164,6 +199,7 @@ faults checks of the same run:
 | ready_one_edge_early | READY from the rst flop | logic_bench (integrator) |
 | pair_finger_wrong_side | a pair finger drawn on the other side | LVS (core) |
 | ci_unit_other_side | one Ci unit drawn on the other side's summing node | LVS (scnet) |
+| phase_straps_swapped | the top's c1 and c1b straps swapped at the core | LVS (macro) |
 
 ### Robustness
 
@@ -177,36 +213,41 @@ seed 6), inside +-25 mV.
 
 ### Thinnest margins
 
-- Phase margin at ff_hot, 1 pF, -20 C: 9.9 deg (59.9 against 50), in the integrate phase.
+- Phase margin at ff_hot, 1 pF, -20 C: 10.1 deg (60.1 against 50), in the integrate phase.
 - Gain at ss_hot: 4.2 dB.
 - The clock generator's PD leakage at ff_hot: 40 against 50 nA.
-- The CM drift at ss_cold: 0.40 against 0.5 mV on the nominal sample. Mismatch samples drift up
+- The plate-phase lag at ss_cold: 2.75 against 3 ns; the non-overlap at ss_cold: 4.71 against
+  5 ns, and its minimum at ff_hot: 2.35 against 2 ns.
+- The CM drift at ss_hot: 0.38 against 0.5 mV on the nominal sample. Mismatch samples drift up
   to 0.70 mV (doc/robustness.md, seed 6), which no row judges.
-- The plate-phase lag at ss_cold: 2.78 against 3 ns.
 - slew_fom misses its stretch aim (0.64-0.80 against 1): D's drain sits about 0.2 V from the rail
   for the gain row, which caps the NCA's peak current (doc/failures.md, attempts on limits).
 
 ### CI time
 
-That `.ci/run` took 26.8 min of wall time on 8 cores and **195 CPU-min** (user 11692 s, system
-34 s, from /usr/bin/time around it). This misses the aim of at most 150 CPU-min with scnet
-extracted, which stands in signoff/pending with three recorded attempts (doc/failures.md). A
-second clean-clone `.ci/run`, of a641f97 (no circuit changed and the benches refactored only, `../shared` beside it, the
-lock checks passed), took 25.3 min and 184 CPU-min, with every configuration SIGNOFF PASS. The
-ngspice runs took 11541 s, the cm bench's 94 runs 42 % of it. Per bench and corner below, the sum
-of each run's elapsed time (one thread a run, from the file times of its run folder: run.log.cmd
-or command.log.cmd written, run.log or command.log last written), which stands for its CPU time
-while no more runs than cores go at once; core.toml's gain took 20 s and scnet.toml's ron 64 s.
+That `.ci/run` took **29.7 min** of wall time on 8 cores and **193 CPU-min** (user 11552 s, system
+36 s, from /usr/bin/time around it; `../shared` beside the clone, so the lock checks ran), within
+the 30 min and 200 CPU-min that the whole run may take. The specification's configurations
+(integrator 169.5, clkgen 7.0, scnet 1.0, core 0.3 and bias 0.2 CPU-min) took 178 CPU-min against
+at most 150: that miss stands in signoff/pending, with four recorded attempts (doc/failures.md,
+attempts on limits); the cm bench's 94 runs are 4036 s of it. The macro's configuration took
+11.1 CPU-min (settle, 664 s at four corners); the rest (the build with the OpenROAD flow, the tests,
+DRC, LVS and extraction) about 250 CPU-s.
+Per bench and corner below, the sum of each run's elapsed time (one thread a run, from the file
+times of its run folder: run.log.cmd or command.log.cmd written, run.log or command.log last
+written), which stands for its CPU time while no more runs than cores go at once.
 
-| bench | tt | ss_cold | ss_hot | ff_hot |
+| bench (configuration) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| cm | 1586 s (31 runs) | 1508 s (31) | 45 s (1) | 1691 s (31) |
-| wakeup | 322 s | 301 s | 296 s | 333 s |
-| overload, settle, top | 180, 163, 160 s | 172, 161, 152 s | 163, 159, 147 s | 184, 160, 165 s |
-| qinj, model, clkgen, startup | 144, 142, 120, 117 s | 140, 138, 117, 106 s | 137, 135, 116, 102 s | 148, 141, 121, 121 s |
-| top_tt, active, pd, flow, logic | 330, 131, -, 51, 0 s | - | - | -, -, 282 s, -, - |
-| seq, slew, pm (10 runs), ron | 49, 44, 42, 17 s | 49, 39, 38, 17 s | 49, 37, 38, 17 s | 48, 38, 34, 17 s |
-| gain, thd, ota_op, bias, ota_fit, cmloop (2 runs) | 5, 5, 3, 3, 3, 2 s | 6, 5, 3, 3, 3, 2 s | 4, 4, 3, 3, 3, 2 s | 5, 4, 3, 3, 2, 2 s |
+| cm | 1340 s (31 runs) | 1288 s (31) | 39 s (1) | 1370 s (31) |
+| wakeup | 281 s | 273 s | 254 s | 286 s |
+| settle, overload, top | 162, 157, 155 s | 161, 151, 147 s | 154, 141, 140 s | 162, 161, 156 s |
+| settle (macro, flat extraction) | 167 s | 166 s | 162 s | 169 s |
+| qinj, model, clkgen, startup | 132, 128, 109, 109 s | 127, 128, 109, 105 s | 124, 124, 105, 100 s | 133, 128, 110, 111 s |
+| clkgen (clkgen.toml) | 106 s | 105 s | 103 s | 107 s |
+| top_tt, active, pd | 313, 123, - s | - | - | -, -, 244 s |
+| seq, slew, pm (10 runs), ron | 57, 35, 40, 15 s | 55, 35, 31, 15 s | 55, 34, 31, 15 s | 55, 35, 31, 15 s |
+| gain, thd, ota_op, bias, ota_fit, cmloop (2 runs) | 5, 5, 3, 3, 3, 2 s | 5, 5, 3, 3, 3, 1 s | 4, 4, 3, 3, 3, 2 s | 4, 4, 3, 3, 2, 1 s |
 
 The small-step bench (benches/step.sp, 20 mV steps, the overshoot and the margin it implies) and
 the noise estimate run outside CI; step takes 85 s a run at ss_cold.
@@ -220,21 +261,25 @@ the noise estimate run outside CI; step takes 85 s a run at ss_cold.
 
 ## Commands
 
-    make            build: the sequencer's gate netlist (the OpenROAD flow's synthesis step alone, flow/)
-                    and its SPICE (build/rtl/), the benches' stimulus,
-                    the drawn core's and scnet's GDS (build/layout/core.gds and scnet.gds, their
-                    figures printed) and the netlists that the benches simulate for them (signoff's
-                    extraction with each device's fingers merged, build/layout/*_merged.spice), and
-                    the OTA's Verilog-A model compiled by OpenVAF (build/model/ota.osdi)
-    make layout-png the pictures of the drawn blocks, doc/core_layout.png and doc/scnet_layout.png
-                    (KLayout's Python module)
+    make            build: the sequencer through the OpenROAD flow (flow/, ~1 min) to its routed GDS
+                    and netlist, and that netlist's SPICE (build/rtl/), the benches' stimulus, the
+                    drawn blocks' GDS (build/layout/NAME.gds, their figures printed) and the
+                    netlists that the benches simulate for them (signoff's extraction with each
+                    device's fingers merged, build/layout/*_merged.spice), the macro (make macro),
+                    and the OTA's Verilog-A model compiled by OpenVAF (build/model/ota.osdi)
+    make macro      the macro's GDS and LEF (build/layout/integrator.gds and .lef), the kit's two
+                    measured rules over it (layout/kit_rules.py), its flat extraction with fingers
+                    merged and the decks' wired netlist (build/layout/integrator_wired.spice)
+    make layout-png the pictures of the drawn blocks and the macro, doc/*_layout.png (KLayout's
+                    Python module)
     make sim        the whole integrator at the typical corner (bench top_tt), its figures printed
     make check      the test command: build, the measurement code's tests, then `signoff run` whole
                     on each configuration in signoff/ (.ci/run calls it)
     make logic      the sequencer's self-checking bench and reset test in Icarus, on its RTL and on
                     the flow's gate netlist (bench logic: rtl/tb/)
-    make flow       the sequencer placed and routed by the OpenROAD flow from that same netlist, slow
-                    and fast corners, 5 % derate (bench flow: flow/run.sh, ~1 min)
+    make flow       the figures of the build's flow run: violations, slack at the slow and fast
+                    corners with a 5 % derate, and the routed cells against the simulated ones
+                    (bench flow: flow/run.sh)
     make crossings  outside CI (make check does not call it): each block's shortest bench at the
                     crossings of crossings/integrator.toml, one `signoff sim` run at a time (~20 min),
                     judged by meas/judge_crossings.py against the rows of signoff/*.toml into
@@ -253,15 +298,17 @@ one line; only **SIGNOFF PASS** is signed off. While rows or parts of its own ar
 project's own entries there (today the CI time) are printed by `make signoff` and judged by no
 check.
 
-Layout of the project: `ip/` blocks, `layout/` the drawn blocks' scripts (core.tcl and scnet.tcl on
-the primitives of draw.tcl, and the finger merge of their extractions), `rtl/` the sequencer (its logic bench in `rtl/tb/`), `flow/` its OpenROAD settings,
+Layout of the project: `ip/` blocks (and the macro's port views: integrator.v, a Verilog black
+box, and integrator.sym, an xschem symbol), `layout/` the drawn blocks' scripts on the primitives
+of draw.tcl, the top's script integrator.tcl with ports.py, kit_rules.py and wire_loads.py, and
+the finger merge of the extractions, `rtl/` the sequencer (its logic bench in `rtl/tb/`), `flow/` its OpenROAD settings,
 constraints and script, `benches/` ngspice decks (their
 stimulus in `benches/stim/`, written by `benches/patterns.py`), `model/` the OTA's Verilog-A model (ota.va, with core_va.spice that
 puts it in the core's place) and the second-order loop model (loop2.py), `meas/`
 the measurement code that a deck's `meas` cannot do, with its tests in `tests/` (their own input
 files in `tests/cases/`, the planted faults' patches in `tests/faults/`), `signoff/` the
-configurations (integrator, core, scnet), the copied locked limits and scnet's own limits and the pending list, `crossings/` the configuration of the
+configurations (integrator; core, scnet, bias and clkgen each alone; the macro), the copied locked limits, the other configurations' own limits and the pending list, `crossings/` the configuration of the
 crossings (no rows of its own: it is no sign-off), `doc/` the datasheet (doc/datasheet.md), the
-review table (doc/design_review.rst), design failures (doc/failures.md), scnet's layout and switch
-bench (doc/scnet.md), the robustness runs (doc/robustness.md), the crossings' table
+review table (doc/design_review.rst), design failures (doc/failures.md), the drawn blocks' and
+the macro's notes (doc/scnet.md, bias.md, clkgen.md, sequencer.md, macro.md), the robustness runs (doc/robustness.md), the crossings' table
 (doc/crossings.md) and plots.

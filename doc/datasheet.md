@@ -12,10 +12,11 @@ Serra-Graells, 2015): two complementary non-linear current amplifiers, each a cr
 with split, self-biased crossing devices (A/B/C/D = 4/3/1/2 a cell), steer the class-AB current
 into cascoded output devices, with no compensation. A switched-capacitor CMFB holds the output
 common mode at VCMO. Power-down (PD) stops everything; a five-flop wake-up sequencer on
-sg13g2_stdcell releases the reset and raises READY. The OTA, the CMFB and the vbcm replica (the
-core) and the switch network (scnet: Cs, Ci, the switches, the DFB latch) are drawn in Magic from
-the kit's device generators, with a common-centroid input pair and a gradient-free Cs/Ci, and
-every figure of a bench that holds them comes from their extractions.
+sg13g2_stdcell releases the reset and raises READY. Every block is drawn in Magic from the kit's
+device generators (the core with a common-centroid input pair, scnet with a gradient-free Cs/Ci,
+bias and the clock generator with matched, mirrored halves), the sequencer is routed by the
+OpenROAD flow, and the macro is one GDS and LEF of 355.19 x 254.92 um. Every figure of a bench
+that holds a block comes from its extraction, with the top wiring's extracted loads.
 
 ```
  IBIAS 10uA -> [bias] -vbn,vbcn,vbcp,ibcm-> [core: ota + cmfb + vbcm replica] ---- OUTP/OUTN -> next stage (2 pF)
@@ -45,51 +46,65 @@ every figure of a bench that holds them comes from their extractions.
 | PD | in, logic (VDDD) | | 1 = power-down, asynchronous |
 | READY | out, logic (VDDD) | | 1 = the integrate phases are valid |
 
+The macro's outline is 355.19 x 254.92 um (90545 um2), origin at the lower left. Each pin is
+0.3 um of metal ending on the outline; the GDS and LEF names are lower case.
+
+| pin | layer | side | position (um) |
+|---|---|---|---|
+| DFB | Metal3 | bottom | x = 6.28 |
+| VDDD, VREFN, VREFP, VCMO, VCMI | Metal3 | bottom | x = 10.48, 11.18, 11.88, 12.58, 13.28 |
+| VDDA, VSS, INP, OUTP | Metal3 | bottom | x = 13.98, 14.68, 16.08, 17.48 |
+| OUTN, INN | Metal3 | bottom | x = 340.44, 341.84 |
+| IBIAS | Metal3 | top | x = 243.88 |
+| PD, CLK, READY | Metal4 | left | y = 175.40, 176.10, 176.80 |
+
 ## Electrical characteristics
 
 Corners: tt (tt, 1.2 V, 27 C); ss_cold (ss, 1.08 V, -20 C, worst-case passives); ss_hot (ss,
 1.08 V, 85 C, worst-case passives); ff_hot (ff, 1.32 V, 85 C, best-case passives). Unless a line
-says otherwise every figure is from **the whole run**: `signoff run` of signoff/integrator.toml,
-core.toml and scnet.toml made by `.ci/run` on a clean clone of commit aa59f14 on 2026-12-26.
-Source: **extracted** = the drawn core's and scnet's extractions (capacitance, fingers merged)
-with the schematics of bias, clkgen and the sequencer, and the top's estimated wire loads;
+says otherwise every figure is from **the whole run**: `signoff run` of every configuration in
+signoff/ made by `.ci/run` on a clean clone of commit 806efa8 on 2026-12-26.
+Source: **extracted** = every drawn block's extraction (capacitance, fingers merged), the
+sequencer's routed netlist and the top wiring's loads from the macro's extraction; **macro** =
+the macro's flat extraction (signoff/macro.toml);
 **schematic** = the OTA's schematic (ota_op's device probes) or schematics only; **model** = the
 OTA's Verilog-A model.
 
 | parameter | condition | limit | typical (tt) | worst (corner) | source, bench |
 |---|---|---|---|---|---|
-| settling error 100 ns into the integrate phase | 0.6 V differential step, both ways | <= 0.1 % | 0.0018 % | 0.0027 % (ff_hot) | extracted, settle |
-| time to settle within 0.1 % | the same, slower of both steps | (figure) | 45.1 ns | 68.4 ns (ss_hot) | extracted, settle |
+| settling error 100 ns into the integrate phase | 0.6 V differential step, both ways | <= 0.1 % | 0.0019 % | 0.0036 % (ss_hot) | extracted, settle; macro: 0.0018 % at tt, 0.0036 % (ss_hot) |
+| time to settle within 0.1 % | the same, slower of both steps | (figure) | 45.5 ns | 71.9 ns (ss_hot) | extracted, settle |
 | OTA DC gain | over +-0.3 V differential output | >= 50 dB | 58.3 dB | 54.2 dB (ss_hot) | extracted, gain; the same row in core.toml |
-| phase margin | integrator feedback, 1-20 pF a side, both phases, -20 and 85 C | >= 50 deg | 64.6 deg | 59.9 deg (ff_hot, 1 pF, -20 C) | extracted, pm |
-| sampling-phase margin | p1 at its real load, -20 and 85 C | >= 45 deg (own) | 67.3 deg | 59.0 deg (ff_hot, 85 C) | extracted, pm |
+| phase margin | integrator feedback, 1-20 pF a side, both phases, -20 and 85 C | >= 50 deg | 64.7 deg | 60.1 deg (ff_hot, 1 pF, -20 C) | extracted, pm |
+| sampling-phase margin | p1 at its real load, -20 and 85 C | >= 45 deg (own) | 67.2 deg | 59.0 deg (ff_hot, 85 C) | extracted, pm |
 | common-mode loop phase margin | 1 and 20 pF | >= 45 deg | 124.7 deg | 120.4 deg (ss_hot, 20 pF) | extracted, cmloop |
 | wake-up | PD falling to the first integrate phase within 0.1 % | <= 2000 ns | 1100 ns | 1100 ns (all) | extracted, wakeup (two initial states) |
-| error of the phase that ends as READY rises, and later | against the steady-state step | <= 0.1 % (own) | 0.023 % | 0.036 % (ss_cold) | extracted, wakeup |
-| first start-up | every node at 0 V, until the OTA current and the output CM settle | <= 10 us | 0.85 us | 0.85 us (all) | extracted, startup |
-| power-down current | clock stopped low or high | <= 1 uA | | 0.33 uA (ff_hot, the row's corner) | extracted, pd |
-| active current | 4 MHz, VDDA + VDDD + IBIAS | <= 360 uA | 161 uA (142 + 9.0 + 10.0) | (tt only) | extracted, active |
-| output common mode - 0.6 V | untrimmed, mean +- 3 sigma of 30 mismatch samples | +-25 mV | -13.9..+15.3 mV | -15.4..+15.6 mV (ff_hot / ss_cold) | extracted, cm |
-| output common mode, nominal sample | no mismatch | (figure) | +2.1 mV | +2.6 mV (ss_cold) | extracted, cm |
-| function, one burst | worst step error against the ideal integrator, as a share of 0.6 V | <= 2 % | 0.12 % | 0.21 % (ff_hot) | extracted, top |
-| function, two bursts | the same with the sequencer's second wake-up | <= 2 % | 0.19 % | (tt only) | extracted, top_tt |
+| error of the phase that ends as READY rises, and later | against the steady-state step | <= 0.1 % (own) | 0.027 % | 0.043 % (ss_cold) | extracted, wakeup |
+| first start-up | every node at 0 V, until the OTA current and the output CM settle | <= 10 us | 0.85 us | 1.02 us (ff_hot) | extracted, startup |
+| power-down current | clock stopped low or high | <= 1 uA | | 0.39 uA (ff_hot, the row's corner) | extracted, pd |
+| active current | 4 MHz, VDDA + VDDD + IBIAS | <= 360 uA | 165 uA (142 + 13.0 + 10.0) | (tt only) | extracted, active |
+| output common mode - 0.6 V | untrimmed, mean +- 3 sigma of 30 mismatch samples | +-25 mV | -8.5..+13.6 mV | -9.4..+14.0 mV (ff_hot) | extracted, cm |
+| output common mode, nominal sample | no mismatch | (figure) | +1.5 mV | +1.5 mV (tt) | extracted, cm |
+| function, one burst | worst step error against the ideal integrator, as a share of 0.6 V | <= 2 % | 0.13 % | 0.21 % (ff_hot) | extracted, top |
+| function, two bursts | the same with the sequencer's second wake-up | <= 2 % | 0.20 % | (tt only) | extracted, top_tt |
 | OTA transconductance | at its operating point | >= 0.8 mS (own) | 1.08 mS | 0.90 mS (ss_hot) | schematic, ota_op |
 | OTA quiescent current | VDDA | <= 180 uA (own) | 113 uA | (tt only) | schematic, ota_op |
-| D_p/D_n match | class-A copy balance | <= 1 % (own) | 0.48 % | 0.77 % (ss_cold) | schematic, ota_op |
+| D_p/D_n match | class-A copy balance | <= 1 % (own) | 0.47 % | 0.77 % (ss_cold) | schematic, ota_op |
 | slew figure of merit | SR x 20 pF / (OTA quiescent power) | >= 1 V/us pF/uW (stretch) | 0.74 | 0.64 (ss_hot): missed | extracted, slew |
 | differential slew rate | 20 pF a side | (figure) | 5.0 V/us | 3.9 V/us (ss_hot) | extracted, slew |
 | THD | 0.6 Vpp differential output, 93.75 kHz, harmonics 2-5 | <= -60 dB (stretch) | -98.7 dB | -86.6 dB (ff_hot) | model, thd |
-| model against transistors | time to 0.1 %, the worse of both steps, each against its own | <= 10 % | 1.15 % | 1.77 % (ss_hot) | model and extracted, model |
-| bias current | with the 10 uA reference | <= 40 uA (own) | 37.2 uA | 38.0 uA (ff_hot) | schematic, bias |
-| bias settling | every line within 1 % after PD falls | <= 500 ns (own) | 88 ns | 100 ns (ss_hot) | schematic, bias |
+| model against transistors | time to 0.1 %, the worse of both steps, each against its own | <= 10 % | 1.15 % | 1.20 % (ff_hot) | model and extracted, model |
+| bias current | with the 10 uA reference | <= 40 uA (own) | 37.2 uA | 38.0 uA (ff_hot) | extracted, bias |
+| bias settling | every line within 1 % after PD falls | <= 500 ns (own) | 94 ns | 108 ns (ss_hot) | extracted, bias |
 | switch time constant | worst switch with its capacitor, over its node's voltage, through scnet's ports | <= 2 ns (own) | 0.91 ns | 1.57 ns (ss_cold) | extracted, ron |
-| charge injection | differential, output-referred per cycle | <= 0.5 mV (own) | 0.23 mV | 0.33 mV (ss_cold, ss_hot) | extracted, qinj |
-| non-overlap of the phases | | 2-5 ns (own) | 2.96-3.23 ns | 2.47 ns (ff_hot), 4.42 ns (ss_cold) | extracted, clkgen |
-| clock generator current | 4 MHz / in PD | <= 30 uA / <= 50 nA (own) | 7.3 uA / 1.5 nA | 40 nA in PD (ff_hot) | extracted, clkgen |
-| sequencer | rst release, periods from the first CLK edge after PD falls / rst after PD rises | 3-4.05 / <= 5 ns (own) | 3.003 / 0.64 ns | 3.004 (ss_cold) / 0.88 ns (ss_hot) | schematic (flow's netlist), seq |
+| charge injection | differential, output-referred per cycle | <= 0.5 mV (own) | 0.22 mV | 0.27 mV (ss_hot) | extracted, qinj |
+| non-overlap of the phases | | 2-5 ns (own) | 3.03-3.20 ns | 2.35 ns (ff_hot), 4.71 ns (ss_cold) | extracted, clkgen |
+| lag of the plate-side phases | p1d after p1, p2d after p2 | 1-3 ns (own) | 1.64-1.76 ns | 1.22 ns (ff_hot), 2.75 ns (ss_cold) | extracted, clkgen |
+| clock generator current | 4 MHz / in PD | <= 30 uA / <= 50 nA (own) | 11.2 uA / 1.6 nA | 40 nA in PD (ff_hot) | extracted, clkgen |
+| sequencer | rst release, periods from the first CLK edge after PD falls / rst after PD rises | 3-4.05 / <= 5 ns (own) | 3.004 / 0.64 ns | 3.006 / 0.97 ns (ss_cold) | routed netlist, seq |
 | sequencer logic | self-checking bench (11611 checks, RTL and netlist) / unknown outputs after reset | 0 / 0 | 0 / 0 | | RTL and gate netlist, logic |
-| sequencer layout | violations / setup / hold slack, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / 0.52 / 0.079 ns | | OpenROAD flow, flow |
-| overload recovery | after 8 cycles past range with DFB held | <= 0.1 % (own) | 0.0088 % | 0.020 % (ss_hot) | extracted, overload |
+| sequencer layout | violations / setup / hold slack, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / 0.48 / 0.081 ns | | OpenROAD flow, flow |
+| overload recovery | after 8 cycles past range with DFB held | <= 0.1 % (own) | 0.0095 % | 0.020 % (ss_hot) | extracted, overload |
 
 The locked limits and the project's own rows (marked own) are in signoff/; every row of the
 specification is met at every corner except the stretch row slew_fom (printed, gating nothing).
@@ -179,32 +194,53 @@ and Cr; largest N+-to-tie distance 4.85 um (<= 20), narrowest space beside a wid
 layout/scnet.tcl: 348.46 x 81.72 um, 28476 um2; Cs and Ci as equal 1 pF units in one row (Ci Cs Ci
 a side, mirrored, a dummy at each end), so Cs/Ci has no first-order gradient sensitivity; each
 switch beside its plate, the summing-node tracks 34 um long and mirrored; largest N+-to-tie
-distance 4.85 um, narrowest space beside a wide line 0.230 um (Metal1); 1357 fF of wiring
+distance 4.85 um, narrowest space beside a wide line 0.270 um (Metal1, over a run above 1 um,
+layout/kit_rules.py); 1357 fF of wiring
 extracted. `signoff run signoff/scnet.toml`: DRC clean, LVS match, switch time constant 1.57 ns
 at worst (ss_cold). From the extraction at tt: Cs 0.999 pF, Ci 2.005 pF, Cs/Ci 0.4985, 61 fF on
 each summing node, beta 0.654 without the OTA's input (doc/scnet.md has all four corners).
 
-| figure (worst of four corners) | schematic, estimated wire loads (commit 833be22) | core extracted, scnet schematic (2fbebbe) | core and scnet extracted (the whole run) |
-|---|---|---|---|
-| settling error at 100 ns | 0.0023 % | 0.0036 % | 0.0027 % |
-| time to 0.1 % | 71 ns | 70.7 ns | 68.4 ns |
-| DC gain | 54.5 dB | 54.2 dB | 54.2 dB |
-| phase margin | 59.7 deg | 52.8 deg | 59.9 deg |
-| sampling-phase margin | 62.9 deg | 54.5 deg | 59.0 deg |
-| CM loop margin | 118 deg | 120.3 deg | 120.4 deg |
-| output CM, mean +- 3 sigma | -15.0..+13.0 mV | -15.2..+15.6 mV | -15.4..+15.6 mV |
-| CM drift over the cm bench's last cycle (nominal) | 0.145 mV | 0.435 mV | 0.40 mV |
-| READY step error | 0.0080 % | 0.059 % | 0.036 % |
-| charge injection | 0.13 mV | 0.13 mV | 0.33 mV |
-| slew figure of merit | 0.66 | 0.64 | 0.64 |
+layout/bias.tcl: 50.40 x 45.90 um, 2313 um2; the NMOS devices on vbn in one row with dummies,
+the PMOS mirror split into halves on a common centroid, the cascode-bias stacks beside their
+mirrors, the PD devices at the edge; 138.8 fF of wiring (doc/bias.md). layout/clkgen.tcl: 117.04 x
+56.23 um, 6581 um2; branch 2 the mirror image of branch 1 but for three drivers sized for their
+lines' loads, the branch nets on Metal5 spines, the rppd delays with EXTBlock added; 509 fF of
+wiring (doc/clkgen.md). The sequencer is routed on a 30.72 x 34.02 um die (doc/sequencer.md).
+Both blocks pass DRC and LVS alone and meet their rows at four corners on their extractions.
+
+The macro (layout/integrator.tcl, doc/macro.md): 355.19 x 254.92 um, 90545 um2; 515 devices
+matched by LVS; every N+ area within 4.90 um of a substrate tie; the narrowest space beside a wide
+line 0.220 um on Metal1 (at least 0.22) and 0.300 um on Metal2-5 (at least 0.24), from
+layout/kit_rules.py over the flattened GDS; 1000 fF of top wiring, of which 13.5 / 13.8 fF on the
+summing nodes and 23.4 / 25.6 fF on the outputs.
+
+| figure (worst of four corners) | schematic, estimated wire loads (commit 833be22) | core extracted, scnet schematic (2fbebbe) | core and scnet extracted (aa59f14) | every block extracted, top wiring loaded (the whole run) | the macro's flat extraction (the whole run) |
+|---|---|---|---|---|---|
+| settling error at 100 ns | 0.0023 % | 0.0036 % | 0.0027 % | 0.0036 % | 0.0036 % |
+| time to 0.1 % | 71 ns | 70.7 ns | 68.4 ns | 71.9 ns | 72.5 ns |
+| DC gain | 54.5 dB | 54.2 dB | 54.2 dB | 54.2 dB | |
+| phase margin | 59.7 deg | 52.8 deg | 59.9 deg | 60.1 deg | |
+| sampling-phase margin | 62.9 deg | 54.5 deg | 59.0 deg | 59.0 deg | |
+| CM loop margin | 118 deg | 120.3 deg | 120.4 deg | 120.4 deg | |
+| output CM, mean +- 3 sigma | -15.0..+13.0 mV | -15.2..+15.6 mV | -15.4..+15.6 mV | -9.4..+14.0 mV | |
+| CM drift over the cm bench's last cycle (nominal) | 0.145 mV | 0.435 mV | 0.40 mV | 0.38 mV | |
+| READY step error | 0.0080 % | 0.059 % | 0.036 % | 0.043 % | |
+| charge injection | 0.13 mV | 0.13 mV | 0.33 mV | 0.27 mV | |
+| slew figure of merit | 0.66 | 0.64 | 0.64 | 0.64 | |
+| clock non-overlap / lag at worst | | | 2.47-4.42 / 1.17-2.78 ns | 2.35-4.71 / 1.22-2.75 ns | |
 
 The phase margin's recovery from 52.8 to 59.9 deg comes from the core's NCA gate nets on spines
 (about 30 fF less on each) and from measuring the integrate phase on scnet's own network. The
-charge injection rose because the extracted plates carry less parasitic capacitance than the
-schematic's estimates.
+charge injection rose when scnet was drawn, because the extracted plates carry less parasitic
+capacitance than the schematic's estimates. Only the settle row runs on the macro's flat
+extraction; it agrees with the run on the blocks' extractions and the top's lumped loads within
+0.6 ns of settling time.
 
 ![drawn core](core_layout.png)
 ![drawn switch network](scnet_layout.png)
+![drawn bias block](bias_layout.png)
+![drawn clock generator](clkgen_layout.png)
+![the macro](macro_layout.png)
 
 ## Plots
 
@@ -213,7 +249,8 @@ gain against output and against temperature at 1.08 V
 (gain.png), loop gain in both phases at the least-margin corner (loop_gain.png), the NCA's
 transfer against the Type-II law (nca_law.png, schematic), the output common mode over the
 mismatch samples (cm.png), wake-up (wakeup.png), the noise estimate (noise.png) and the layout
-(core_layout.png, scnet_layout.png). Each plot's title names the run that made it.
+(core_layout.png, scnet_layout.png, bias_layout.png, clkgen_layout.png, macro_layout.png). Each
+plot's title names the run that made it.
 
 ![whole integrator](top_tt.png)
 ![settling](settle.png)

@@ -403,7 +403,14 @@ Each entry: what failed, in which run, its cause and its fix.
    wiring's extracted loads on the phase lines (p2db 38 fF, p2d 20 fF against the 10 fF the
    bench had assumed), p2d's small drivers fall about 1 ns after p1d's do. Drivers as large as
    p1d's gave 2.17-2.21 ns of lag but 5.71 ns of non-overlap, because the sum of p2's lag and the
-   following non-overlap is set by the delay chain.
+   following non-overlap is set by the delay chain. Fix: p2db's NAND at 1.2 um and p2d's
+   inverter at 0.8/1.2 um (two fingers each), p1b's NAND at 1.2 um (p1 switched late under its
+   33 um of switch gates, which left p1d's lag at 1.12 ns at ff_hot), and Rno 32 um in both
+   branches; in the whole run of 806efa8 non-overlap 2.35-4.71 ns and lag 1.22-2.75 ns over the
+   four corners. On the way, drawn: the p2d drivers alone with Rno 28.5 um gave 4.77 ns of
+   non-overlap and 2.76 ns of lag at ss_cold but left p1d's lag at 1.12 ns at ff_hot; p1b's NAND
+   at 1.4 um with Rno 33 um gave 4.58 / 2.75 ns and 1.26 ns, but only 0.10 ns of lag margin in
+   clkgen's own bench, where p1b is lighter.
 
 ## Attempts on limits
 

@@ -14,7 +14,7 @@ the straps follow a block that moves its pins.
 | scnet | along the bottom edge | 348.46 x 81.72 |
 | core | above scnet, mirrored in x | 114.14 x 139.20 |
 | bias | right of the core | 50.40 x 45.90 |
-| clkgen | left of the core, at the left edge | FIXME |
+| clkgen | left of the core, at the left edge | 117.04 x 56.23 |
 | wake_seq | above clkgen | 30.72 x 34.02 |
 
 The core is mirrored so that its inp line lands over scnet's vinp track and inn over vinn. The
@@ -38,12 +38,81 @@ take rst, pd, VDDD and VSS down to G1.
 
 ## Pins
 
-Pins are Metal3 on the bottom edge (scnet's edge lines carried down to it), Metal3 on the top
-edge (IBIAS) and Metal4 on the left edge (CLK, PD, READY). Positions are from the LEF of the
-last build (x, y of the pin's edge point, um).
+The outline is 355.19 x 254.92 um (90545 um2), with its origin at the lower left corner. Every
+pin is 0.3 um wide and ends on the outline. The names in the GDS and LEF are lower case.
 
-FIXME
+| pin | direction | use | layer | side | position (um) |
+|---|---|---|---|---|---|
+| vddd | inout | power | Metal3 | bottom | x = 10.48 |
+| vrefn | inout | signal | Metal3 | bottom | x = 11.18 |
+| vrefp | inout | signal | Metal3 | bottom | x = 11.88 |
+| vcmo | inout | signal | Metal3 | bottom | x = 12.58 |
+| vcmi | inout | signal | Metal3 | bottom | x = 13.28 |
+| vdda | inout | power | Metal3 | bottom | x = 13.98 |
+| vss | inout | ground | Metal3 | bottom | x = 14.68 |
+| inp | inout | signal | Metal3 | bottom | x = 16.08 |
+| outp | inout | signal | Metal3 | bottom | x = 17.48 |
+| dfb | input | signal | Metal3 | bottom | x = 6.28 |
+| outn | inout | signal | Metal3 | bottom | x = 340.44 |
+| inn | inout | signal | Metal3 | bottom | x = 341.84 |
+| ibias | inout | signal | Metal3 | top | x = 243.88 |
+| pd | input | signal | Metal4 | left | y = 175.40 |
+| clk | input | clock | Metal4 | left | y = 176.10 |
+| ready | output | signal | Metal4 | left | y = 176.80 |
+
+The supply pins are narrow because the macro draws at most a few hundred uA. The LEF (Magic's
+`lef write -hide`) blocks every metal layer over the whole outline except the pins.
+
+Besides GDS and LEF, a chip's top level can take ip/integrator.v, a Verilog black box of the ports
+(supplies under USE_POWER_PINS), and ip/integrator.sym, an xschem symbol whose pin order is the
+subcircuit's.
 
 ## Figures
 
-FIXME
+From `make build` and `signoff run signoff/macro.toml` on commit 806efa8 (the CI run's commit):
+
+- LVS of the whole macro against ip/integrator.spice (the blocks' schematics and the routed
+  sequencer's standard cells): 515 devices and 253 nets, a unique match.
+- Extraction: 725 MOS fingers, merged into 484 devices for simulation; 3533 fF of wiring in all.
+- The kit's two measured rules over the flattened macro (layout/kit_rules.py): every N+ area
+  outside a well within 4.90 um of a substrate tie (LU.b, at most 20 um); the narrowest space
+  beside a wide line 0.220 um on Metal1 (in the sequencer's standard cells, at least 0.22), 0.300
+  um on Metal2 to 5 (at least 0.24), 2.000 um beside lines whose width and run pass 10 um (at
+  least 0.6); no TopMetal2 is drawn.
+- DRC clean, LEF check passed, the top fault (the c1 and c1b straps swapped) caught by LVS.
+
+The top wiring's load on each net (layout/wire_loads.py: the macro's extraction less the blocks'
+own, lumped to ground) comes to 1000 fF over 35 nets:
+
+| nets | load (fF) |
+|---|---|
+| vinp, vinn (summing nodes) | 13.5, 13.8 |
+| outp, outn | 23.4, 25.6 |
+| vcmo, vcmfb | 37.5, 8.7 |
+| vbn, vbcn, vbcp, ibcm | 18.2, 43.5, 32.1, 47.8 |
+| p1, p1b, p1d, p1db | 12.8, 17.3, 29.5, 24.4 |
+| p2, p2b, p2d, p2db | 24.1, 16.7, 19.6, 38.2 |
+| c1, c1b, c2, c2b | 48.7, 44.4, 25.4, 16.9 |
+| rst, pd, clk, ready | 90.6, 78.5, 10.2, 5.5 |
+| vdda, vddd | 81.3, 110.1 |
+
+The summing nodes' share adds about 13.5 fF to the 61 fF that scnet puts on each, so beta falls
+by about 0.4 % of itself. The decks of signoff/integrator.toml include these loads through
+build/layout/integrator_wired.spice. The phase lines' loads were also carried into the clock
+generator's bench, where they made p2d's lag miss its 3 ns before the drivers were resized
+(doc/failures.md, entry 55).
+
+## Settling on the flat extraction
+
+signoff/macro.toml runs the settle bench on the macro's flat extraction, every block and the top
+wiring drawn (the error 100 ns after the 0.6 V step, the worse of both directions):
+
+| corner | error | time to 0.1 % |
+|---|---|---|
+| tt | 0.0018 % | 45.6 ns |
+| ss_cold | 0.0012 % | 62.9 ns |
+| ss_hot | 0.0036 % | 72.5 ns |
+| ff_hot | 0.0028 % | 33.8 ns |
+
+A run took 162-169 CPU-s in the CI run (182 s at ss_cold when it was first timed, before the
+row landed).
