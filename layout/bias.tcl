@@ -148,8 +148,6 @@ proc tracky {n rw} {
 load bias
 box 0 0 0 0
 set ::drops {}   ;# {net row x y}
-set ::ndiff {}
-set ::ptaps {}
 set ::ndev 0
 foreach rw $::rowlist {
     set type $::rowtype($rw)
@@ -170,21 +168,11 @@ foreach rw $::rowlist {
     set t0 [expr {$xl - 0.6}]; set t1 [expr {$xr + 0.3}]
     if {$type eq "pmos"} {
         r nwell [expr {$xl - 0.9}] [expr {$db - 0.45}] [expr {$xr + 0.6}] [expr {$::rowtop($rw) + 0.2}]
-        r nsd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-        r nsc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
         set tnet vdda
     } else {
-        r psd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-        r psc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
-        lappend ::ptaps [list $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]]
         set tnet vss
     }
-    r metal1 [expr {$t0+0.02}] [expr {$tapy-0.13}] [expr {$t1-0.02}] [expr {$tapy+0.13}]
-    r metal1 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0+0.3}] [expr {$tapy+0.15}]
-    r metal2 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0-0.2}] [expr {$tapy+0.15}]
-    via via1 [expr {$t0-0.85}] $tapy
-    via via2 [expr {$t0-0.35}] $tapy
-    lappend ::drops [list $tnet $rw [expr {$t0-0.35}] $tapy]
+    lappend ::drops [list $tnet $rw [tap_strip $type $t0 $t1 $tapy] $tapy]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -248,7 +236,6 @@ foreach n $::ports {
 # ---------------------------------------------------------------------------------------------
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
-lassign [wide_line_space] narrow narrow10
 puts [format "bias_origin_um = %.3f %.3f" $cx1 $cy1]
 puts [format "bias_width_um = %.2f" [expr {$cx2 - $cx1}]]
 puts [format "bias_height_um = %.2f" [expr {$cy2 - $cy1}]]
@@ -262,8 +249,6 @@ foreach {a b} {XPM0 XPM1 XPM3 XPM2} {
         [expr {($::devx(${a}_1) + $::devx(${a}_2) - $::devx(${b}_1) - $::devx(${b}_2)) / 2.0}]]
 }
 puts [format "centroid_xnd_xnt2_um = %.3f" [expr {$::devx(XNT2) - $::devx(XND)}]]
-puts [format "tie_distance_max_um = %.2f" [tie_distance_max $::ndiff $::ptaps]]
-if {$narrow < 1e9} { puts [format "wide_line_space_min_um = %.3f" $narrow] }
 puts "devices_placed = $::ndev"
 
 set out [expr {[info exists env(BIAS_GDS)] ? $env(BIAS_GDS) : "build/layout/bias.gds"}]

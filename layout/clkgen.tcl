@@ -345,8 +345,6 @@ puts [format "gaps between row pairs: %.2f %.2f um" $gab $gbc]
 # ---------------------------------------------------------------------------------------------
 load clkgen
 box 0 0 0 0
-set ::ndiff {}
-set ::ptaps {}
 set ::ndev 0
 set ::m3 {}    ;# vertical Metal3 {net x y1 y2 ref}, y1 < y2
 set ::v3 {}    ;# via3 {net channel x}
@@ -370,21 +368,11 @@ foreach ext $::rowext {
         set t0 [expr {$xl - 0.6}]; set t1 [expr {$xr + 0.3}]
         if {$side eq "P"} {
             r nwell [expr {$xl - 0.9}] [expr {$db - 0.45}] [expr {$xr + 0.6}] [expr {$ytop + 0.2}]
-            r nsd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-            r nsc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
             set net vddd
         } else {
-            r psd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-            r psc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
-            lappend ::ptaps [list $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]]
             set net vss
         }
-        r metal1 [expr {$t0+0.02}] [expr {$tapy-0.13}] [expr {$t1-0.02}] [expr {$tapy+0.13}]
-        r metal1 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0+0.3}] [expr {$tapy+0.15}]
-        r metal2 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0-0.2}] [expr {$tapy+0.15}]
-        via via1 [expr {$t0-0.85}] $tapy
-        via via2 [expr {$t0-0.35}] $tapy
-        drop $net $rw [expr {$t0-0.35}] $tapy tap
+        drop $net $rw [tap_strip [expr {$side eq "P" ? "pmos" : "nmos"}] $t0 $t1 $tapy] $tapy tap
     }
 }
 
@@ -409,7 +397,6 @@ proc rppd_at {name x y0 l} {
 proc mim_down {name x0 y0 top xt xb ch} {
     box_um $x0 $y0 $x0 $y0
     magic::gencell sg13g2::cap_cmim $name w $::wcap l $::wcap
-    lappend ::shapes(metal5) [list [q $x0] [q $y0] [q [expr {$x0 + $::scap}]] [q [expr {$y0 + $::scap}]]]
     set ye $y0
     r metal6 [expr {$xt-1.0}] [expr {$ye+2.5}] [expr {$xt+1.0}] [expr {$ye-3.6}]
     r metal5 [expr {$xt-0.6}] [expr {$ye-1.4}] [expr {$xt+0.6}] [expr {$ye-3.3}]
@@ -534,12 +521,9 @@ puts [format "clkgen_bbox_um = %.2f %.2f %.2f %.2f" $cx1 $cy1 $cx2 $cy2]
 foreach n $::north { puts [format "pin %s metal3 north x = %.2f" $n $::exl($n)] }
 foreach n $::south { puts [format "pin %s metal3 south x = %.2f" $n $::pinx($n)] }
 foreach n {vddd vss} { puts [format "pin %s metal4 west-east y = %.2f" $n [tracky $n A]] }
-lassign [wide_line_space] narrow narrow10
 puts [format "clkgen_width_um = %.2f" [expr {$cx2 - $cx1}]]
 puts [format "clkgen_height_um = %.2f" [expr {$cy2 - $cy1}]]
 puts [format "clkgen_area_um2 = %.1f" [expr {($cx2 - $cx1) * ($cy2 - $cy1)}]]
-puts [format "tie_distance_max_um = %.2f" [tie_distance_max $::ndiff $::ptaps]]
-if {$narrow < 1e9} { puts [format "wide_line_space_min_um = %.3f" $narrow] }
 puts "devices_placed = $::ndev"
 
 set out [expr {[info exists env(CLKGEN_GDS)] ? $env(CLKGEN_GDS) : "build/layout/clkgen.gds"}]

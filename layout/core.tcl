@@ -1,9 +1,8 @@
 # core.tcl: the drawn core of the integrator (ota + cmfb + the vbcm replica), Magic Tcl on the
 # kit's device generators (IHP SG13G2). Built by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# writes build/layout/core.gds and prints the figures of the drawn core (area, the largest
-# distance from an N+ area outside a well to its substrate tie, the narrowest space beside a
-# wide line). signoff's DRC and LVS are the judges; these figures are for the datasheet.
+# writes build/layout/core.gds and prints the core's size. signoff's DRC and LVS are the judges;
+# layout/kit_rules.py measures the tie distance and the space beside wide lines.
 #
 # Plan (architecture, section Drawn core). Rows of devices, top to bottom, the p side of the
 # differential circuit left of the axis x = 0 and the n side mirrored to its right:
@@ -216,8 +215,6 @@ load core
 box 0 0 0 0
 
 set ::drops {}      ;# {net channel x y_from}
-set ::ndiff {}      ;# NMOS diffusions {x1 y1 x2 y2} for the tie-distance figure
-set ::ptaps {}
 set ::xmin 0; set ::xmax 0
 set ::ndev 0
 
@@ -252,22 +249,12 @@ foreach rw $::rowlist {
     set t0 [expr {$xl - 0.6}]; set t1 [expr {$xr + 0.3}]
     if {$type eq "pmos"} {
         r nwell [expr {$xl - 0.9}] [expr {$db - 0.45}] [expr {$xr + 0.6}] [expr {$y_top + 0.2}]
-        r nsd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-        r nsc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
         set tnet vdda
     } else {
-        r psd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-        r psc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
-        lappend ::ptaps [list $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]]
         set tnet vss
     }
-    r metal1 [expr {$t0+0.02}] [expr {$tapy-0.13}] [expr {$t1-0.02}] [expr {$tapy+0.13}]
     # the strip's via pair at its left end, left of every device of the row
-    r metal1 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0+0.3}] [expr {$tapy+0.15}]
-    r metal2 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0-0.2}] [expr {$tapy+0.15}]
-    via via1 [expr {$t0-0.85}] $tapy
-    via via2 [expr {$t0-0.35}] $tapy
-    lappend ::drops [list $tnet $chan [expr {$t0-0.35}] $tapy]
+    lappend ::drops [list $tnet $chan [tap_strip $type $t0 $t1 $tapy] $tapy]
     set ::rowspan($rw) [list [expr {$t0-1.0}] $t1]
     if {$t0 - 1.0 < $::xmin} { set ::xmin [expr {$t0 - 1.0}] }
     if {$xr + 0.9 > $::xmax} { set ::xmax [expr {$xr + 0.9}] }
@@ -454,15 +441,9 @@ foreach n $::ports {
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
 set area [expr {($cx2 - $cx1) * ($cy2 - $cy1)}]
-set worst [tie_distance_max $::ndiff $::ptaps]
-lassign [wide_line_space] narrow narrow10
 puts [format "core_width_um = %.2f" [expr {$cx2 - $cx1}]]
 puts [format "core_height_um = %.2f" [expr {$cy2 - $cy1}]]
 puts [format "core_area_um2 = %.1f" $area]
-puts [format "tie_distance_max_um = %.2f" $worst]
-if {$narrow < 1e9} { puts [format "wide_line_space_min_um = %.3f" $narrow] } \
-else { puts "wide_line_space_min_um = none (no wide line drawn)" }
-if {$narrow10 < 1e9} { puts [format "wide10_line_space_min_um = %.3f" $narrow10] }
 puts "devices_placed = $::ndev"
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]

@@ -4,13 +4,11 @@ proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc box_um {x1 y1 x2 y2} {
     box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
 }
-# every shape painted by the script, by layer (for the wide-line figure)
 proc r {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box_um $x1 $y1 $x2 $y2
     paint $layer
-    lappend ::shapes($layer) [list [q $x1] [q $y1] [q $x2] [q $y2]]
 }
 # a via (0.3 um square, Magic cuts it to the kit's size) centred on x, y
 proc via {type x y {h 0.15}} { r $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
@@ -85,61 +83,24 @@ proc mos_wired {type name w l nf col0 db} {
     r metal2 [expr {$gx-0.4}] [expr {$gt+0.27}] [expr {$gx+0.4}] [expr {$gt+0.57}]
     via via1 [expr {$gx+0.25}] [expr {$gt+0.42}]
     via via2 [expr {$gx-0.25}] [expr {$gt+0.42}]
-    if {$type eq "nmos"} {
-        lappend ::ndiff [list [expr {$col0-0.15}] $db [expr {$coln+0.15}] $dt]
-    }
     return [list [list [expr {$col0-0.75}] [expr {$db-0.45}]] [list [expr {$coln+0.5}] [expr {$db-1.0}]] \
         [list [expr {$gx-0.25}] [expr {$gt+0.42}]]]
 }
 
-# Largest distance from an NMOS diffusion (N+ outside a well) to the nearest p-tap strip
-proc tie_distance_max {ndiffs ptaps} {
-    set worst 0.0
-    foreach nd $ndiffs {
-        lassign $nd x1 y1 x2 y2
-        set best 1e9
-        foreach t $ptaps {
-            lassign $t tx1 ty1 tx2 ty2
-            # farthest point of the diffusion from the strip: corners
-            set far 0.0
-            foreach px [list $x1 $x2] {
-                foreach py [list $y1 $y2] {
-                    set dx [expr {$px < $tx1 ? $tx1 - $px : ($px > $tx2 ? $px - $tx2 : 0)}]
-                    set dy [expr {$py < $ty1 ? $ty1 - $py : ($py > $ty2 ? $py - $ty2 : 0)}]
-                    set far [expr {max($far, hypot($dx, $dy))}]
-                }
-            }
-            set best [expr {min($best, $far)}]
-        }
-        set worst [expr {max($worst, $best)}]
+# A row's tap strip from t0 to t1 at height y (n-tap for a PMOS row, p-tap for an NMOS row), its
+# Metal1, and a via pair at its left end; returns the x of the via2 there
+proc tap_strip {type t0 t1 y} {
+    if {$type eq "pmos"} {
+        r nsd $t0 [expr {$y-0.15}] $t1 [expr {$y+0.15}]
+        r nsc [expr {$t0+0.07}] [expr {$y-0.08}] [expr {$t1-0.07}] [expr {$y+0.08}]
+    } else {
+        r psd $t0 [expr {$y-0.15}] $t1 [expr {$y+0.15}]
+        r psc [expr {$t0+0.07}] [expr {$y-0.08}] [expr {$t1-0.07}] [expr {$y+0.08}]
     }
-    return $worst
-}
-
-# Narrowest space beside a wide line among the shapes recorded by layer: {space space10}, the
-# first beside lines wider than the kit's wide-line width (Metal1 0.3 um, Metal2-5 0.39 um,
-# TopMetal2 5 um), the second beside Metal2-5 lines both wider and longer than 10 um. 1e9 where
-# no such line is drawn.
-proc wide_line_space {} {
-    set narrow 1e9; set narrow10 1e9
-    foreach {layer wmin} {metal1 0.3 metal2 0.39 metal3 0.39 metal4 0.39 metal5 0.39 metal7 5.0} {
-        if {![info exists ::shapes($layer)]} { continue }
-        foreach a $::shapes($layer) {
-            lassign $a ax1 ay1 ax2 ay2
-            set wa [expr {min($ax2-$ax1, $ay2-$ay1)}]
-            set la [expr {max($ax2-$ax1, $ay2-$ay1)}]
-            if {$wa <= $wmin} { continue }
-            set huge [expr {$layer in {metal2 metal3 metal4 metal5} && $wa > 10 && $la > 10}]
-            foreach b $::shapes($layer) {
-                lassign $b bx1 by1 bx2 by2
-                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-                if {$dx <= 0 && $dy <= 0} { continue }
-                set d [expr {($dx > 0 && $dy > 0) ? hypot($dx, $dy) : max($dx, $dy)}]
-                set narrow [expr {min($narrow, $d)}]
-                if {$huge} { set narrow10 [expr {min($narrow10, $d)}] }
-            }
-        }
-    }
-    return [list $narrow $narrow10]
+    r metal1 [expr {$t0+0.02}] [expr {$y-0.13}] [expr {$t1-0.02}] [expr {$y+0.13}]
+    r metal1 [expr {$t0-1.0}] [expr {$y-0.15}] [expr {$t0+0.3}] [expr {$y+0.15}]
+    r metal2 [expr {$t0-1.0}] [expr {$y-0.15}] [expr {$t0-0.2}] [expr {$y+0.15}]
+    via via1 [expr {$t0-0.85}] $y
+    via via2 [expr {$t0-0.35}] $y
+    return [expr {$t0-0.35}]
 }

@@ -323,8 +323,6 @@ set ybottom [row_at LG $y]
 # ---------------------------------------------------------------------------------------------
 load scnet
 box 0 0 0 0
-set ::ptaps {}
-set ::ndiff {}
 set ::m3 {}   ;# Metal3 drops {net channel x y_from}
 foreach rw {U L1 LG} {
     set db $::rowdb($rw)
@@ -342,19 +340,8 @@ foreach rw {U L1 LG} {
         set t0 [expr {$xl - 0.6}]; set t1 [expr {$xr + 0.3}]
         if {$type eq "pmos"} {
             r nwell [expr {$xl - 0.9}] [expr {$db - 0.45}] [expr {$xr + 0.6}] [expr {$ytop + 0.2}]
-            r nsd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-            r nsc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
-        } else {
-            r psd $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]
-            r psc [expr {$t0+0.07}] [expr {$tapy-0.08}] [expr {$t1-0.07}] [expr {$tapy+0.08}]
-            lappend ::ptaps [list $t0 [expr {$tapy-0.15}] $t1 [expr {$tapy+0.15}]]
         }
-        r metal1 [expr {$t0+0.02}] [expr {$tapy-0.13}] [expr {$t1-0.02}] [expr {$tapy+0.13}]
-        r metal1 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0+0.3}] [expr {$tapy+0.15}]
-        r metal2 [expr {$t0-1.0}] [expr {$tapy-0.15}] [expr {$t0-0.2}] [expr {$tapy+0.15}]
-        via via1 [expr {$t0-0.85}] $tapy
-        via via2 [expr {$t0-0.35}] $tapy
-        lappend ::m3 [list $well $::rowtap($rw) [expr {$t0-0.35}] $tapy tap]
+        lappend ::m3 [list $well $::rowtap($rw) [tap_strip $type $t0 $t1 $tapy] $tapy tap]
     }
 }
 
@@ -372,7 +359,6 @@ proc mim {name w x yc top bot xt xb tdir bdir} {
         puts stderr "scnet.tcl: $name placed at $bx1 $by1, expected $ll"; exit 1
     }
     select clear
-    lappend ::shapes(metal5) [list [q [expr {$x - $sx/2.0}]] [q [expr {$yc - $s/2.0}]] [q [expr {$x + $sx/2.0}]] [q [expr {$yc + $s/2.0}]]]
     set ye [expr {$yc + $tdir * $s / 2.0}]
     set d $tdir
     r metal6 [expr {$xt-1.0}] [expr {$ye-2.5*$d}] [expr {$xt+1.0}] [expr {$ye+3.6*$d}]
@@ -501,13 +487,9 @@ foreach a {x y} {
     puts [format "ratio_pn_gradient_%s_um = %.3f" $a [expr {$g($a,p) - $g($a,n)}]]
 }
 puts [format "sides_centroid_offset_x_um = %.3f" [expr {$::capc(x,XCs_n) - $::capc(x,XCs_p)}]]
-set ws [wide_line_space]
 puts [format "scnet_width_um = %.2f" [expr {$cx2 - $cx1}]]
 puts [format "scnet_height_um = %.2f" [expr {$cy2 - $cy1}]]
 puts [format "scnet_area_um2 = %.1f" [expr {($cx2 - $cx1) * ($cy2 - $cy1)}]]
-puts [format "tie_distance_max_um = %.2f" [tie_distance_max $::ndiff $::ptaps]]
-puts [format "wide_line_space_min_um = %.3f" [lindex $ws 0]]
-puts [format "wide10_line_space_min_um = %.3f" [lindex $ws 1]]
 puts "devices_placed = $::ndev"
 
 set out [expr {[info exists env(SCNET_GDS)] ? $env(SCNET_GDS) : "build/layout/scnet.gds"}]

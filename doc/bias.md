@@ -25,7 +25,8 @@ From the north edge:
 
 Each row has its channel under it and its tap strip along its top: a p-tap on vss in the NMOS
 rows, an n-tap on vdda in the PMOS rows' nwell. The largest distance from an N+ area outside a
-well to its tie is 4.85 um (LU.b allows 20 um).
+well to its tie is 4.90 um (LU.b allows 20 um; layout/kit_rules.py on the block's GDS at commit
+806efa8).
 
 Nets that appear in more than one channel join their tracks on Metal3 edge lines at the west edge
 (xt2, vpc, vpm, pdb, pd, vbn, vbcn, vbcp, innermost first). vdda and vss run the whole width of

@@ -159,8 +159,9 @@ The schematic holds none of the wiring that the delays were cut for, so its non-
 (1.937 ns) falls under the 2 ns row. The rows are judged on the extraction only.
 
 Figures printed by the script (build/layout/clkgen.log): 117.04 x 56.23 um, 6581 um2; 108
-devices (120 fingers); narrowest space beside a wide line 0.180 um. The extraction holds 509 fF
-of wiring capacitance.
+devices (120 fingers). layout/kit_rules.py on the block's GDS (commit 806efa8) gives the
+narrowest space beside a wide line over a run above 1 um: 0.270 um on Metal1 and 1.400 um on
+Metal2-5. The extraction holds 509 fF of wiring capacitance.
 
 ## Simulation time
 

@@ -46,10 +46,11 @@ The block is mirrored about x = 0, the p side left. From the top:
   labelled on their tracks, every other port on its edge line.
 
 Figures printed by the script (build/layout/scnet.log): 348.46 x 81.72 um, 28476 um2; 62
-generated devices (162 fingers, merged into 62 devices for simulation); the largest N+ area to
-substrate tie distance 4.85 um (LU.b, at most 20); the narrowest space beside a wide line 0.230
-um (Metal1, at least 0.22), beside a Metal2-5 line wider and longer than 10 um 1.400 um (at least
-0.6). The extraction holds 1357 fF of wiring capacitance.
+generated devices (162 fingers, merged into 62 devices for simulation). layout/kit_rules.py on
+the block's GDS (commit 806efa8): the largest N+ area to substrate tie distance 4.85 um (LU.b, at
+most 20); the narrowest space beside a wide line over a run above 1 um 0.270 um on Metal1 (at
+least 0.22) and 1.400 um on Metal2-5 (at least 0.24), 2.000 um beside lines whose width and run
+pass 10 um (at least 0.6). The extraction holds 1357 fF of wiring capacitance.
 
 ## Switch bench
 
