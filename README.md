@@ -292,7 +292,8 @@ the noise estimate run outside CI; step takes 85 s a run at ss_cold.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
 ngspice 45, OpenVAF, Yosys with read_slang, Magic, Icarus Verilog, the OpenROAD flow under $FLOW_HOME (with
-OpenROAD and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
+OpenROAD and KLayout), Python with KLayout's module and NumPy (the layout scripts ports.py and
+kit_rules.py; .ci/run installs them with pip) and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
 one line; only **SIGNOFF PASS** is signed off. While rows or parts of its own are listed in
 `signoff/pending` (each with its figure and reason), the best it can say is SIGNOFF OPEN. The
 project's own entries there (today the CI time) are printed by `make signoff` and judged by no
