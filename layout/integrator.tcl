@@ -54,7 +54,6 @@ proc pin {cell port} {
     }
     return [list $layer [expr {$dx + $x1}] [expr {$dy + $y1}] [expr {$dx + $x2}] [expr {$dy + $y2}]]
 }
-proc pinx {cell port} { lassign [pin $cell $port] l x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
 
 # ---------------------------------------------------------------------------------------------
 # Straps: Metal3 risers in the blocks' own edge-line columns, Metal4 tracks across the channel
@@ -98,6 +97,8 @@ foreach {cp sp} {inp vinp inn vinn} {
     via via4 $x $yt
 }
 
+# a Metal3 column between two heights, the via's half width beyond each
+proc column {x ya yb} { r metal3 [expr {$x-0.15}] [expr {min($ya,$yb)-0.15}] [expr {$x+0.15}] [expr {max($ya,$yb)+0.15}] }
 # a pin on Metal4 that ends at its block's west or east edge: carried out to column x, then
 # down or up on Metal3 to height y
 proc stub {cell port x y} {
@@ -107,7 +108,7 @@ proc stub {cell port x y} {
     if {$x < $x1} { r metal4 [expr {$x-0.15}] $y1 [expr {$x1+0.5}] $y2 } \
     else { r metal4 [expr {$x2-0.5}] $y1 [expr {$x+0.15}] $y2 }
     via via3 $x $yc
-    r metal3 [expr {$x-0.15}] [expr {min($yc, $y)-0.15}] [expr {$x+0.15}] [expr {max($yc, $y)+0.15}]
+    column $x $yc $y
     return $x
 }
 # a sequencer pin or strap on Metal2 at the die's south edge: Metal2 down to a via2 under the
@@ -119,7 +120,7 @@ proc drop {cell port y} {
     set yp [expr {$y1 - 1.0}]
     r metal2 $x1 [expr {$yp-0.15}] $x2 [expr {$y1+0.5}]
     via via2 $x $yp
-    r metal3 [expr {$x-0.15}] [expr {min($yp, $y)-0.15}] [expr {$x+0.15}] [expr {max($yp, $y)+0.15}]
+    column $x $yp $y
     return $x
 }
 # one channel track: a net's endpoints, each {cell port} (a Metal3 line, or a Metal2 pin of the
@@ -137,8 +138,7 @@ proc net_track {pitch width args} {
     track $y $xs $ends $width
     return $y
 }
-# a column from one track down to another
-proc column {x ya yb} { r metal3 [expr {$x-0.15}] [expr {min($ya,$yb)-0.15}] [expr {$x+0.15}] [expr {max($ya,$yb)+0.15}] }
+
 
 # bias right of the core; its west pins reach the channel down columns in the gap between them
 set bx [expr {$sx - [lindex $::bbox(core) 0] + 8.5}]
