@@ -34,7 +34,7 @@ upwards:
 Every column meets the tracks it does not join at right angles, and no phase track runs beside
 a summing-node, output or bias track. Below the core each of its edge lines continues down its own
 column, so the columns keep the core's own order: the CMFB phases, rst and pd outermost, then
-the bias lines and vcmo, then the input (the c1 column runs 3.5 um from inp's over about 12 um,
+the bias lines and vcmo, then the input (the c1 column runs 3.5 um from inp's over about 14 um,
 with vbn, vbcp and vcmo between them). Channel G2 (between clkgen and the sequencer) holds the
 sequencer's supplies, rst, pd, clk and ready, and clkgen's inputs. Four columns east of clkgen
 take rst, pd, VDDD and VSS down to G1.
