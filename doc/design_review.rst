@@ -391,7 +391,8 @@ the macro is signed off whole, and all six configurations end SIGNOFF PASS.
        rows in CI at the corner that bounds each; each new bench timed at ss_cold first.
      - CPU per bench and corner at each landing.
      - partly met (the run of 806efa8): the whole ``.ci/run`` 193 CPU-min in 29.7 min (within 200
-       and 30); the specification's configurations 178 CPU-min against 150, on the pending list
+       and 30; a second clean-clone run of eb89c80 took 195 CPU-min and 30.0 min, 0.24 s over);
+       the specification's configurations 178 CPU-min against 150, on the pending list
        with four recorded attempts. The macro's settle row was timed at ss_cold first (182 s a
        run). The LP rows and the offset come with their steps.
    * - R35

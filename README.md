@@ -233,6 +233,9 @@ at most 150: that miss stands in signoff/pending, with four recorded attempts (d
 attempts on limits); the cm bench's 94 runs are 4036 s of it. The macro's configuration took
 11.1 CPU-min (settle, 664 s at four corners); the rest (the build with the OpenROAD flow, the tests,
 DRC, LVS and extraction) about 250 CPU-s.
+A second clean-clone `.ci/run`, of eb89c80 (the layout scripts refactored with every GDS
+unchanged, XOR empty, and docs), gave the same figure in every row at every corner, in 30.0 min
+(0.24 s over the 30) and 195 CPU-min, the specification's configurations 180 CPU-min.
 Per bench and corner below, the sum of each run's elapsed time (one thread a run, from the file
 times of its run folder: run.log.cmd or command.log.cmd written, run.log or command.log last
 written), which stands for its CPU time while no more runs than cores go at once.
