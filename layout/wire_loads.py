@@ -48,7 +48,7 @@ def subckt(path, name):
     raise ValueError(f"{path}: no .subckt {name}")
 
 
-def net_capacitance(ports, body):
+def net_capacitance(body):
     """Total capacitance on every net from the C elements of a subcircuit (a coupling capacitor
     counts on both of its nets)."""
     total = defaultdict(float)
@@ -69,7 +69,7 @@ def wired(schematic, macro, blocks, ground="vss"):
     macro_ports, macro_body = subckt(macro, "integrator")
     if macro_ports != ports:
         raise ValueError(f"{macro}: ports {macro_ports} differ from the schematic's {ports}")
-    on_macro = net_capacitance(macro_ports, macro_body)
+    on_macro = net_capacitance(macro_body)
     if not on_macro:
         raise ValueError(f"{macro}: no capacitor extracted")
     in_blocks = defaultdict(float)
@@ -84,7 +84,7 @@ def wired(schematic, macro, blocks, ground="vss"):
         nets = words[1:-1]
         if len(nets) != len(block_ports):
             raise ValueError(f"{line}: {len(nets)} nets for the {len(block_ports)} ports of {cell}")
-        on_block = net_capacitance(block_ports, block_body)
+        on_block = net_capacitance(block_body)
         for port, net in zip(block_ports, nets):
             in_blocks[net] += on_block.get(port, 0.0)
     top_nets = []

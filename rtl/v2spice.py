@@ -391,19 +391,16 @@ def main(argv=None):
                     "(default: $PDK_ROOT/" + KIT_MODELS + ")")
     ap.add_argument("--cells", help="folder of the kit's cell SPICE (default: $PDK_ROOT/" + KIT_SPICE + ")")
     args = ap.parse_args(argv)
+    def in_kit(given, path, flag):
+        if given:
+            return given
+        if not os.environ.get("PDK_ROOT"):
+            raise NetlistError(f"PDK_ROOT is not set and {flag} is not given")
+        return os.path.join(os.environ["PDK_ROOT"], path)
+
     try:
-        cells_dir = args.cells
-        if not cells_dir:
-            if not os.environ.get("PDK_ROOT"):
-                raise NetlistError("PDK_ROOT is not set and --cells is not given")
-            cells_dir = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
-        kit = read_kit_cells(cells_dir)
-        models = args.models
-        if not models:
-            if not os.environ.get("PDK_ROOT"):
-                raise NetlistError("PDK_ROOT is not set and --models is not given")
-            models = os.path.join(os.environ["PDK_ROOT"], KIT_MODELS)
-        outputs = read_kit_outputs(models)
+        kit = read_kit_cells(in_kit(args.cells, KIT_SPICE, "--cells"))
+        outputs = read_kit_outputs(in_kit(args.models, KIT_MODELS, "--models"))
         try:
             with open(args.verilog) as f:
                 text = f.read()
