@@ -13,6 +13,9 @@ cmloop: loop gain of the common-mode loop through the switched-capacitor CMFB (r
 * near 0 for negative feedback, near +-180 for positive), lf_gain_db, vcm_out (V, the output
 * common mode at the operating point: a loop that cannot balance latches its DC model at a rail,
 * where the small-signal phase no longer tells the sign, so vcm_out is judged on its own).
+* c2b high turns the CMFB's c2 dummies on, and their gate leakage into vcmfb through tb_cmdc's
+* 100 Mohm lowers vcm_out by about 10 mV at ff_hot (0.591 against 0.6005 V with c2b low); in
+* operation vcmfb is refreshed every cycle and that leakage moves nothing.
 .param cload=2p
 .include cmdc.inc
 .include front.inc

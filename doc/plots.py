@@ -15,7 +15,8 @@ Writes, about 800 x 500 px each:
     gain.png      OTA DC gain against differential output at each corner (gain), and the lowest
                   gain over +-0.3 V and the gain at 0 V against temperature, ss at 1.08 V
     loop_gain.png loop gain magnitude and phase in the integrate (p2) and sampling (p1) phases (pm)
-    cm.png        output common mode of the 30 mismatch samples and the nominal one (cm)
+    cm.png        output common mode of the 30 mismatch samples and the nominal one, at the end of
+                  the integrate phase and of the sampling phase (cm)
     wakeup.png    outputs, common mode, PD and READY from PD falling, both initial states (wakeup)
     noise.png     OTA input-referred noise density at the four corners (noise: an estimate)
 Each fails, naming what is missing, when a run folder or a figure it needs is absent or garbled.
@@ -283,36 +284,43 @@ def plot_loop_gain(spec, run, out, corner="ff_hot", temp=-20):
 def plot_cm(spec, run, out, limit=25.0):
     fig, ax = plt.subplots(figsize=SIZE)
     dirs = []
+    # each corner: the end of the integrate phase left, the end of the sampling phase right
+    phases = (("vcm_err_mv", -0.22, "o", "end of integrate phase"), ("vcm_err_p1_mv", 0.22, "^", "end of sampling phase"))
     for x, c in enumerate(CORNERS):
         nominal = run_dir(spec, "cm", c)
         dirs.append(nominal)
         samples = sorted(glob.glob(os.path.join(spec, "cm", f"{c}_sample_*")))
-        vals = [figure(d, "vcm_err_mv") for d in samples]
         dirs += samples
-        ax.plot([x + 0.25], [figure(nominal, "vcm_err_mv")], "D", color="k", ms=5,
-                label="nominal sample" if x == 0 else None)
-        if not vals:
-            ax.text(x, -20, "no mismatch\nrun here", ha="center", fontsize=7)
-            continue
-        if len(vals) < 3:
-            raise PlotError(f"{c}: {len(vals)} mismatch samples")
-        jitter = [x - 0.15 + 0.3 * ((k * 7) % 30) / 30 for k in range(len(vals))]
-        ax.plot(jitter, vals, "o", color=COLOUR[c], ms=4, alpha=0.8)
-        mu, s = statistics.mean(vals), statistics.stdev(vals)
-        ax.errorbar([x + 0.35], [mu], yerr=[[3 * s], [3 * s]], fmt="_", color=COLOUR[c], capsize=4, lw=1.2)
-        ax.text(x + 0.4, mu + 3 * s, f"{mu + 3 * s:+.1f}", fontsize=7, va="center")
-        ax.text(x + 0.4, mu - 3 * s, f"{mu - 3 * s:+.1f}", fontsize=7, va="center")
-        ax.text(x, -22.5, f"{len(vals)} samples", ha="center", fontsize=7)
+        for name, dx, marker, label in phases:
+            xp = x + dx
+            ax.plot([xp + 0.1], [figure(nominal, name)], "D", color="k", ms=4,
+                    label="nominal sample" if x == 0 and dx < 0 else None)
+            vals = [figure(d, name) for d in samples]
+            if not vals:
+                continue
+            if len(vals) < 3:
+                raise PlotError(f"{c}: {len(vals)} mismatch samples")
+            jitter = [xp - 0.08 + 0.12 * ((k * 7) % 30) / 30 for k in range(len(vals))]
+            ax.plot(jitter, vals, marker, color=COLOUR[c], ms=3.5, alpha=0.8,
+                    label=label if x == 0 else None)
+            mu, s = statistics.mean(vals), statistics.stdev(vals)
+            ax.errorbar([xp + 0.14], [mu], yerr=[[3 * s], [3 * s]], fmt="_", color=COLOUR[c], capsize=3, lw=1.2)
+            ax.text(xp + 0.16, mu + 3 * s, f"{mu + 3 * s:+.1f}", fontsize=6.5, va="bottom")
+            ax.text(xp + 0.16, mu - 3 * s, f"{mu - 3 * s:+.1f}", fontsize=6.5, va="top")
+        if samples:
+            ax.text(x, -23.5, f"{len(samples)} samples", ha="center", fontsize=7)
+        else:
+            ax.text(x, -21.5, "no mismatch\nrun here", ha="center", fontsize=7)
     for lim in (-limit, limit):
         ax.axhline(lim, color="k", lw=0.8, ls=":")
     ax.set_xticks(range(len(CORNERS)), CORNERS)
-    ax.set_xlim(-0.6, len(CORNERS) - 0.2)
+    ax.set_xlim(-0.6, len(CORNERS) - 0.3)
     ax.set_ylim(-27, 27)
     ax.set_ylabel("output common mode - 0.6 V (mV)")
     ax.grid(True, lw=0.3, axis="y")
     ax.legend(fontsize=7, loc="upper right")
-    finish(fig, out, f"Output common mode under mismatch: samples, mean +- 3 sigma, limit +-25 mV\n"
-                     f"(bench cm; {views(dirs)}; {run})")
+    finish(fig, out, f"Output common mode under mismatch, at the end of each phase: samples, mean +- 3 sigma, "
+                     f"limit +-25 mV\n(bench cm; {views(dirs)}; {run})")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -40,6 +40,12 @@ XN2an arn c2  outn vss  sg13_lv_nmos w=1u l=0.3u
 XP2an arn c2b outn vdda sg13_lv_pmos w=3u l=0.3u
 XN2bn brn c2  vcmfb vss sg13_lv_nmos w=1u l=0.3u
 
+* ---- c2 dummies on vcmfb: take back the charge that XN2bp/XN2bn leave there as c2 opens ----
+* 0.2u rather than half the switch, because their gate wiring couples c2b to vcmfb by 1.2 fF more
+* than the switches' couples c2; 0.2u centres the sampling-phase output CM over the corners.
+XN2dp vcmfb c2b vcmfb vss sg13_lv_nmos w=0.2u l=0.3u
+XN2dn vcmfb c2b vcmfb vss sg13_lv_nmos w=0.2u l=0.3u
+
 * ---- rst: vcmfb tied to vbcm ----
 XNrs  vcmfb rst  vbcm vss  sg13_lv_nmos w=2u l=0.3u
 

@@ -130,17 +130,24 @@ dev R9 XP2ap  3 0.3 1 arp c2b outp
 gap R9 0.6
 dev R9 XP2an  3 0.3 1 arn c2b outn
 dev R9 XP1an  3 0.3 1 arn c1b vcmo
-# ---- R10: CMFB NMOS switches (1u/0.3u) and the rst tie of vcmfb (2u/0.3u)
+# ---- R10: CMFB NMOS switches (1u/0.3u), the c2 dummies on vcmfb (0.2u/0.3u) and the rst tie of
+# vcmfb (2u/0.3u)
 row R10 nmos
 dev R10 XN1bp  1 0.3 1 brp c1 ibcm
 dev R10 XN2bp  1 0.3 1 brp c2 vcmfb
+dev R10 XN2dp  0.2 0.3 1 vcmfb c2b vcmfb
 dev R10 XN1ap  1 0.3 1 arp c1 vcmo
 dev R10 XN2ap  1 0.3 1 arp c2 outp
 dev R10 XNrs   2 0.3 1 vcmfb rst ibcm
 dev R10 XN2an  1 0.3 1 arn c2 outn
 dev R10 XN1an  1 0.3 1 arn c1 vcmo
+dev R10 XN2dn  0.2 0.3 1 vcmfb c2b vcmfb
 dev R10 XN2bn  1 0.3 1 brn c2 vcmfb
 dev R10 XN1bn  1 0.3 1 brn c1 ibcm
+# The dummies' drains join their sources at the device and share their drop: each dummy then has
+# one vcmfb drop beside its c2b drop, as each switch has beside its c2 drop, so that c2 and c2b
+# couple alike to vcmfb.
+set ::tied {XN2dp XN2dn}
 
 # CMFB capacitors, below R10: name, side (um), top plate net, bottom plate net; left to right
 set ::caps {
@@ -240,9 +247,11 @@ foreach rw $::rowlist {
         if {[lindex $d 0] eq "_gap"} { set x [expr {$x + [lindex $d 1]}]; continue }
         lassign $d name w l nf dn gn sn
         set col0 [expr {$x + $::fl}]
-        lassign [mos_wired $type $name $w $l $nf $col0 $db] sv dv gv
+        set tie [expr {$name in $::tied}]
+        lassign [mos_wired $type $name $w $l $nf $col0 $db $tie] sv dv gv
         incr ::ndev
-        lappend ::drops [list $sn $chan {*}$sv] [list $dn $chan {*}$dv] [list $gn $chan {*}$gv]
+        lappend ::drops [list $sn $chan {*}$sv] [list $gn $chan {*}$gv]
+        if {!$tie} { lappend ::drops [list $dn $chan {*}$dv] }
         set x [expr {$x + [fpw $d]}]
     }
     # well and tap strip: n-tap in the nwell for PMOS rows (vdda), p-tap for NMOS rows (vss)

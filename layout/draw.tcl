@@ -45,8 +45,10 @@ proc mos_width {l nf} { return [expr {$::fl + $nf * [pitch $l] + $::fr}] }
 
 # A generated device with its rails: sources (even columns) strapped on Metal1 to a rail under
 # the fingers, drains (odd columns) on Metal2 to a second rail, gates on the generator's strap
-# above. Returns the via2 of each terminal: {source x y} {drain x y} {gate x y}.
-proc mos_wired {type name w l nf col0 db} {
+# above. Returns the via2 of each terminal: {source x y} {drain x y} {gate x y}. With tie 1 (a
+# dummy whose drain is its source) the drain rail runs left to the source's via pair instead of
+# ending in a via2 of its own, and the drain's via2 is the source's.
+proc mos_wired {type name w l nf col0 db {tie 0}} {
     set p [pitch $l]
     set coln [expr {$col0 + $nf * $p}]
     set dt [expr {$db + $w}]
@@ -71,8 +73,15 @@ proc mos_wired {type name w l nf col0 db} {
         if {$w < 0.5} { r metal1 [expr {$cx-0.15}] [expr {$db-0.12}] [expr {$cx+0.15}] [expr {$dt-0.105}] }
     }
     set dx0 [expr {$col0 + $p - 0.13}]
-    r metal2 $dx0 [expr {$db-1.15}] [expr {$coln+0.7}] [expr {$db-0.85}]
-    via via2 [expr {$coln+0.5}] [expr {$db-1.0}]
+    if {$tie} {
+        r metal2 [expr {$col0-1.3}] [expr {$db-1.15}] [expr {$coln+0.1}] [expr {$db-0.85}]
+        r metal2 [expr {$col0-1.3}] [expr {$db-1.15}] [expr {$col0-1.0}] [expr {$db-0.3}]
+        set dvia [list [expr {$col0-0.75}] [expr {$db-0.45}]]
+    } else {
+        r metal2 $dx0 [expr {$db-1.15}] [expr {$coln+0.7}] [expr {$db-0.85}]
+        via via2 [expr {$coln+0.5}] [expr {$db-1.0}]
+        set dvia [list [expr {$coln+0.5}] [expr {$db-1.0}]]
+    }
     # gates: the generator's Metal1 strap, widened upwards for a via1, Metal2 and a via2 in its
     # middle (the generator's own gate vias sit too close to its column Metal2). On a finger
     # under 0.5 um the column Metal1 overhangs the diffusion: the strap starts 0.02 um higher.
@@ -83,8 +92,7 @@ proc mos_wired {type name w l nf col0 db} {
     r metal2 [expr {$gx-0.4}] [expr {$gt+0.27}] [expr {$gx+0.4}] [expr {$gt+0.57}]
     via via1 [expr {$gx+0.25}] [expr {$gt+0.42}]
     via via2 [expr {$gx-0.25}] [expr {$gt+0.42}]
-    return [list [list [expr {$col0-0.75}] [expr {$db-0.45}]] [list [expr {$coln+0.5}] [expr {$db-1.0}]] \
-        [list [expr {$gx-0.25}] [expr {$gt+0.42}]]]
+    return [list [list [expr {$col0-0.75}] [expr {$db-0.45}]] $dvia [list [expr {$gx-0.25}] [expr {$gt+0.42}]]]
 }
 
 # A row's tap strip from t0 to t1 at height y (n-tap for a PMOS row, p-tap for an NMOS row), its

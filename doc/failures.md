@@ -412,6 +412,28 @@ Each entry: what failed, in which run, its cause and its fix.
    at 1.4 um with Rno 33 um gave 4.58 / 2.75 ns and 1.26 ns, but only 0.10 ns of lag margin in
    clkgen's own bench, where p1b is lighter.
 
+56. **The output common mode sat high through the sampling phase** (bench cm, extracted core,
+   nominal sample; the figure vcm_err_p1_mv reads it 0.5 ns before CLK falls). It read +18.8 mV at
+   ff_hot and +10.6 mV at tt, against +1.3 and +1.5 mV at the end of the integrate phase, where
+   the bench had read it alone; 30 samples at ff_hot reached +29.7 mV at mean + 3 sigma, past the
+   row cm_mismatch_sampling. Cause: as c2 opens, XN2bp/XN2bn leave their channel charge and gate
+   feedthrough on vcmfb (with 1.7 fF of wiring from c2). The CM loop brings vcmfb back to the CM
+   devices' gate voltage by raising the outputs through Cc, and they stay there until c2 closes
+   again. Fix: two NMOS dummies on vcmfb gated by c2b, 0.2u/0.3u, each drawn with its drain tied
+   to its source at the device. Trials, nominal sample, sampling phase at tt / ss_cold / ss_hot /
+   ff_hot with the integrate phase in parentheses:
+   - 0.5u dummies, half the switch (drawn): -5.1 / -8.7 / -7.4 / -2.6 mV (+3.1..+4.6). Their gate
+     drops couple c2b to vcmfb by 2.46 fF against c2's 1.11 fF, so they overcompensate, most at
+     ss_cold, where the switches' channel charge is least.
+   - 0.3u and 0.2u dummies (drawn): -2.3 / -7.0 / -5.4 / +1.9 and -0.8 / -6.0 / -4.4 / +4.3 mV.
+   - The output-side TGs on c1b/c1, so that vcmfb's switches open while arp is still held, with
+     0.5u dummies (extracted netlist edited, tt, ss_cold, ff_hot): +0.9 / +1.8 / +1.2 mV, but the
+     integrate phase rose to +6.6..+8.5 mV. Not taken.
+   - The switches at 0.3u with no dummy (extracted netlist edited): +8.3 / +5.7 / +5.6 /
+     +12.4 mV (+5.2..+6.6). Not taken.
+   - Taken: 0.2u dummies with the tied drain (2.27 fF from c2b): -0.1 / -5.5 / -3.9 / +5.0 mV
+     (+2.8..+4.1).
+
 ## Attempts on limits
 
 - gain (binding row, at least 50 dB) at ss_hot: first cut 42.5 dB; attempt 1, the PMOS output
