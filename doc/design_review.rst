@@ -28,7 +28,8 @@ core and scnet extracted in every bench that holds them, bias, clkgen and the se
 schematics; all three configurations end SIGNOFF PASS. R30-R35, R39 and R40 name the step of the
 plan that brings their test where it is not built yet. R30-R34 and R36 cite the ``.ci/run`` of a clean clone of
 commit 806efa8 on 2026-12-26 ("the run of 806efa8"), in which every block is drawn and extracted,
-the macro is signed off whole, and all six configurations end SIGNOFF PASS.
+the macro is signed off whole, and all six configurations end SIGNOFF PASS. R41 cites the ``.ci/run`` of a clean
+clone of commit a57b2bd on 2026-12-26, in which all six configurations end SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +448,9 @@ the macro is signed off whole, and all six configurations end SIGNOFF PASS.
      - A ramp removed with the mean; samples at a settled instant.
      - the measure's tests; the transistor reference.
      - open: comes with the integrator in its loop.
+   * - R41
+     - The output common mode sat +18.8 mV high through the sampling phase (ff_hot, nominal).
+     - high
+     - c2 dummies on vcmfb (ip/cmfb.spice).
+     - cm_mismatch_sampling; cm_sampling_nominal (ss_hot).
+     - met: -15.1..+16.7 mV; -3.9 mV.

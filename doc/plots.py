@@ -61,12 +61,13 @@ def core_view(d):
     """'extracted' or 'schematic': how the run simulated the core (signoff's cells.spice says)."""
     path = os.path.join(d, "cells.spice")
     try:
-        head = open(path).read(4000)
+        text = open(path).read()
     except OSError:
         raise PlotError(f"no {path}: cannot tell how the core ran") from None
-    if re.search(r"^\* core, extracted", head, re.M):
+    # the cells come in the bench's order, so the core need not be the first
+    if re.search(r"^\* core, extracted", text, re.M):
         return "extracted"
-    if re.search(r"^\.subckt core ", head, re.M) or "\n* core\n" in head:
+    if re.search(r"^\.subckt core ", text, re.M):
         return "schematic"
     raise PlotError(f"{path} holds no core")
 

@@ -36,7 +36,7 @@ transistors on settling and carries the distortion bench. The datasheet is
 | block | file | what it is |
 |---|---|---|
 | ota | ip/ota.spice | Type-II class-AB OTA: NMOS input pair on a cascoded tail, PMOS NCA halves of two cells (A diode + A' class-A copy, B cross-coupled, C self-biased, D output), NMOS NCAs fed by the copies, cascoded outputs, a common-mode device per output, PD clamps |
-| cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), rst tie of vcmfb to vbcm |
+| cmfb | ip/cmfb.spice | switched-capacitor CMFB: Cc 0.118 pF sense, Cr 0.149 pF refresh a side (Cr >= Cc), dummies on vcmfb gated by c2b that take back the c2 switches' charge (so the output common mode holds through the sampling phase), rst tie of vcmfb to vbcm |
 | core | ip/core.spice, layout/core.tcl | ota + cmfb + the vbcm replica, drawn: the leaf that signoff simulates as its extraction (the schematic includes ota.spice and cmfb.spice); pins vcmfb (CMFB output) and vcmg (CM devices' gates), joined in the integrator, let the gain, pm and cmloop benches run it through its ports |
 | bias | ip/bias.spice, layout/bias.tcl | 10 uA diode, cascode-bias stacks whose triode devices track the cascoded devices' overdrive, ibcm from a cascoded tail finger; every leg gated in PD; drawn (doc/bias.md) |
 | scnet | ip/scnet.spice, layout/scnet.tcl | bottom-plate sampling switches, Cs, Ci, the DAC switches, the DFB latch, reset ties (outputs, summing nodes, Cs top plates), the sampling-phase load (1.5 pF a side to VCMI in p1, for the p1 loop's margin), drawn: Cs and Ci as equal 1 pF units in one row with dummies (doc/scnet.md) |
@@ -64,7 +64,7 @@ CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY
 ## Results
 
 The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on
-a clean clone of commit 806efa8 on 2026-12-26, at the four corners of the specification: tt
+a clean clone of commit a57b2bd on 2026-12-26, at the four corners of the specification: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case passives), ss_hot (ss, 1.08 V, 85 C,
 worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). Per-corner values are read
 from values.csv and the run folders under build/signoff/.
@@ -75,38 +75,38 @@ from values.csv and the run folders under build/signoff/.
   the macro's extraction. signoff still marks the whole-circuit rows "met on the schematic",
   because the top's subcircuit and the sequencer are netlists rather than listed drawn cells.
 - The settle row also runs on the macro's flat extraction in signoff/macro.toml (every block and
-  the top wiring drawn): 0.0018 / 0.0012 / 0.0036 / 0.0028 % at tt / ss_cold / ss_hot / ff_hot.
+  the top wiring drawn): 0.0018 / 0.0011 / 0.0038 / 0.0028 % at tt / ss_cold / ss_hot / ff_hot.
 - ota_op runs the OTA's schematic, because its figures are device probes whose names the
   extraction does not keep. The model rows run the OTA's Verilog-A model, fitted at the corner
   through the extracted core.
-- The column "before" repeats the worst figure of the same row from the whole run of aa59f14
-  (core and scnet extracted; bias, clkgen, the sequencer's synthesised netlist and the top's wire
-  loads as schematic estimates).
+- The column "before" repeats the worst figure of the same row from the whole run of 806efa8, the
+  same circuit without the CMFB's c2 dummies (ip/cmfb.spice).
 
 All six configurations (integrator, core, scnet, bias, clkgen, macro) end **SIGNOFF PASS**: every
 row of the specification is built and met at every corner, and `signoff/pending` holds only the
-CI time of the specification's configurations (below). The one row missed is the stretch row
+CI time of the specification's configurations and of the whole run (below). The one row missed is the stretch row
 slew_fom (printed, gating nothing).
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | before (aa59f14) | bench |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | before (806efa8) | bench |
 |---|---|---|---|---|---|---|---|
-| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0019 % | 0.0012 % | 0.0036 % | 0.0028 % | 0.0027 % | settle (whole circuit); the same row on the macro's flat extraction |
-| time to settle within 0.1 % | (figure) | 45.5 ns | 61.7 ns | 71.9 ns | 33.6 ns | 68.4 ns | settle |
+| settle: error 100 ns after a 0.6 V step | <= 0.1 % | 0.0018 % | 0.0011 % | 0.0037 % | 0.0028 % | 0.0036 % | settle (whole circuit); the same row on the macro's flat extraction |
+| time to settle within 0.1 % | (figure) | 45.5 ns | 61.7 ns | 71.9 ns | 33.5 ns | 71.9 ns | settle |
 | gain: lowest OTA DC gain over +-0.3 V | >= 50 dB | 58.3 dB | 58.5 dB | 54.2 dB | 56.9 dB | 54.2 dB | gain; the same row in core.toml |
-| pm: 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 64.7 deg | 69.3 deg | 69.3 deg | 60.1 deg | 59.9 deg | pm (1 pF, -20 C worst) |
+| pm: 1-20 pF, worst of both phases, -20 and 85 C | >= 50 deg | 64.7 deg | 69.3 deg | 69.3 deg | 60.1 deg | 60.1 deg | pm (1 pF, -20 C worst) |
 | wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (two initial states) |
-| pd_current, clock stopped | <= 1 uA | | | | 0.39 uA | 0.33 uA | pd |
-| active_current at 4 MHz | <= 360 uA | 165 uA | | | | 161 uA | active |
-| cm_mismatch: mean +- 3 sigma of 30 | +-25 mV | -8.5..+13.6 mV | -8.0..+12.9 mV | | -9.4..+14.0 mV | -15.4..+15.6 mV | cm (blocks, no sequencer) |
-| function_tt: two bursts | <= 2 % | 0.20 % | | | | 0.19 % | top_tt |
-| function: one burst at the working references | <= 2 % | 0.13 % | 0.055 % | 0.085 % | 0.21 % | 0.21 % | top |
-| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 124.7 deg | 121.4 deg | 120.4 deg | 129.2 deg | 120.4 deg | cmloop |
-| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 1.02 us | 0.85 us | startup |
-| slew_fom (stretch) | >= 1 | 0.74 | 0.80 | 0.64 | 0.66 | 0.64 | slew: missed, printed |
-| model_settle: worse of both steps | <= 10 % | 1.15 % | 0.66 % | 1.13 % | 1.20 % | 1.77 % | model |
+| pd_current, clock stopped | <= 1 uA | | | | 0.39 uA | 0.39 uA | pd |
+| active_current at 4 MHz | <= 360 uA | 165 uA | | | | 165 uA | active |
+| cm_mismatch: end of the integrate phase, mean +- 3 sigma of 30 | +-25 mV | -6.9..+14.8 mV | -7.0..+13.1 mV | | -7.3..+16.1 mV | -9.4..+14.0 mV | cm (blocks, no sequencer) |
+| cm_mismatch_sampling: end of the sampling phase, the same | +-25 mV | -10.5..+10.5 mV | -15.1..+4.4 mV | | -6.2..+16.7 mV | not read | cm |
+| function_tt: two bursts | <= 2 % | 0.19 % | | | | 0.20 % | top_tt |
+| function: one burst at the working references | <= 2 % | 0.12 % | 0.055 % | 0.085 % | 0.20 % | 0.21 % | top |
+| cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 123.6 deg | 120.5 deg | 119.5 deg | 127.9 deg | 120.4 deg | cmloop |
+| startup: first wake-up from every node at 0 V | <= 10 us | 0.85 us | 0.85 us | 0.85 us | 0.85 us | 1.02 us | startup |
+| slew_fom (stretch) | >= 1 | 0.74 | 0.80 | 0.65 | 0.66 | 0.64 | slew: missed, printed |
+| model_settle: worse of both steps | <= 10 % | 1.17 % | 0.66 % | 1.14 % | 1.04 % | 1.20 % | model |
 | thd (stretch), 0.6 Vpp, harmonics 2-5 | <= -60 dB | -98.7 dB | -101.5 dB | -89.7 dB | -86.6 dB | -86.6 dB | thd (model) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | 0, 0 | logic |
-| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.48 ns, 0.081 ns | | | | 0, 0.52 ns, 0.079 ns | flow |
+| flow_violations, flow_setup, flow_hold | 0, >= 0, >= 0 ns | 0, 0.48 ns, 0.081 ns | | | | 0, 0.48 ns, 0.081 ns | flow |
 
 The project's own rows, same run, worst of the four corners (before in parentheses):
 
@@ -114,25 +114,30 @@ The project's own rows, same run, worst of the four corners (before in parenthes
 |---|---|---|---|---|
 | pm_p1, sampling phase at its real load | >= 45 deg | 59.0 deg | ff_hot, 85 C | 59.0 deg |
 | switch_tau, through scnet's ports | <= 2 ns | 1.57 ns (tin, 0.70 V) | ss_cold | 1.57 ns |
-| switch_injection | <= 0.5 mV | 0.27 mV | ss_hot | 0.33 mV |
-| wakeup_ready | <= 0.1 % | 0.043 % | ss_cold | 0.036 % |
-| cm_settled (nominal sample) | <= 0.5 mV | 0.38 mV | ss_hot | 0.40 mV |
-| overload_recovery / overload_current | <= 0.1 % / <= 10 % | 0.020 % / 0.10 % | ss_hot / ss_cold | 0.020 % / 0.096 % |
-| clk_nonoverlap (min / max) | 2-5 ns | 2.35 / 4.71 ns | ff_hot / ss_cold | 2.47 / 4.42 ns |
-| clk_lag (min / max) | 1-3 ns | 1.22 / 2.75 ns | ff_hot / ss_cold | 1.17 / 2.78 ns |
-| clk_current at 4 MHz / in PD | <= 30 uA / <= 50 nA | 11.2 uA (tt) / 40 nA (ff_hot) | | 7.3 uA / 40 nA |
+| switch_injection | <= 0.5 mV | 0.27 mV | ss_hot | 0.27 mV |
+| wakeup_ready | <= 0.1 % | 0.042 % | ss_cold | 0.043 % |
+| cm_settled (nominal sample) | <= 0.5 mV | 0.29 mV | ss_hot | 0.38 mV |
+| cm_sampling_nominal (nominal sample at ss_hot, end of the sampling phase) | +-25 mV | -3.9 mV | ss_hot | not read |
+| overload_recovery / overload_current | <= 0.1 % / <= 10 % | 0.019 % / 0.10 % | ss_hot / ss_cold | 0.020 % / 0.10 % |
+| clk_nonoverlap (min / max) | 2-5 ns | 2.35 / 4.71 ns | ff_hot / ss_cold | 2.35 / 4.71 ns |
+| clk_lag (min / max) | 1-3 ns | 1.22 / 2.75 ns | ff_hot / ss_cold | 1.22 / 2.75 ns |
+| clk_current at 4 MHz / in PD | <= 30 uA / <= 50 nA | 11.2 uA (tt) / 40 nA (ff_hot) | | the same |
 | ota_gm, ota_match, ota_quiescent (schematic, ota_op) | >= 0.8 mS, <= 1 %, <= 180 uA | 0.90 mS, 0.77 %, 113 uA | | the same |
 | model_gm, model_ipeak | >= 0.55 mS, >= 49.5 uA | 0.89 mS, 55.0 uA | ss_hot | the same |
-| bias_settle, bias_current | <= 500 ns, <= 40 uA | 108 ns, 38.0 uA | ss_hot, ff_hot | 100 ns, 38.0 uA |
-| cm_loop_sign, cm_loop_hold | +-90 deg, 0.575-0.625 V | -16.2..+20.9 deg, 0.601-0.603 V | | the same |
-| seq_release, seq_async, flow_netlist | 3-4.05, <= 5 ns, 0 | 3.006, 0.97 ns, 0 (no added buffer allowed) | | 3.004, 0.88 ns, 0 (buffers allowed) |
+| bias_settle, bias_current | <= 500 ns, <= 40 uA | 108 ns, 38.0 uA | ss_hot, ff_hot | the same |
+| cm_loop_sign, cm_loop_hold | +-90 deg, 0.575-0.625 V | -16.4..+20.8 deg, 0.591-0.603 V | | -16.2..+20.9 deg, 0.601-0.603 V |
+| seq_release, seq_async, flow_netlist | 3-4.05, <= 5 ns, 0 | 3.006, 0.97 ns, 0 (no added buffer allowed) | | the same |
 
-The clock generator draws 11.2 uA (was 7.3) with its drivers resized for the top wiring's loads
-on the phase lines (doc/clkgen.md). The common-mode spread narrowed with bias and clkgen
-extracted, and PD current rose by 60 nA with the routed sequencer's nine added cells. bias,
-clkgen and the macro have configurations of their own, all SIGNOFF PASS in the same run:
-bias_settle 81-99 ns and bias_current 35.9-38.0 uA on bias alone; the clock rows on clkgen alone
-with scnet's schematic as its load (non-overlap 2.32-4.48 ns, lag 1.21-2.83 ns, 8.4 uA).
+The CMFB's c2 dummies hold the output common mode through the sampling phase: on the nominal
+sample it reads -0.1 / -5.5 / -3.9 / +5.0 mV at the end of the sampling phase and +3.7 / +2.8 /
++2.8 / +4.1 mV at the end of the integrate phase (tt / ss_cold / ss_hot / ff_hot). Without them
+it sat at +10.6 mV (tt) and +18.8 mV (ff_hot) through the sampling phase, and +1.3-1.5 mV at the
+end of the integrate phase (doc/failures.md, entry 56). cm_loop_hold reads 0.591 V at ff_hot
+because the static cmloop bench holds c2b high, which turns the dummies on, and their gate leakage
+enters vcmfb through the bench's 100 Mohm refresh model (0.6005 V with c2b low). bias, clkgen and
+the macro have configurations of their own, all SIGNOFF PASS in the same run: bias_settle
+81-99 ns and bias_current 35.9-38.0 uA on bias alone; the clock rows on clkgen alone with scnet's
+schematic as its load (non-overlap 2.32-4.48 ns, lag 1.21-2.83 ns, 8.4 uA).
 
 ### Drawn blocks
 
@@ -142,12 +147,12 @@ parallel run above 1 um: at least 0.22 um on Metal1, 0.24 um on Metal2-5).
 
 | block | size | devices | wiring | LU.b tie distance | space beside a wide line (Metal1 / Metal2-5) | sign-off |
 |---|---|---|---|---|---|---|
-| core (layout/core.tcl) | 114.14 x 139.20 um, 15888 um2 | 71 placed, 186 fingers, 57 simulated | 787.5 fF | 4.85 um (<= 20) | 0.270 / 1.400 um | core.toml: DRC, LVS, gain at four corners, layout fault caught |
+| core (layout/core.tcl) | 114.14 x 139.90 um, 15968 um2 | 73 placed, 188 fingers, 58 simulated | 801.6 fF | 4.85 um (<= 20) | 0.270 / 1.400 um | core.toml: DRC, LVS, gain at four corners, layout fault caught |
 | scnet (layout/scnet.tcl) | 348.46 x 81.72 um, 28476 um2 | 62 placed, 162 fingers, 62 simulated | 1357.4 fF | 4.85 um | 0.270 / 1.400 um | scnet.toml: DRC, LVS, switch_tau at four corners, layout fault caught |
 | bias (layout/bias.tcl) | 50.40 x 45.90 um, 2313 um2 | 29 placed, 21 simulated | 138.8 fF | 4.90 um | 0.270 / 0.550 um | bias.toml: DRC, LVS, bias_settle and bias_current at four corners |
 | clkgen (layout/clkgen.tcl) | 117.04 x 56.23 um, 6581 um2 | 108 | 509 fF | 2.05 um | 0.270 / 1.400 um | clkgen.toml: DRC, LVS, the eight clk rows at four corners |
 | wake_seq (flow/) | 30.72 x 34.02 um die, 1045 um2 | 20 cells with devices, 97 fill | | | | flow rows; drawn and simulated alike (netlist_differences 0) |
-| macro (layout/integrator.tcl) | 355.19 x 254.92 um, 90545 um2 | 515 (LVS), 725 fingers, 484 simulated | 3533 fF (1000 fF of top wiring) | 4.90 um | 0.220 / 0.300 um | macro.toml: DRC, LVS, LEF, settle at four corners on the flat extraction, top fault caught |
+| macro (layout/integrator.tcl) | 355.19 x 255.62 um, 90794 um2 | 516 (LVS), 727 fingers, 485 simulated | 3548 fF (1000 fF of top wiring) | 4.90 um | 0.220 / 0.300 um | macro.toml: DRC, LVS, LEF, settle at four corners on the flat extraction, top fault caught |
 
 The core's NCA gate nets now end on Metal5 spines beside the axis, which took gp_p/gp_n from
 75/85 to 44/51 fF of wiring and the phase margin from 52.8 to 59.9 deg at its worst. The core's
@@ -174,7 +179,7 @@ scnet runs along the bottom edge, the core stands above it mirrored (so that its
 scnet's summing-node tracks), bias sits on the core's right, and clkgen with the sequencer above
 it on the core's left. Metal4 tracks in a 30 um channel between scnet and the rest join the
 blocks, with VDDA and VSS between the analog tracks and the phases (doc/macro.md). The outline is
-355.19 x 254.92 um with its origin at the lower left; every pin is 0.3 um wide on the outline:
+355.19 x 255.62 um with its origin at the lower left; every pin is 0.3 um wide on the outline:
 
 | pin | layer | side | position (um) |
 |---|---|---|---|
@@ -218,39 +223,42 @@ seed 6), inside +-25 mV.
 - The clock generator's PD leakage at ff_hot: 40 against 50 nA.
 - The plate-phase lag at ss_cold: 2.75 against 3 ns; the non-overlap at ss_cold: 4.71 against
   5 ns, and its minimum at ff_hot: 2.35 against 2 ns.
-- The CM drift at ss_hot: 0.38 against 0.5 mV on the nominal sample. Mismatch samples drift up
-  to 0.70 mV (doc/robustness.md, seed 6), which no row judges.
+- The output common mode at the end of the sampling phase at ss_cold: -15.1 mV at mean - 3 sigma
+  against -25 mV; at the end of the integrate phase at ff_hot: +16.1 against +25 mV.
+- The CM drift at ss_hot: 0.29 against 0.5 mV on the nominal sample. Mismatch samples drifted up
+  to 0.70 mV before the c2 dummies (doc/robustness.md, seed 6), which no row judges.
 - slew_fom misses its stretch aim (0.64-0.80 against 1): D's drain sits about 0.2 V from the rail
   for the gain row, which caps the NCA's peak current (doc/failures.md, attempts on limits).
 
 ### CI time
 
-That `.ci/run` took **29.7 min** of wall time on 8 cores and **193 CPU-min** (user 11552 s, system
-36 s, from /usr/bin/time around it; `../shared` beside the clone, so the lock checks ran), within
+That `.ci/run` took **71.0 min** of wall time on 8 cores and **467 CPU-min** (user 27895 s, system
+139 s, from /usr/bin/time around it; `../shared` beside the clone, so the lock checks ran), against
 the 30 min and 200 CPU-min that the whole run may take. The specification's configurations
-(integrator 169.5, clkgen 7.0, scnet 1.0, core 0.3 and bias 0.2 CPU-min) took 178 CPU-min against
-at most 150: that miss stands in signoff/pending, with four recorded attempts (doc/failures.md,
-attempts on limits); the cm bench's 94 runs are 4036 s of it. The macro's configuration took
-11.1 CPU-min (settle, 664 s at four corners); the rest (the build with the OpenROAD flow, the tests,
-DRC, LVS and extraction) about 250 CPU-s.
-A second clean-clone `.ci/run`, of eb89c80 (the layout scripts refactored with every GDS
-unchanged, XOR empty, and docs), gave the same figure in every row at every corner, in 30.0 min
-(0.24 s over the 30) and 195 CPU-min, the specification's configurations 180 CPU-min.
+(integrator 412.6, clkgen 15.3, scnet 1.7, core 0.6 and bias 0.3 CPU-min) took 430 CPU-min against
+at most 150. Both misses stand in signoff/pending, with four recorded attempts on the CPU time
+(doc/failures.md, attempts on limits); the cm bench's 94 runs are 9702 s of it. The macro's
+configuration took 30.3 CPU-min (settle, 1818 s at four corners); the rest (the build with the
+OpenROAD flow, the tests, DRC, LVS, extraction and the planted faults' runs) about 380 CPU-s.
+This machine (Intel Xeon at 2.00 GHz, 8 cores) takes about 2.4 times the CPU time per run of the
+machine that ran 806efa8 (193 CPU-min and 29.7 min then): the cm bench's nominal run at tt takes
+117 s here alone on the commit before the c2 dummies and 111 s on a57b2bd, against about 43 s a
+run in that record, and every bench's time rose by about the same factor.
 Per bench and corner below, the sum of each run's elapsed time (one thread a run, from the file
 times of its run folder: run.log.cmd or command.log.cmd written, run.log or command.log last
 written), which stands for its CPU time while no more runs than cores go at once.
 
 | bench (configuration) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| cm | 1340 s (31 runs) | 1288 s (31) | 39 s (1) | 1370 s (31) |
-| wakeup | 281 s | 273 s | 254 s | 286 s |
-| settle, overload, top | 162, 157, 155 s | 161, 151, 147 s | 154, 141, 140 s | 162, 161, 156 s |
-| settle (macro, flat extraction) | 167 s | 166 s | 162 s | 169 s |
-| qinj, model, clkgen, startup | 132, 128, 109, 109 s | 127, 128, 109, 105 s | 124, 124, 105, 100 s | 133, 128, 110, 111 s |
-| clkgen (clkgen.toml) | 106 s | 105 s | 103 s | 107 s |
-| top_tt, active, pd | 313, 123, - s | - | - | -, -, 244 s |
-| seq, slew, pm (10 runs), ron | 57, 35, 40, 15 s | 55, 35, 31, 15 s | 55, 34, 31, 15 s | 55, 35, 31, 15 s |
-| gain, thd, ota_op, bias, ota_fit, cmloop (2 runs) | 5, 5, 3, 3, 3, 2 s | 5, 5, 3, 3, 3, 1 s | 4, 4, 3, 3, 3, 2 s | 4, 4, 3, 3, 2, 1 s |
+| cm | 3304 s (31 runs) | 3140 s (31) | 84 s (1) | 3174 s (31) |
+| wakeup | 793 s | 758 s | 728 s | 802 s |
+| settle, overload, top | 485, 303, 363 s | 484, 310, 364 s | 467, 278, 342 s | 503, 318, 380 s |
+| settle (macro, flat extraction) | 453 s | 464 s | 438 s | 463 s |
+| qinj, model, clkgen, startup | 285, 314, 240, 262 s | 282, 275, 234, 251 s | 276, 286, 242, 223 s | 296, 277, 253, 256 s |
+| clkgen (clkgen.toml) | 233 s | 229 s | 222 s | 235 s |
+| top_tt, active, pd | 726, 347, - s | - | - | -, -, 669 s |
+| seq, slew, pm (10 runs), ron | 115, 94, 92, 26 s | 118, 81, 72, 26 s | 125, 68, 75, 24 s | 108, 93, 73, 24 s |
+| gain, thd, ota_op, bias, ota_fit, cmloop (2 runs) | 14, 10, 7, 5, 5, 3 s | 15, 12, 7, 6, 5, 4 s | 8, 8, 6, 5, 4, 3 s | 9, 10, 5, 4, 4, 4 s |
 
 The small-step bench (benches/step.sp, 20 mV steps, the overshoot and the margin it implies) and
 the noise estimate run outside CI; step takes 85 s a run at ss_cold.

@@ -415,8 +415,8 @@ Each entry: what failed, in which run, its cause and its fix.
 56. **The output common mode sat high through the sampling phase** (bench cm, extracted core,
    nominal sample; the figure vcm_err_p1_mv reads it 0.5 ns before CLK falls). It read +18.8 mV at
    ff_hot and +10.6 mV at tt, against +1.3 and +1.5 mV at the end of the integrate phase, where
-   the bench had read it alone; 30 samples at ff_hot reached +29.7 mV at mean + 3 sigma, past the
-   row cm_mismatch_sampling. Cause: as c2 opens, XN2bp/XN2bn leave their channel charge and gate
+   the bench had read it alone; with a mismatch sigma of about 4 mV, ff_hot had no room left
+   for the row cm_mismatch_sampling. Cause: as c2 opens, XN2bp/XN2bn leave their channel charge and gate
    feedthrough on vcmfb (with 1.7 fF of wiring from c2). The CM loop brings vcmfb back to the CM
    devices' gate voltage by raising the outputs through Cc, and they stay there until c2 closes
    again. Fix: two NMOS dummies on vcmfb gated by c2b, 0.2u/0.3u, each drawn with its drain tied
@@ -432,7 +432,8 @@ Each entry: what failed, in which run, its cause and its fix.
    - The switches at 0.3u with no dummy (extracted netlist edited): +8.3 / +5.7 / +5.6 /
      +12.4 mV (+5.2..+6.6). Not taken.
    - Taken: 0.2u dummies with the tied drain (2.27 fF from c2b): -0.1 / -5.5 / -3.9 / +5.0 mV
-     (+2.8..+4.1).
+     (+3.7 / +2.8 / +2.8 / +4.1). In the CI run of a57b2bd, 30 samples a corner:
+     cm_mismatch_sampling -15.1..+16.7 mV and cm_mismatch -7.3..+16.1 mV at worst.
 
 ## Attempts on limits
 

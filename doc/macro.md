@@ -12,7 +12,7 @@ the straps follow a block that moves its pins.
 | block | place | size (um) |
 |---|---|---|
 | scnet | along the bottom edge | 348.46 x 81.72 |
-| core | above scnet, mirrored in x | 114.14 x 139.20 |
+| core | above scnet, mirrored in x | 114.14 x 139.90 |
 | bias | right of the core | 50.40 x 45.90 |
 | clkgen | left of the core, at the left edge | 117.04 x 56.23 |
 | wake_seq | above clkgen | 30.72 x 34.02 |
@@ -41,7 +41,7 @@ take rst, pd, VDDD and VSS down to G1.
 
 ## Pins
 
-The outline is 355.19 x 254.92 um (90545 um2), with its origin at the lower left corner. Every
+The outline is 355.19 x 255.62 um (90794 um2), with its origin at the lower left corner. Every
 pin is 0.3 um wide and ends on the outline. The names in the GDS and LEF are lower case.
 
 | pin | direction | use | layer | side | position (um) |
@@ -72,11 +72,11 @@ subcircuit's.
 
 ## Figures
 
-From `make build` and `signoff run signoff/macro.toml` on commit 806efa8 (the CI run's commit):
+From `make build` and `signoff run signoff/macro.toml` on commit a57b2bd (the CI run's commit):
 
 - LVS of the whole macro against ip/integrator.spice (the blocks' schematics and the routed
-  sequencer's standard cells): 515 devices and 253 nets, a unique match.
-- Extraction: 725 MOS fingers, merged into 484 devices for simulation; 3533 fF of wiring in all.
+  sequencer's standard cells): 516 devices and 253 nets, a unique match.
+- Extraction: 727 MOS fingers, merged into 485 devices for simulation; 3548 fF of wiring in all.
 - The kit's two measured rules over the flattened macro (layout/kit_rules.py): every N+ area
   outside a well within 4.90 um of a substrate tie (LU.b, at most 20 um); the narrowest space
   beside a wide line 0.220 um on Metal1 (in the sequencer's standard cells, at least 0.22), 0.300
@@ -89,17 +89,17 @@ own, lumped to ground) comes to 1000 fF over 35 nets:
 
 | nets | load (fF) |
 |---|---|
-| vinp, vinn (summing nodes) | 13.5, 13.8 |
+| vinp, vinn (summing nodes) | 13.6, 13.9 |
 | outp, outn | 23.4, 25.6 |
-| vcmo, vcmfb | 37.5, 8.7 |
-| vbn, vbcn, vbcp, ibcm | 18.2, 43.5, 32.1, 47.8 |
+| vcmo, vcmfb | 37.6, 8.8 |
+| vbn, vbcn, vbcp, ibcm | 18.3, 43.6, 32.2, 47.9 |
 | p1, p1b, p1d, p1db | 12.8, 17.3, 29.5, 24.4 |
 | p2, p2b, p2d, p2db | 24.1, 16.7, 19.6, 38.2 |
-| c1, c1b, c2, c2b | 48.7, 44.4, 25.4, 16.9 |
-| rst, pd, clk, ready | 90.6, 78.5, 10.2, 5.5 |
-| vdda, vddd | 81.3, 110.1 |
+| c1, c1b, c2, c2b | 48.8, 44.5, 25.4, 16.0 |
+| rst, pd, clk, ready | 90.6, 78.6, 10.2, 5.5 |
+| vdda, vddd | 81.4, 110.1 |
 
-The summing nodes' share adds about 13.5 fF to the 61 fF that scnet puts on each, so beta falls
+The summing nodes' share adds about 13.7 fF to the 61 fF that scnet puts on each, so beta falls
 by about 0.4 % of itself. The decks of signoff/integrator.toml include these loads through
 build/layout/integrator_wired.spice. The phase lines' loads were also carried into the clock
 generator's bench, where they made p2d's lag miss its 3 ns before the drivers were resized
@@ -113,9 +113,9 @@ wiring drawn (the error 100 ns after the 0.6 V step, the worse of both direction
 | corner | error | time to 0.1 % |
 |---|---|---|
 | tt | 0.0018 % | 45.6 ns |
-| ss_cold | 0.0012 % | 62.9 ns |
-| ss_hot | 0.0036 % | 72.5 ns |
-| ff_hot | 0.0028 % | 33.8 ns |
+| ss_cold | 0.0011 % | 62.9 ns |
+| ss_hot | 0.0038 % | 72.5 ns |
+| ff_hot | 0.0028 % | 33.7 ns |
 
-A run took 162-169 CPU-s in the CI run (182 s at ss_cold when it was first timed, before the
-row landed).
+A run took 438-464 CPU-s in the CI run of a57b2bd, on a machine about 2.4 times slower per run
+than the one that first timed it (182 s at ss_cold, before the row landed).
