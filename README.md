@@ -49,7 +49,9 @@ transistors on settling and carries the distortion bench. The datasheet is
 
 Pins: VDDA, VDDD (1.08-1.32 V), VSS; INP/INN; OUTP/OUTN; VCMI 0.75 V (OTA input common mode);
 VCMO 0.6 V (output common mode); VREFP/VREFN; DFB; IBIAS (10 uA in); CLK (4 MHz, p1 = sampling while
-CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous); READY.
+CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous; hold it at 1 from
+power-on until both supplies are within 1.08-1.32 V, since the sequencer has no power-on reset);
+READY.
 
 - DFB may change right after the CLK edge that ends an integrate phase: the macro latches it in
   the sampling phase and holds it through the integrate phase.

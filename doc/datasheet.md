@@ -43,7 +43,7 @@ that holds a block comes from its extraction, with the top wiring's extracted lo
 | DFB | in, logic (VDDD) | | feedback bit: latched in p1, held through p2 (VREFP on the P side when 1) |
 | IBIAS | in, current | 10 uA into the pin | bias reference (counted as supply current) |
 | CLK | in, logic (VDDD) | 4 MHz, 50 % | p1 (sampling) while CLK is high, p2 (integrate) while low |
-| PD | in, logic (VDDD) | | 1 = power-down, asynchronous |
+| PD | in, logic (VDDD) | | 1 = power-down, asynchronous; hold at 1 from power-on until VDDA and VDDD are within 1.08-1.32 V |
 | READY | out, logic (VDDD) | | 1 = the integrate phases are valid |
 
 The macro's outline is 355.19 x 255.62 um (90794 um2), origin at the lower left. Each pin is
@@ -144,14 +144,16 @@ bench model):
 
 - **Power-down.** PD = 1 sets rst at once (0.5-0.9 ns), holds the integrator's phases low, ties
   OUTP/OUTN to VCMO and the summing nodes to VCMI, gates every bias leg off and keeps the CMFB's
-  capacitors precharged; the supply current is then 0.33 uA at ff_hot. The clock may stop high or
-  low.
+  capacitors precharged; the supply current is then the power-down current of the table above.
+  The clock may stop high or low.
 - **Wake-up and READY.** After PD falls, rst falls on the 4th rising CLK edge (two synchroniser
   flops and a count), so the first phases are whole; READY rises on the 5th, at the end of the
   first integrate phase, 1.1 us after PD falls at every corner. Every integrate phase from READY on
   is within 0.1 % of its steady-state step (0.042 % at worst, ss_cold). The Cs top plates are tied
   to VCMI in reset, so the first sampling phase starts from the same plate level as every later
-  one.
+  one. PD must be high while the supplies come up. READY is valid only after PD falls with both
+  supplies in range. With PD held low through a slow supply ramp, READY rises during the ramp and
+  the steps after it are wrong, so this case fails.
 - **DFB timing.** DFB may change right after the CLK edge that ends an integrate phase (the benches
   change it 0.3 ns after): the macro latches it while p1 is high and holds it through p2 and the
   plate-side p2d.
