@@ -144,9 +144,8 @@ dev R10 XN1an  1 0.3 1 arn c1 vcmo
 dev R10 XN2dn  0.2 0.3 1 vcmfb c2b vcmfb
 dev R10 XN2bn  1 0.3 1 brn c2 vcmfb
 dev R10 XN1bn  1 0.3 1 brn c1 ibcm
-# The dummies' drains join their sources at the device and share their drop: each dummy then has
-# one vcmfb drop beside its c2b drop, as each switch has beside its c2 drop, so that c2 and c2b
-# couple alike to vcmfb.
+# The dummies' drains join their sources at the device and share their drop, so that each dummy
+# has one vcmfb drop beside its c2b drop, as each switch has beside its c2 drop.
 set ::tied {XN2dp XN2dn}
 
 # CMFB capacitors, below R10: name, side (um), top plate net, bottom plate net; left to right
