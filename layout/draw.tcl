@@ -72,13 +72,12 @@ proc mos_wired {type name w l nf col0 db {tie 0}} {
         # a narrow finger's drain Metal1 is under its minimum area: widened over the diffusion
         if {$w < 0.5} { r metal1 [expr {$cx-0.15}] [expr {$db-0.12}] [expr {$cx+0.15}] [expr {$dt-0.105}] }
     }
-    set dx0 [expr {$col0 + $p - 0.13}]
     if {$tie} {
         r metal2 [expr {$col0-1.3}] [expr {$db-1.15}] [expr {$coln+0.1}] [expr {$db-0.85}]
         r metal2 [expr {$col0-1.3}] [expr {$db-1.15}] [expr {$col0-1.0}] [expr {$db-0.3}]
         set dvia [list [expr {$col0-0.75}] [expr {$db-0.45}]]
     } else {
-        r metal2 $dx0 [expr {$db-1.15}] [expr {$coln+0.7}] [expr {$db-0.85}]
+        r metal2 [expr {$col0 + $p - 0.13}] [expr {$db-1.15}] [expr {$coln+0.7}] [expr {$db-0.85}]
         via via2 [expr {$coln+0.5}] [expr {$db-1.0}]
         set dvia [list [expr {$coln+0.5}] [expr {$db-1.0}]]
     }
