@@ -47,11 +47,12 @@ transistors on settling and carries the distortion bench. The datasheet is
 
 ## Using it
 
-Pins: VDDA, VDDD (1.08-1.32 V), VSS; INP/INN; OUTP/OUTN; VCMI 0.75 V (OTA input common mode);
-VCMO 0.6 V (output common mode); VREFP/VREFN; DFB; IBIAS (10 uA in); CLK (4 MHz, p1 = sampling while
-CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous; hold it at 1 from
-power-on until both supplies are within 1.08-1.32 V, since the sequencer has no power-on reset);
-READY.
+Pins: VDDA, VDDD (1.08-1.32 V), VSS; INP/INN; OUTP/OUTN (each drives the next stage's 2 pF,
+connected in the integrate phase p2 and reset to 0.6 V in the sampling phase p1); VCMI 0.75 V (OTA
+input common mode); VCMO 0.6 V (output common mode); VREFP/VREFN; DFB; IBIAS (10 uA in); CLK (4 MHz,
+p1 = sampling while CLK is high, p2 = integrate while low); PD (1 = power-down, asynchronous; hold
+it at 1 from power-on until both supplies are within 1.08-1.32 V, since the sequencer has no
+power-on reset); READY.
 
 - DFB may change right after the CLK edge that ends an integrate phase: the macro latches it in
   the sampling phase and holds it through the integrate phase.
@@ -98,8 +99,8 @@ slew_fom (printed, gating nothing).
 | wakeup: PD falling to the first settled phase | <= 2000 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | 1100 ns | wakeup (two initial states) |
 | pd_current, clock stopped | <= 1 uA | | | | 0.39 uA | 0.39 uA | pd |
 | active_current at 4 MHz | <= 360 uA | 165 uA | | | | 165 uA | active |
-| cm_mismatch: end of the integrate phase, mean +- 3 sigma of 30 | +-25 mV | -6.9..+14.8 mV | -7.0..+13.1 mV | | -7.3..+16.1 mV | -9.4..+14.0 mV | cm (blocks, no sequencer) |
-| cm_mismatch_sampling: end of the sampling phase, the same | +-25 mV | -10.5..+10.5 mV | -15.1..+4.4 mV | | -6.2..+16.7 mV | not read | cm |
+| cm_mismatch: end of the integrate phase, mean +- 3 sigma of 30, with the switched next stage of the pins | +-25 mV | -6.9..+14.8 mV | -7.0..+13.1 mV | | -7.3..+16.1 mV | -9.4..+14.0 mV | cm (blocks, no sequencer) |
+| cm_mismatch_sampling: end of the sampling phase, the same (a fixed 2 pF a side instead fails at ff_hot under mismatch) | +-25 mV | -10.5..+10.5 mV | -15.1..+4.4 mV | | -6.2..+16.7 mV | not read | cm |
 | function_tt: two bursts | <= 2 % | 0.19 % | | | | 0.20 % | top_tt |
 | function: one burst at the working references | <= 2 % | 0.12 % | 0.055 % | 0.085 % | 0.20 % | 0.21 % | top |
 | cm_loop: CM loop phase margin, 1 and 20 pF | >= 45 deg | 123.6 deg | 120.5 deg | 119.5 deg | 127.9 deg | 120.4 deg | cmloop |

@@ -36,7 +36,7 @@ that holds a block comes from its extraction, with the top wiring's extracted lo
 | VDDD | supply | 1.08-1.32 V (as VDDA) | clock generator, sequencer, DFB latch |
 | VSS | ground | 0 V | one ground for both supplies |
 | INP, INN | in | 0.6 V common mode, up to +-0.11 V differential peak at the working references | integrator input, sampled in p1 onto Cs |
-| OUTP, OUTN | out | 0.6 V +- 0.15 V a side (+-0.3 V differential) | integrator output; drives the next stage's 2 pF a side |
+| OUTP, OUTN | out | 0.6 V +- 0.15 V a side (+-0.3 V differential) | integrator output; drives the next stage's 2 pF a side, connected in the integrate phase (p2) and reset to 0.6 V in the sampling phase (p1) |
 | VCMI | in, reference | 0.75 V | the OTA's input common mode (Cs top plates in p1, the summing nodes in reset) |
 | VCMO | in, reference | 0.6 V | the output common mode that the CMFB holds |
 | VREFP, VREFN | in, reference | 0.71 / 0.49 V working (0.9 / 0.3 V for a 0.6 V step) | the DAC's levels |
@@ -83,9 +83,9 @@ OTA's Verilog-A model.
 | first start-up | every node at 0 V, until the OTA current and the output CM settle | <= 10 us | 0.85 us | 0.85 us (ss_cold) | extracted, startup |
 | power-down current | clock stopped low or high | <= 1 uA | | 0.39 uA (ff_hot, the row's corner) | extracted, pd |
 | active current | 4 MHz, VDDA + VDDD + IBIAS | <= 360 uA | 165 uA (142 + 13.2 + 10.0) | (tt only) | extracted, active |
-| output common mode - 0.6 V, end of the integrate phase | untrimmed, mean +- 3 sigma of 30 mismatch samples | +-25 mV | -6.9..+14.8 mV | -7.3..+16.1 mV (ff_hot) | extracted, cm |
-| output common mode - 0.6 V, end of the sampling phase | the same, 0.5 ns before CLK falls | +-25 mV | -10.5..+10.5 mV | -15.1..+4.4 mV (ss_cold), -6.2..+16.7 mV (ff_hot) | extracted, cm |
-| output common mode, nominal sample | no mismatch, end of the integrate / sampling phase | (figure); +-25 mV at ss_hot (own) | +3.7 / -0.1 mV | +4.1 / +5.0 mV (ff_hot), +2.8 / -5.5 mV (ss_cold) | extracted, cm |
+| output common mode - 0.6 V, end of the integrate phase | untrimmed, mean +- 3 sigma of 30 mismatch samples, with that next stage | +-25 mV | -6.9..+14.8 mV | -7.3..+16.1 mV (ff_hot) | extracted, cm |
+| output common mode - 0.6 V, end of the sampling phase | the same, 0.5 ns before CLK falls, with that next stage | +-25 mV | -10.5..+10.5 mV | -15.1..+4.4 mV (ss_cold), -6.2..+16.7 mV (ff_hot) | extracted, cm |
+| output common mode, nominal sample | no mismatch, end of the integrate / sampling phase, with that next stage | (figure); +-25 mV at ss_hot (own) | +3.7 / -0.1 mV | +4.1 / +5.0 mV (ff_hot), +2.8 / -5.5 mV (ss_cold) | extracted, cm |
 | function, one burst | worst step error against the ideal integrator, as a share of 0.6 V | <= 2 % | 0.12 % | 0.20 % (ff_hot) | extracted, top |
 | function, two bursts | the same with the sequencer's second wake-up | <= 2 % | 0.19 % | (tt only) | extracted, top_tt |
 | OTA transconductance | at its operating point | >= 0.8 mS (own) | 1.08 mS | 0.90 mS (ss_hot) | schematic, ota_op |
@@ -106,6 +106,9 @@ OTA's Verilog-A model.
 | sequencer logic | self-checking bench (11611 checks, RTL and netlist) / unknown outputs after reset | 0 / 0 | 0 / 0 | | RTL and gate netlist, logic |
 | sequencer layout | violations / setup / hold slack, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / 0.48 / 0.081 ns | | OpenROAD flow, flow |
 | overload recovery | after 8 cycles past range with DFB held | <= 0.1 % (own) | 0.0096 % | 0.019 % (ss_hot) | extracted, overload |
+
+With a fixed 2 pF a side in place of that next stage, the output common mode at the end of the
+sampling phase fails +-25 mV at ff_hot under mismatch.
 
 The locked limits and the project's own rows (marked own) are in signoff/; every row of the
 specification is met at every corner except the stretch row slew_fom (printed, gating nothing).
