@@ -26,10 +26,11 @@ R26-R40 cite instead the whole ``signoff run`` of the integrator, core and scnet
 that ``.ci/run`` made on a clean clone of commit aa59f14 on 2026-12-26 ("the later run"): the
 core and scnet extracted in every bench that holds them, bias, clkgen and the sequencer as
 schematics; all three configurations end SIGNOFF PASS. R30-R35, R39 and R40 name the step of the
-plan that brings their test where it is not built yet. R30-R34 and R36 cite the ``.ci/run`` of a clean clone of
-commit 806efa8 on 2026-12-26 ("the run of 806efa8"), in which every block is drawn and extracted,
-the macro is signed off whole, and all six configurations end SIGNOFF PASS. R41 cites the ``.ci/run`` of a clean
-clone of commit a57b2bd on 2026-12-26, in which all six configurations end SIGNOFF PASS.
+plan that brings their test where it is not built yet. R30-R34 and R36 cite the ``.ci/run`` of a
+clean clone of commit 806efa8 on 2026-12-26 ("the run of 806efa8"), in which every block is drawn
+and extracted, the macro is signed off whole, and all six configurations end SIGNOFF PASS. R41
+cites the ``.ci/run`` of a clean clone of commit a57b2bd on 2026-12-26, in which all six
+configurations end SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

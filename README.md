@@ -87,8 +87,8 @@ from values.csv and the run folders under build/signoff/.
 
 All six configurations (integrator, core, scnet, bias, clkgen, macro) end **SIGNOFF PASS**: every
 row of the specification is built and met at every corner, and `signoff/pending` holds only the
-CI time of the specification's configurations and of the whole run (below). The one row missed is the stretch row
-slew_fom (printed, gating nothing).
+CI time of the specification's configurations and of the whole run (below). The one row missed is
+the stretch row slew_fom (printed, gating nothing).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | before (806efa8) | bench |
 |---|---|---|---|---|---|---|---|

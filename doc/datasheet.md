@@ -258,9 +258,9 @@ The whole integrator through two bursts at tt (top_tt.png), settling at each cor
 gain against output and against temperature at 1.08 V
 (gain.png), loop gain in both phases at the least-margin corner (loop_gain.png), the NCA's
 transfer against the Type-II law (nca_law.png, schematic), the output common mode over the
-mismatch samples at the end of each phase (cm.png), wake-up (wakeup.png), the noise estimate (noise.png) and the layout
-(core_layout.png, scnet_layout.png, bias_layout.png, clkgen_layout.png, macro_layout.png). Each
-plot's title names the run that made it.
+mismatch samples at the end of each phase (cm.png), wake-up (wakeup.png), the noise estimate
+(noise.png) and the layout (core_layout.png, scnet_layout.png, bias_layout.png, clkgen_layout.png,
+macro_layout.png). Each plot's title names the run that made it.
 
 ![whole integrator](top_tt.png)
 ![settling](settle.png)

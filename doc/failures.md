@@ -416,12 +416,12 @@ Each entry: what failed, in which run, its cause and its fix.
    nominal sample; the figure vcm_err_p1_mv reads it 0.5 ns before CLK falls). It read +18.8 mV at
    ff_hot and +10.6 mV at tt, against +1.3 and +1.5 mV at the end of the integrate phase, where
    the bench had read it alone; with a mismatch sigma of about 4 mV, ff_hot had no room left
-   for the row cm_mismatch_sampling. Cause: as c2 opens, XN2bp/XN2bn leave their channel charge and gate
-   feedthrough on vcmfb (with 1.7 fF of wiring from c2). The CM loop brings vcmfb back to the CM
-   devices' gate voltage by raising the outputs through Cc, and they stay there until c2 closes
-   again. Fix: two NMOS dummies on vcmfb gated by c2b, 0.2u/0.3u, each drawn with its drain tied
-   to its source at the device. Trials, nominal sample, sampling phase at tt / ss_cold / ss_hot /
-   ff_hot with the integrate phase in parentheses:
+   for the row cm_mismatch_sampling. Cause: as c2 opens, XN2bp/XN2bn leave their channel charge
+   and gate feedthrough on vcmfb (with 1.7 fF of wiring from c2). The CM loop brings vcmfb back to
+   the CM devices' gate voltage by raising the outputs through Cc, and they stay there until c2
+   closes again. Fix: two NMOS dummies on vcmfb gated by c2b, 0.2u/0.3u, each drawn with its drain
+   tied to its source at the device. Trials, nominal sample, sampling phase at tt / ss_cold /
+   ss_hot / ff_hot with the integrate phase in parentheses:
    - 0.5u dummies, half the switch (drawn): -5.1 / -8.7 / -7.4 / -2.6 mV (+3.1..+4.6). Their gate
      drops couple c2b to vcmfb by 2.46 fF against c2's 1.11 fF, so they overcompensate, most at
      ss_cold, where the switches' channel charge is least.
